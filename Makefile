@@ -1,0 +1,41 @@
+# decml: build, test and sign-off entry points. `make search` and `make test` are the README's two
+# commands; longer sweeps are targets of their own whose results are recorded in docs/.
+PYTHON ?= python3
+CONFIG := signoff/decml.toml
+CORNER ?= tt
+
+.PHONY: all netlists search test pytest signoff lock clean
+
+all: test
+
+# Generated netlists and cases (committed; regenerate after changing a case or the generators).
+netlists:
+	$(PYTHON) tools/make_cases.py
+	$(PYTHON) tools/gen_benches.py
+
+# The main job: the critical 80-bit word written, trimmed on its replica and searched at tt.
+search:
+	mkdir -p build
+	signoff sim $(CONFIG) word --corner $(CORNER) | tee build/search.log
+	@grep -E "^(code|search_errors|search_time_ns|capture_margin_ps|eval_margin_ps) " build/search.log || \
+	  grep -rhE "^(code|search_errors|search_time_ns) *=" build/ | head
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The README's test command: the unit tests, then the whole sign-off of every configuration.
+test: pytest signoff
+
+signoff:
+	mkdir -p build
+	@status=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; \
+	done; exit $$status
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build runs

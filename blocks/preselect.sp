@@ -1,0 +1,48 @@
+* decml pre-select (plan: "Organisation"): 16 psel_cell on key bits 79..64, an AND tree into
+* PS_MATCH, and the EVAL gating: EN0 = EVAL & PS_MATCH starts segments A1 and B1; PS_MISS =
+* EVAL & !PS_MATCH marks the word. PS_MATCH resolves while SLE is high and EVAL still low; the
+* timing block starts EVAL after the slowest PS_MATCH rise (DR4). Ports grouped by kind, local
+* bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
+.include cells/psel_cell.sp
+.include blocks/gates.sp
+
+.subckt preselect WL
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
++ BL1B_0 BL1B_1 BL1B_2 BL1B_3 BL1B_4 BL1B_5 BL1B_6 BL1B_7 BL1B_8 BL1B_9 BL1B_10 BL1B_11 BL1B_12 BL1B_13 BL1B_14 BL1B_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15
++ BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
++ SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
++ SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
++ EVAL EN0 PS_MISS VDD VSS
+XB0 WL BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mb0 VDD VSS psel_cell
+XB1 WL BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mb1 VDD VSS psel_cell
+XB2 WL BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mb2 VDD VSS psel_cell
+XB3 WL BL1_3 BL1B_3 BL2_3 BL2B_3 SL_3 SLB_3 mb3 VDD VSS psel_cell
+XB4 WL BL1_4 BL1B_4 BL2_4 BL2B_4 SL_4 SLB_4 mb4 VDD VSS psel_cell
+XB5 WL BL1_5 BL1B_5 BL2_5 BL2B_5 SL_5 SLB_5 mb5 VDD VSS psel_cell
+XB6 WL BL1_6 BL1B_6 BL2_6 BL2B_6 SL_6 SLB_6 mb6 VDD VSS psel_cell
+XB7 WL BL1_7 BL1B_7 BL2_7 BL2B_7 SL_7 SLB_7 mb7 VDD VSS psel_cell
+XB8 WL BL1_8 BL1B_8 BL2_8 BL2B_8 SL_8 SLB_8 mb8 VDD VSS psel_cell
+XB9 WL BL1_9 BL1B_9 BL2_9 BL2B_9 SL_9 SLB_9 mb9 VDD VSS psel_cell
+XB10 WL BL1_10 BL1B_10 BL2_10 BL2B_10 SL_10 SLB_10 mb10 VDD VSS psel_cell
+XB11 WL BL1_11 BL1B_11 BL2_11 BL2B_11 SL_11 SLB_11 mb11 VDD VSS psel_cell
+XB12 WL BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mb12 VDD VSS psel_cell
+XB13 WL BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mb13 VDD VSS psel_cell
+XB14 WL BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mb14 VDD VSS psel_cell
+XB15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mb15 VDD VSS psel_cell
+XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=2.0u wp=0.6u    ; first level of the AND tree; its fall into the nor4's wide
+*                                                         PMOS gates is on the critical path: 4-stack NMOS 2.0 um
+XN1 mb4 mb5 mb6 mb7 nb1 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
+XN2 mb8 mb9 mb10 mb11 nb2 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
+XN3 mb12 mb13 mb14 mb15 nb3 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
+XNOR nb0 nb1 nb2 nb3 ps_match VDD VSS nor4 wn=0.3u wp=4.8u ; PS_MATCH: its rise (4-stack PMOS) is the slow edge;
+*                                                         4.8 um: 2.4 um took 126 ps at tt
+XCWT ps_match VSS cparasitic c=3f                  ; wire load (est.) tree output across 16 cells
+XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=1.2u ; EN0 = EVAL & PS_MATCH; 2x: EVAL to EN0 is search time
+XEND en0b EN0 VDD VSS inv wn=2.0u wp=4.0u          ; drives two segments' EN_IN (~2 x 5 fF) and ~10 fF of wire;
+*                                                         1/2 um took 160 ps from EVAL with XEN at 0.6 um
+XCWE EN0 VSS cparasitic c=10f                      ; wire load (est.) EN0 to segments A1 and B1
+XPI ps_match psmb VDD VSS inv                      ; !PS_MATCH
+XPM EVAL psmb psmissb VDD VSS nand2 wn=0.4u wp=0.4u ; PS_MISS = EVAL & !PS_MATCH; small, it only loads EVAL
+XPMD psmissb PS_MISS VDD VSS inv wn=0.6u wp=1.2u   ; drives one NOR5 input
+.ends preselect

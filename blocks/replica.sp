@@ -1,0 +1,131 @@
+* decml replica: the trim's two-row replica word, averaging switch and swapped comparator (DR1, DR8).
+* .subckt replica WLM WLX BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB_0..15
+*                 EN_IN SWAP VREF DECIDE VDDML VDD VSS
+* Two rows on the critical segment's 16 columns (same key): row M holds the full-match pattern,
+* row X the same with one ML_a bit flipped. Each row is wired as the segment is (bits 0..5 on
+* ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with its own ml_share whose FRZ is its own
+* SAE, so its share device opens (levels freeze) at the same sense instant as the word's, and a
+* dummy word latch on ML_b (SAE low) so that C(ML_b) is the word's.
+* After both SAEs (AVG = SAE_M & SAE_X) two switches join ML_b of M and X onto CP, the comparator's
+* average node; the same instant two equal switches join CN to two copies of the segment's held
+* reference (H1, H2). CP and CN were preset to VREF, so the joins give V_avg + k (V_ref - V_avg) and
+* VREFH + k' (V_ref - VREFH) with small k: the sign of V_avg - VREFH, all the comparator reads, is
+* kept, the rows' ML_b carry only a switch junction, and both sides see the same switch charge and
+* (C(ML_b) ~ hold cap) the same kick. A swap pair (SWAP) exchanges the comparator's inputs, so its
+* offset enters the two trim searches with opposite sign; CLK = AVG & AVG delayed ~0.2 ns.
+* DECIDE = SWAP ? MISS : MATCH, i.e. high when the average is above the held VREF in both SWAP
+* states; low while the comparator is reset.
+* Local gate: replica_dly (long-channel inverter, a delay stage). Wire loads are estimates.
+* Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
+* and ng (0.34 um diffusion end). Matched devices are instantiated one by one, never with m.
+.include blocks/gates.sp
+.include cells/tcam16t.sp
+.include blocks/ml_share.sp
+.include blocks/sense_latch.sp
+
+* Delay stage: longer channels make each inverter ~0.1 ns on its neighbour's gate (tt).
+.subckt replica_dly A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.4u   ; 3x unit length: ~1/3 the drive, 3x the gate load
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.4u   ; 2x NMOS for hole mobility
+.ends replica_dly
+
+.subckt replica WLM WLX
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
++ BL1B_0 BL1B_1 BL1B_2 BL1B_3 BL1B_4 BL1B_5 BL1B_6 BL1B_7 BL1B_8 BL1B_9 BL1B_10 BL1B_11 BL1B_12 BL1B_13 BL1B_14 BL1B_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15
++ BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
++ SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
++ SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
++ EN_IN SWAP VREF DECIDE VDDML VDD VSS
+
+* Row M: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
+XM0 WLM BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 0
+XM1 WLM BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 1
+XM2 WLM BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 2
+XM3 WLM BL1_3 BL1B_3 BL2_3 BL2B_3 SL_3 SLB_3 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 3
+XM4 WLM BL1_4 BL1B_4 BL2_4 BL2B_4 SL_4 SLB_4 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 4
+XM5 WLM BL1_5 BL1B_5 BL2_5 BL2B_5 SL_5 SLB_5 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 5
+XM6 WLM BL1_6 BL1B_6 BL2_6 BL2B_6 SL_6 SLB_6 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 6
+XM7 WLM BL1_7 BL1B_7 BL2_7 BL2B_7 SL_7 SLB_7 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 7
+XM8 WLM BL1_8 BL1B_8 BL2_8 BL2B_8 SL_8 SLB_8 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 8
+XM9 WLM BL1_9 BL1B_9 BL2_9 BL2B_9 SL_9 SLB_9 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 9
+XM10 WLM BL1_10 BL1B_10 BL2_10 BL2B_10 SL_10 SLB_10 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 10
+XM11 WLM BL1_11 BL1B_11 BL2_11 BL2B_11 SL_11 SLB_11 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 11
+XM12 WLM BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 12
+XM13 WLM BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 13
+XM14 WLM BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 14
+XM15 WLM BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 15
+XSHM EN_IN mla_m mlb_m dml_m sae_m VREF h1 sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSDM mlb_m h1 VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
+XCWAM mla_m VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
+XCWBM mlb_m VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
+XCWDM dml_m VSS cparasitic c=6f ; wire load (est.) DML, runs beside ML_a
+
+* Row X: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
+XX0 WLX BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 0
+XX1 WLX BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 1
+XX2 WLX BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 2
+XX3 WLX BL1_3 BL1B_3 BL2_3 BL2B_3 SL_3 SLB_3 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 3
+XX4 WLX BL1_4 BL1B_4 BL2_4 BL2B_4 SL_4 SLB_4 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 4
+XX5 WLX BL1_5 BL1B_5 BL2_5 BL2B_5 SL_5 SLB_5 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 5
+XX6 WLX BL1_6 BL1B_6 BL2_6 BL2B_6 SL_6 SLB_6 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 6
+XX7 WLX BL1_7 BL1B_7 BL2_7 BL2B_7 SL_7 SLB_7 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 7
+XX8 WLX BL1_8 BL1B_8 BL2_8 BL2B_8 SL_8 SLB_8 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 8
+XX9 WLX BL1_9 BL1B_9 BL2_9 BL2B_9 SL_9 SLB_9 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 9
+XX10 WLX BL1_10 BL1B_10 BL2_10 BL2B_10 SL_10 SLB_10 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 10
+XX11 WLX BL1_11 BL1B_11 BL2_11 BL2B_11 SL_11 SLB_11 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 11
+XX12 WLX BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 12
+XX13 WLX BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 13
+XX14 WLX BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 14
+XX15 WLX BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 15
+XSHX EN_IN mla_x mlb_x dml_x sae_x VREF h2 sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSDX mlb_x h2 VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
+XCWAX mla_x VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
+XCWBX mlb_x VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
+XCWDX dml_x VSS cparasitic c=6f ; wire load (est.) DML, runs beside ML_a
+* Averaging: after both rows froze, ML_b of M and X join on CP. The reference side is built the
+* same way, so that the switches' charge and the comparator's kick are common mode: CN joins two
+* copies of the segment's hold cap (H1, H2, each held at VREF by the segment's hold
+* switch in the rows' ml_share) through the same switches at the same instant.
+XAND1 sae_m sae_x avg VDD VSS and2               ; AVG only once both share devices are off
+XAVM mlb_m avg cp VSS sg13_lv_nmos w=0.5u l=0.13u   ; join: ~2 kOhm, tau ~70 ps on C(ML_b); ~0.4 fF on ML_b
+XAVX mlb_x avg cp VSS sg13_lv_nmos w=0.5u l=0.13u   ; matched to XAVM, one by one
+XAVH1 h1 avg cn VSS sg13_lv_nmos w=0.5u l=0.13u     ; matched to XAVM: same charge and RC on the CN side
+XAVH2 h2 avg cn VSS sg13_lv_nmos w=0.5u l=0.13u     ; matched to XAVM
+XCWP cp VSS cparasitic c=1f ; wire load (est.) CP, between the rows and the comparator
+XCWN cn VSS cparasitic c=1f ; wire load (est.) CN, as CP
+
+* Comparator clock: AVG and AVG delayed by two slow stages (~0.2 ns: CP within a few mV of the
+* average); falls with AVG, so the comparator resets with EN.
+XD1 avg d1 VDD VSS replica_dly                   ; delay stage 1
+XD2 d1 d2 VDD VSS replica_dly                    ; delay stage 2
+XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives the latch SAE
+
+* Held references H1, H2 (hold switches in the rows' ml_share) and the CP/CN presets, closed
+* while EN and CLK are both low (after the comparator reset).
+XNH EN_IN clk ghr VDD VSS nor2                   ; preset gate, as ml_share's hold gate
+XCH1 h1 VSS cap_cmim w=3.6u l=3.6u               ; copy of the segment's hold cap (~C(ML_b))
+XCH2 h2 VSS cap_cmim w=3.6u l=3.6u               ; copy, one by one
+XCWH1 h1 VSS cparasitic c=0.5f ; wire load (est.) as the segment's hold node
+XCWH2 h2 VSS cparasitic c=0.5f ; wire load (est.) as the segment's hold node
+XMPP VREF ghr cp VSS sg13_lv_nmos w=0.3u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref
+XMPN VREF ghr cn VSS sg13_lv_nmos w=0.3u l=0.13u    ; CN preset, matched to XMPP
+
+* Swap pair: SWAP low: INP = CP, INN = CN; SWAP high: exchanged. Static during a search.
+XISB SWAP swb VDD VSS inv                        ; SWAP complement, unit: 2 gates
+XIST swb sw VDD VSS inv                          ; SWAP true, unit: 2 gates
+XSW1 cp swb inp VSS sg13_lv_nmos w=1u l=0.13u    ; ~1.3 kOhm: latch input follows CP within ~5 ps
+XSW2 cn swb inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
+XSW3 cp sw inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
+XSW4 cn sw inp VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
+
+* Comparator: a copy of the word latch.
+XSC inp inn clk cmat cmis VDD VSS sense_latch    ; MATCH if INP > INN
+
+* DECIDE = SWAP ? MISS : MATCH (high: average above the held VREF).
+XND1 swb cmat dn1 VDD VSS nand2                  ; SWAP low: MATCH
+XND2 sw cmis dn2 VDD VSS nand2                   ; SWAP high: MISS
+XND3 dn1 dn2 DECIDE VDD VSS nand2                ; OR of the two
+.ends replica

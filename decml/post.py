@@ -1,0 +1,125 @@
+"""Figures of the word, energy, slice and glitch benches, from the waveforms each deck writes.
+
+Every search is found from the SLE edges themselves: the first SLE pulse is the power-up clock
+that sets the key flops, and each later one is a search of the case, in order. A count that does
+not agree with the case, a signal missing from the file or an edge that never comes raises
+MeasureError, which the bench's post script turns into a failed run.
+"""
+
+import math
+
+import numpy as np
+
+from .wave import MeasureError, at, cross, integral, must_cross, signal, window
+
+CAPTURE_SETTLE = 0.4e-9   # after the SLE fall: the capture flop's clock-to-Q with margin
+
+
+def search_edges(waves, vdd, count):
+    t, sle = signal(waves, "time"), signal(waves, "v(sle)")
+    rises, falls, start = [], [], t[0]
+    while True:
+        up = cross(t, sle, vdd / 2, True, start)
+        if up is None:
+            break
+        down = cross(t, sle, vdd / 2, False, up)
+        if down is None:
+            raise MeasureError(f"SLE rises at {up:g} s and never falls")
+        rises.append(up)
+        falls.append(down)
+        start = down
+    if len(rises) != count + 1:
+        raise MeasureError(f"{len(rises)} SLE pulses, expected the power-up clock and {count} searches")
+    return rises[1:], falls[1:]
+
+
+def supply(waves):
+    return float(np.max(signal(waves, "v(vd)"))) if "v(vd)" in waves else None
+
+
+def word_figures(waves, case, vdd):
+    """search_errors, search_time_ns, capture_margin_ps, eval_margin_ps and the list of misses."""
+    searches = case["searches"]
+    t = signal(waves, "time")
+    word_out, match = signal(waves, "v(word_out)"), signal(waves, "v(match)")
+    a2, b2 = signal(waves, "v(xw.match_a2)"), signal(waves, "v(xw.match_b2)")
+    ps, ev = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(eval)")
+    rises, falls = search_edges(waves, vdd, len(searches))
+    errors, misses, margins, eval_margins, search_time = 0, [], [], [], None
+    for s, r, f in zip(searches, rises, falls):
+        low = float(np.min(window(t, word_out, r, f)))
+        if s["match"] and low < vdd / 2:
+            errors += 1
+            misses.append(f"{s['name']}: Word_out dips to {low:.3f} V on a match")
+        if not s["match"] and low >= vdd / 2:
+            errors += 1
+            misses.append(f"{s['name']}: Word_out stays high on a miss")
+        captured = at(t, match, f + CAPTURE_SETTLE) > vdd / 2
+        if captured != s["match"]:
+            errors += 1
+            misses.append(f"{s['name']}: captured MATCH = {int(captured)}, expected {int(s['match'])}")
+        if s["name"] == case["timed_search"]:
+            fall = cross(t, word_out, vdd / 2, False, r, f)
+            search_time = None if fall is None else fall - r
+        if s["match"]:
+            ups = [cross(t, sig, vdd / 2, True, r, f) for sig in (a2, b2)]
+            margins.append(f - max(ups) if None not in ups else -math.inf)
+        ps_up = cross(t, ps, vdd / 2, True, r, f)
+        if ps_up is not None:
+            eval_margins.append(must_cross(t, ev, vdd / 2, True, r, f, "EVAL") - ps_up)
+    if search_time is None:
+        raise MeasureError(f"Word_out never falls in the timed search {case['timed_search']}")
+    if not eval_margins:
+        raise MeasureError("PS_MATCH never rises during a search, so the EVAL margin (DR4) is not shown")
+    return {"search_errors": errors, "search_time_ns": search_time * 1e9,
+            "capture_margin_ps": min(margins) * 1e12 if margins else math.nan,
+            "eval_margin_ps": min(eval_margins) * 1e12}, misses
+
+
+def energy_figures(waves, case, vdd, bits=64):
+    """Match-line energy of the measured search: charge from VDDML over its cycle (SLE rise to the
+    next SLE rise) times VDD, per match-line bit; and the mean VDDML current late in the preceding
+    precharge, with the both-halves-miss key still on the search lines (DR2)."""
+    searches = case["searches"]
+    names = [s["name"] for s in searches]
+    j = names.index(case["measured_search"])
+    if j == 0 or j + 1 >= len(searches):
+        raise MeasureError("the measured search needs a search before it and one after it")
+    t, i_ml = signal(waves, "time"), signal(waves, "i(vddml)")
+    rises, falls = search_edges(waves, vdd, len(searches))
+    charge = -integral(t, i_ml, rises[j], rises[j + 1])     # a source's current is negative when it delivers
+    idle = -integral(t, i_ml, falls[j - 1] + 0.5e-9, rises[j] - 0.05e-9) / (rises[j] - 0.05e-9 - falls[j - 1] - 0.5e-9)
+    return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": idle * 1e6}
+
+
+def slice_figures(waves, case, vdd):
+    keys, expected = case["keys"], case["expected"]
+    t = signal(waves, "time")
+    rises, falls = search_edges(waves, vdd, len(keys))
+    errors, misses = 0, []
+    for j, (r, f) in enumerate(zip(rises, falls)):
+        for w, want in enumerate(expected[j]):
+            got = float(np.max(window(t, signal(waves, f"v(match{w})"), r, f))) > vdd / 2
+            if got != bool(want):
+                errors += 1
+                misses.append(f"search {j} word {w}: MATCH {int(got)}, expected {want}")
+    return {"match_errors": errors}, misses
+
+
+def glitch_figures(waves, case, vdd):
+    searches = case["searches"]
+    names = [s["name"] for s in searches]
+    j = names.index(case["glitch_search"])
+    t = signal(waves, "time")
+    rises, falls = search_edges(waves, vdd, len(searches))
+    r, f = rises[j], falls[j]
+    must_cross(t, signal(waves, "v(miss)"), vdd / 2, True, r, f, "MISS on the one-bit ML_a miss")
+    peak = float(np.max(window(t, signal(waves, "v(match)"), r, f)))
+    figures = {"enable_glitch_vdd": peak / vdd}
+    sae = signal(waves, "v(sae)")
+    for k, s in enumerate(searches):
+        when = must_cross(t, sae, vdd / 2, True, rises[k], falls[k], "SAE")
+        mlb, ref = at(t, signal(waves, "v(mlb)"), when), at(t, signal(waves, "v(xs.vrefh)"), when)
+        figures[f"mlb_at_sae_{s['name']}_v"] = mlb
+        figures[f"vrefh_at_sae_{s['name']}_v"] = ref
+    return figures, []

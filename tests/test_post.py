@@ -1,0 +1,77 @@
+"""The benches' figures from synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from decml import post
+from decml.wave import MeasureError
+
+VDD = 1.2
+T = np.arange(0, 8e-9, 5e-12)
+
+
+def pulse(t0, t1, rise=30e-12):
+    return VDD * np.clip((T - t0) / rise, 0, 1) * np.clip((t1 + rise - T) / rise, 0, 1)
+
+
+def sle():
+    return pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 2.6e-9) + pulse(3.5e-9, 5.1e-9)
+
+
+CASE = {"timed_search": "miss", "searches": [{"name": "hit", "match": True}, {"name": "miss", "match": False}]}
+
+
+def word_waves(out_falls_at=4.3e-9, match_hi=(2.7e-9, 3.6e-9), a2_rise=2.0e-9, dip=None):
+    out = VDD - pulse(out_falls_at, 5.8e-9) - (pulse(*dip) if dip else 0)
+    match = pulse(*match_hi)
+    return {"time": T, "v(sle)": sle(), "v(word_out)": out, "v(match)": match,
+            "v(xw.match_a2)": pulse(a2_rise, 2.8e-9), "v(xw.match_b2)": pulse(a2_rise - 0.1e-9, 2.8e-9),
+            "v(xw.xps.ps_match)": pulse(1.2e-9, 2.8e-9), "v(eval)": pulse(1.4e-9, 2.7e-9)}
+
+
+def test_word_figures_known_answer():
+    figures, misses = post.word_figures(word_waves(), CASE, VDD)
+    assert figures["search_errors"] == 0 and misses == []
+    # Word_out reaches VDD/2 15 ps after it starts falling; SLE's 50% is 15 ps after 3.5 ns
+    assert figures["search_time_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["capture_margin_ps"] == pytest.approx(600, abs=2)
+    assert figures["eval_margin_ps"] == pytest.approx(200, abs=2)
+
+
+def test_word_out_dip_on_a_match_is_an_error():
+    figures, misses = post.word_figures(word_waves(dip=(2.0e-9, 2.1e-9)), CASE, VDD)
+    assert figures["search_errors"] >= 1 and "dips" in misses[0]
+
+
+def test_false_miss_captured_is_an_error():
+    figures, misses = post.word_figures(word_waves(match_hi=(7.5e-9, 7.6e-9)), CASE, VDD)
+    assert figures["search_errors"] == 1 and "captured MATCH = 0" in misses[0]
+
+
+def test_missing_search_or_edge_fails():
+    waves = word_waves()
+    waves["v(sle)"] = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 2.6e-9)
+    with pytest.raises(MeasureError):
+        post.word_figures(waves, CASE, VDD)
+    waves = word_waves(out_falls_at=7.9e-9)
+    with pytest.raises(MeasureError):
+        post.word_figures(waves, CASE, VDD)
+
+
+def test_energy_known_charge_and_sign():
+    case = {"measured_search": "b", "searches": [{"name": n, "match": True} for n in "abc"]}
+    s = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 1.5e-9) + pulse(3e-9, 3.5e-9) + pulse(5e-9, 5.5e-9)
+    # the source delivers 64 uA from 3 ns to 5 ns: 128 fC, times 1.2 V over 64 bits = 2.4 fJ/bit
+    current = np.where((T > 3.015e-9) & (T < 5.015e-9), -64e-6, 0.0)
+    figures = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": current}, case, VDD)
+    assert figures["ml_energy_fj_per_bit"] == pytest.approx(2.4, rel=0.01)
+    assert figures["precharge_current_ua"] == pytest.approx(0, abs=1e-6)
+    figures = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": -current}, case, VDD)
+    assert figures["ml_energy_fj_per_bit"] < 0
+
+
+def test_slice_counts_wrong_bits():
+    case = {"keys": ["k0", "k1"], "expected": [[1, 0], [0, 0]]}
+    waves = {"time": T, "v(sle)": sle(), "v(match0)": pulse(1.5e-9, 2.6e-9), "v(match1)": pulse(4e-9, 5e-9)}
+    figures, misses = post.slice_figures(waves, case, VDD)
+    assert figures["match_errors"] == 1 and "search 1 word 1" in misses[0]
