@@ -22,7 +22,8 @@ import sys
 
 ROOT = pathlib.Path.cwd()
 FIGURES = ["code", "code_swap0", "code_swap1", "ml_match_mv", "ml_miss_mv", "vmid_mv",
-           "vrefh_mv", "vref_mv", "mid_vdd", "separation_vdd", "ref_error_mv"]
+           "vrefh_mv", "vref_mv", "mid_vdd", "separation_vdd", "ref_error_mv",
+           "rep_match_mv", "rep_miss_mv", "rep_mid_mv", "rep_held_mv", "rep_cp_mv", "rep_cn_mv"]
 CORNERS = {  # as tools/sim: process, vdd, temp, res/cap corner
     "tt": ("tt", 1.20, 27, "typ"), "ss_cold": ("ss", 1.08, -20, "wcs"),
     "ff_hot": ("ff", 1.32, 85, "bcs"), "sf_hot": ("sf", 1.08, 85, "wcs"),

@@ -7,8 +7,8 @@
 * searches, the second with the replica comparator's inputs swapped (SWAP); then
 * CODE = the mean of the two results, rounded half up, which cancels the comparator's offset.
 * The deck provides: sources vc3 vc2 vc1 vc0 vswap (dc, set from .param code=8 swap=0 for the
-* first step); nodes decide (high when the averaged match/miss ML_b level is above the held VREF)
-* and vdd; vectors trim_t0 (first decision instant, s), trim_dt (step period, s), trim_stop (s).
+* first step); node decide (high when the averaged match/miss ML_b level is above the held VREF);
+* variable trim_supply, the name of the supply node (set trim_supply = vd); vectors trim_t0 (first decision instant, s), trim_dt (step period, s), trim_stop (s).
 * After the include, vector code holds the result and the sources are set to it.
 let trim_c = vector(2)
 let trim_code = 0
@@ -17,7 +17,7 @@ let trim_k = 0
 let trim_at = trim_t0
 stop when time = $&trim_at
 tran 10p $&trim_stop 0 200p
-let trim_vdd = v(vd)[0]
+let trim_vdd = v($trim_supply)[0]
 while trim_k < 8
   let trim_n = length(v(decide))
   let trim_dec = v(decide)[trim_n - 1]

@@ -1,14 +1,17 @@
 * decml ml_share: segment precharge, charge share and sense timing.
 * EN low: MP1 holds ML_a (MLA) at VDDML, MN2 holds ML_b (MLB) at 0, footer MN3 and share MN1
 * off, VREFH joined to VREF. EN high: MP1 lets go, footer MN3 grounds the footed DML of the ML_a
-* cells and the hold switch opens, straight from EN_IN; one stage later MN1 shares ML_a onto ML_b
-* (unless FRZ is high: the replica freezes its levels at its own SAE). SAE rises after two
-* stages that fall through 2-NMOS stacks sized like the cells' compare stacks (DR9), so t_sense
-* follows the one-bit-miss discharge over process.
+* cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~65 ps at tt,
+* once MP1 is off) MN1 shares ML_a onto ML_b (unless FRZ is high: the replica freezes its levels
+* at its own SAE). The early share gives the ML_b miss stack its Vds sooner: the ML_b miss, not
+* the ML_a miss, sets t_sense (it must sit ~0.05 VDD below the trimmed midpoint of match and
+* ML_a miss). SAE rises after two stages that fall through 2-NMOS stacks sized like the cells'
+* compare stacks (DR9), so t_sense follows the one-bit-miss discharge over process; a tapered
+* three-inverter buffer turns the slow stack ramp into a sharp SAE (~25 ps edge) for the latch.
 * (A first cut delayed the share until ML_a had discharged alone; that helps an ML_a miss but
 * leaves an ML_b miss only the time after the share, so it was dropped.)
 * The hold switch closes again only when both EN and SAE are low, after the latch has reset.
-* EN_IN load: ~7 um of gate (MN3, MP1, first timing stage, three small gates).
+* EN_IN load: ~7.5 um of gate (MN3, MP1, first timing stage, three small gates).
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
@@ -28,15 +31,16 @@ XMN3 DML EN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; footer >= 2 um: one
 XMN1 MLA gsh MLB VSS sg13_lv_nmos w=2u l=0.13u             ; share: 2 um, settles ~60 ps near V0 where Vgs-Vt is small (DR10)
 XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; ML_b reset: small, its junction adds to C(ML_b)
 XNR EN gsh grst VDD VSS nor2 wn=0.15u wp=0.6u              ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
-XIEB EN enb VDD VSS inv wn=0.6u wp=1.2u                    ; EN phase for the share gate
-XNSH FRZ enb gsh VDD VSS nor2 wn=0.3u wp=2.4u              ; share gate = EN & !FRZ; strong rise opens MN1 fast
-* t_sense: two stack-limited falls with fast rises between; SAE falls ~3 stages after EN
+XIEB EN enb VDD VSS inv wn=1.2u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise
+XNSH FRZ enb gsh VDD VSS nor2 wn=0.3u wp=4u                ; share gate = EN & !FRZ; 4 um stack PMOS opens MN1 ~65 ps after EN
+* t_sense: two stack-limited falls with fast rises between, then a tapered buffer (~255 ps at tt)
 XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1
-XCS1 s1 VSS cap_cmim w=1.4u l=1.4u                         ; ~3 fF: with XCS3 sets t_sense (~290 ps at tt)
-XI2 s1 s2 VDD VSS inv wn=0.3u wp=0.6u                      ; unit: fast rise into the second stack stage
+XCS1 s1 VSS cap_cmim w=0.7u l=0.7u                         ; ~1 fF: trims t_sense to the ML_b-miss separation (~255 ps at tt)
+XI2 s1 s2 VDD VSS inv wn=0.3u wp=1.2u                      ; 2x PMOS: fast rise into the second stack stage
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
-XCS3 s3 VSS cap_cmim w=1.4u l=1.4u                         ; ~3 fF
-XISA s3 SAE VDD VSS inv wn=1u wp=2u                        ; drives the latch's SAE inverter and the hold NOR (~7 fF)
+XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=1.2u                   ; stack stage 2's load (with its own drains); 2x unit
+XISA2 sa1 sa2 VDD VSS inv wn=1.2u wp=1.2u                  ; falling edge matters: NMOS-heavy, fan-out ~2.5
+XISA sa2 SAE VDD VSS inv wn=1u wp=3u                       ; SAE rise ~25 ps into the latch inverter, resets, hold NOR (~6 fF)
 * VREF hold switch: closed while EN and SAE are both low
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection ~10 mV, trimmed out

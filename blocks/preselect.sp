@@ -1,8 +1,10 @@
 * decml pre-select (plan: "Organisation"): 16 psel_cell on key bits 79..64, an AND tree into
 * PS_MATCH, and the EVAL gating: EN0 = EVAL & PS_MATCH starts segments A1 and B1; PS_MISS =
-* EVAL & !PS_MATCH marks the word. PS_MATCH resolves while SLE is high and EVAL still low; the
-* timing block starts EVAL after the slowest PS_MATCH rise (DR4). Ports grouped by kind, local
-* bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
+* EVAL & !PS_MATCH marks the word. The pre-select's search lines come from psl_driver latches that
+* are transparent during precharge, so PS_MATCH resolves before SLE rises; the timing block starts
+* EVAL after the segment columns' search lines, and DR4 is a key set-up requirement: a word's
+* PS_MATCH must have settled before EVAL rises. EVAL load per word: 2.6 um NMOS, 1.4 um PMOS gate.
+* Ports grouped by kind, local bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
 .include cells/psel_cell.sp
 .include blocks/gates.sp
 
@@ -30,19 +32,28 @@ XB12 WL BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mb12 VDD VSS psel_cell
 XB13 WL BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mb13 VDD VSS psel_cell
 XB14 WL BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mb14 VDD VSS psel_cell
 XB15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mb15 VDD VSS psel_cell
-XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=2.0u wp=0.6u    ; first level of the AND tree; its fall into the nor4's wide
-*                                                         PMOS gates is on the critical path: 4-stack NMOS 2.0 um
-XN1 mb4 mb5 mb6 mb7 nb1 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
-XN2 mb8 mb9 mb10 mb11 nb2 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
-XN3 mb12 mb13 mb14 mb15 nb3 VDD VSS nand4 wn=2.0u wp=0.6u    ; as XN0
-XNOR nb0 nb1 nb2 nb3 ps_match VDD VSS nor4 wn=0.3u wp=4.8u ; PS_MATCH: its rise (4-stack PMOS) is the slow edge;
-*                                                         4.8 um: 2.4 um took 126 ps at tt
-XCWT ps_match VSS cparasitic c=3f                  ; wire load (est.) tree output across 16 cells
-XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=1.2u ; EN0 = EVAL & PS_MATCH; 2x: EVAL to EN0 is search time
-XEND en0b EN0 VDD VSS inv wn=2.0u wp=4.0u          ; drives two segments' EN_IN (~2 x 5 fF) and ~10 fF of wire;
-*                                                         1/2 um took 160 ps from EVAL with XEN at 0.6 um
+* AND tree in four light stages (nand4, inv, nand4, inv): both edges run through single devices or
+* NMOS stacks of modest load. A nand4 -> nor4 tree was tried first: its 4-PMOS stack had to be wide
+* for the match rise and its wide gates then slowed the miss fall past EVAL (failures.md).
+* The slowest match rise is a bit on a nand4's bottom input D (all internal nodes to discharge):
+* bit 3 -> nb0 -> ab0 on XNM's bottom input, as blocks/timing.sp copies.
+XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=1.6u wp=1.2u    ; level 1 (group miss): 4-stack NMOS 4 x 0.4 um, PMOS 1.2 um for the miss rise
+XN1 mb4 mb5 mb6 mb7 nb1 VDD VSS nand4 wn=1.6u wp=1.2u    ; as XN0
+XN2 mb8 mb9 mb10 mb11 nb2 VDD VSS nand4 wn=1.6u wp=1.2u  ; as XN0
+XN3 mb12 mb13 mb14 mb15 nb3 VDD VSS nand4 wn=1.6u wp=1.2u ; as XN0
+XA0 nb0 ab0 VDD VSS inv wn=0.6u wp=1.2u                  ; group match; fan-out ~3 into XNM
+XA1 nb1 ab1 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
+XA2 nb2 ab2 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
+XA3 nb3 ab3 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
+XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: feeds PS_MISS directly, one stage ahead of PS_MATCH
+XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: drives the EN0 gate and the tree wire
+XCWT ps_match VSS cparasitic c=3f ; wire load (est.) tree output across 16 cells
+XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the PS_MISS gate
+XEN EVAL ps_match en0b VDD VSS nand2 wn=2.0u wp=0.8u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match is
+*                                                     settled first); skewed for the EVAL rise: 2 um stack, 0.8 um pull-ups
+XEND en0b EN0 VDD VSS inv wn=1.2u wp=5.0u          ; skewed for EN0 rising into two segments' EN_IN (~2 x 7 um gate)
+*                                                     and ~10 fF of wire; the 1.2 um pull-down resets EN0 in precharge
 XCWE EN0 VSS cparasitic c=10f                      ; wire load (est.) EN0 to segments A1 and B1
-XPI ps_match psmb VDD VSS inv                      ; !PS_MATCH
-XPM EVAL psmb psmissb VDD VSS nand2 wn=0.4u wp=0.4u ; PS_MISS = EVAL & !PS_MATCH; small, it only loads EVAL
-XPMD psmissb PS_MISS VDD VSS inv wn=0.6u wp=1.2u   ; drives one NOR5 input
+XPM EVAL psmb psmissb VDD VSS nand2 wn=0.6u wp=0.6u ; PS_MISS = EVAL & !PS_MATCH; modest, it loads EVAL
+XPMD psmissb PS_MISS VDD VSS inv wn=0.4u wp=1.6u   ; skewed for PS_MISS rising into one NOR5 input
 .ends preselect

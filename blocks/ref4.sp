@@ -2,16 +2,17 @@
 * .subckt ref4 CODE3 CODE2 CODE1 CODE0 VREF VDD VSS
 *
 * A passive rppd string from VDD to VSS, 100 identical units (w=2u l=1u, ~164 ohm at tt, ~16.4 kOhm
-* in all: ~73 uA at tt, ~61 uA at ss_cold, ~88 uA at ff_hot). Taps t0..t15 sit after 13..28 units,
-* so tap k = (13 + k)/100 VDD: window 0.13 to 0.28 VDD, LSB 0.01 VDD. The window is placed by the
-* bottom section (13 units) and the top section (72 units); to move it, move units between the two
-* (the string stays 100 units, the LSB stays 0.01 VDD). Every unit is instantiated one by one (no m)
+* in all: ~73 uA at tt, ~61 uA at ss_cold, ~88 uA at ff_hot). Taps t0..t15 sit after 20..35 units,
+* so tap k = (20 + k)/100 VDD: window 0.20 to 0.35 VDD, LSB 0.01 VDD, around the simulated midpoint
+* of the match and one-bit-miss ML_b levels (~0.27 VDD at tt). The window is placed by the bottom
+* section (20 units) and the top section (65 units); to move it, move units between the two (the
+* string stays 100 units, the LSB stays 0.01 VDD). Every unit is instantiated one by one (no m)
 * with one dummy unit at each end of the row, so all units see the same neighbourhood.
-* Output resistance at the window's middle: 0.2 x 0.8 x 16.4 k = 2.6 kOhm from the string, plus four
-* series NMOS switches (~0.3 kOhm each at tt, ~0.5 kOhm at ss_cold): ~3.8 kOhm at tt, < 8 kOhm budget.
+* Output resistance at the window's middle: 0.27 x 0.73 x 16.4 k = 3.2 kOhm from the string, plus four
+* series NMOS switches (~0.3 kOhm each at tt, ~0.5 kOhm at ss_cold): ~4.4 kOhm at tt, < 8 kOhm budget.
 * Mux: a 4-level binary tree of NMOS pass switches, CODE0 at the taps, CODE3 at VREF; only two
-* switches load VREF. NMOS alone suffices: every tap is below 0.3 x 1.32 V = 0.4 V, so each switch
-* has > 0.7 V of gate drive, and a PMOS half would be off at these levels anyway.
+* switches load VREF. NMOS alone suffices: every tap is at most 0.35 VDD, so each switch keeps
+* ~0.65 VDD of gate drive (0.7 V at ss_cold), and a PMOS half would be nearly off at these levels.
 * Decoder: each code bit gives its complement and its true phase through two inverters, so the
 * tree's gates (8 x 4u on the worst phase, ~50 fF) do not load the CODE inputs.
 * Junction areas: as/ad/ps/pd left at 0; the kit's sg13_lv wrapper computes them from w and ng
@@ -34,7 +35,7 @@ XIT3 c3b c3 VDD VSS inv wn=0.6u wp=1.2u      ; true CODE3, 1 gate
 XRD1 VSS VSS VSS rppd w=2u l=1u   ; dummy end, same size as a unit
 XRD2 VDD VDD VSS rppd w=2u l=1u   ; dummy end, same size as a unit
 
-* Bottom section: 13 units, VSS to the first tap (places the window's low end at 0.13 VDD).
+* Bottom section: 20 units, VSS to the first tap (places the window's low end at 0.20 VDD).
 XRB1 VSS b1 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 XRB2 b1 b2 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 XRB3 b2 b3 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
@@ -47,7 +48,14 @@ XRB9 b8 b9 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 XRB10 b9 b10 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 XRB11 b10 b11 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 XRB12 b11 b12 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
-XRB13 b12 t0 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB13 b12 b13 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB14 b13 b14 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB15 b14 b15 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB16 b15 b16 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB17 b16 b17 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB18 b17 b18 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB19 b18 b19 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
+XRB20 b19 t0 VSS rppd w=2u l=1u   ; unit: 164 ohm at tt, 100 in the string
 * Tap section: 15 units between the 16 taps, one LSB = 0.01 VDD each.
 XRU1 t0 t1 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
 XRU2 t1 t2 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
@@ -64,7 +72,7 @@ XRU12 t11 t12 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
 XRU13 t12 t13 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
 XRU14 t13 t14 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
 XRU15 t14 t15 VSS rppd w=2u l=1u   ; unit: LSB = 1/100 of the string
-* Top section: 72 units, last tap to VDD (places the window's high end at 0.28 VDD).
+* Top section: 65 units, last tap to VDD (places the window's high end at 0.35 VDD).
 XRT1 t15 u1 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 XRT2 u1 u2 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 XRT3 u2 u3 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
@@ -129,14 +137,7 @@ XRT61 u60 u61 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 XRT62 u61 u62 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 XRT63 u62 u63 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 XRT64 u63 u64 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT65 u64 u65 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT66 u65 u66 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT67 u66 u67 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT68 u67 u68 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT69 u68 u69 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT70 u69 u70 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT71 u70 u71 VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
-XRT72 u71 VDD VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
+XRT65 u64 VDD VSS rppd w=2u l=1u   ; unit: same as the taps, so the ratio tracks
 
 * Mux tree: 4u NMOS switches (tap + mux <= 8 kOhm at every corner).
 * Level 1 (CODE0): tap pairs -> m1_0..m1_7

@@ -6,13 +6,14 @@
 * ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with its own ml_share whose FRZ is its own
 * SAE, so its share device opens (levels freeze) at the same sense instant as the word's, and a
 * dummy word latch on ML_b (SAE low) so that C(ML_b) is the word's.
-* After both SAEs (AVG = SAE_M & SAE_X) two switches join ML_b of M and X onto CP, the comparator's
-* average node; the same instant two equal switches join CN to two copies of the segment's held
-* reference (H1, H2). CP and CN were preset to VREF, so the joins give V_avg + k (V_ref - V_avg) and
-* VREFH + k' (V_ref - VREFH) with small k: the sign of V_avg - VREFH, all the comparator reads, is
-* kept, the rows' ML_b carry only a switch junction, and both sides see the same switch charge and
-* (C(ML_b) ~ hold cap) the same kick. A swap pair (SWAP) exchanges the comparator's inputs, so its
-* offset enters the two trim searches with opposite sign; CLK = AVG & AVG delayed ~0.2 ns.
+* Each row has its own EN buffer (two rows on one EN wire would slow its edge). After both SAEs
+* (AVG = SAE_M & SAE_X) two small switches join ML_b of M and X onto CP, the comparator's average
+* node, preset to VREF until EN rose, so the join gives V_avg + k (V_ref - V_avg), k ~ 0.1: the sign
+* of V_avg - V_ref, all the comparator reads, is kept. CN, the held reference, is both rows' ml_share
+* hold switches on two copies of the segment's hold cap and the dummy latches' INN: the segment's
+* VREFH twice over (same hold-switch charge per cap; C(CN) ~ C(CP) for a common-mode kick); a dummy
+* switch gives CN the joins' turn-on charge. A swap pair (SWAP) exchanges the comparator's inputs,
+* so its offset enters the two trim searches with opposite sign; CLK = AVG & AVG delayed ~0.2 ns.
 * DECIDE = SWAP ? MISS : MATCH, i.e. high when the average is above the held VREF in both SWAP
 * states; low while the comparator is reset.
 * Local gate: replica_dly (long-channel inverter, a delay stage). Wire loads are estimates.
@@ -55,8 +56,10 @@ XM12 WLM BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_m VSS VDD VSS tcam16t   
 XM13 WLM BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 13
 XM14 WLM BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 14
 XM15 WLM BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHM EN_IN mla_m mlb_m dml_m sae_m VREF h1 sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
-XSDM mlb_m h1 VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+XEBM EN_IN enbm VDD VSS inv wn=0.6u wp=1.2u   ; row M's own EN drive: two rows do not slow one EN edge
+XETM enbm en_m VDD VSS inv wn=0.6u wp=1.2u   ; as a latch output (0.6/1.2) drives a segment's EN
+XSHM en_m mla_m mlb_m dml_m sae_m VREF cn sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSDM mlb_m cn VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
 XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
 XCWAM mla_m VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
 XCWBM mlb_m VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
@@ -79,23 +82,23 @@ XX12 WLX BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_x VSS VDD VSS tcam16t   
 XX13 WLX BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 13
 XX14 WLX BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 14
 XX15 WLX BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHX EN_IN mla_x mlb_x dml_x sae_x VREF h2 sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
-XSDX mlb_x h2 VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+XEBX EN_IN enbx VDD VSS inv wn=0.6u wp=1.2u   ; row X's own EN drive
+XETX enbx en_x VDD VSS inv wn=0.6u wp=1.2u   ; as XETM
+XSHX en_x mla_x mlb_x dml_x sae_x VREF cn sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSDX mlb_x cn VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
 XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
 XCWAX mla_x VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
 XCWBX mlb_x VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
 XCWDX dml_x VSS cparasitic c=6f ; wire load (est.) DML, runs beside ML_a
-* Averaging: after both rows froze, ML_b of M and X join on CP. The reference side is built the
-* same way, so that the switches' charge and the comparator's kick are common mode: CN joins two
-* copies of the segment's hold cap (H1, H2, each held at VREF by the segment's hold
-* switch in the rows' ml_share) through the same switches at the same instant.
+* Averaging: after both rows froze, ML_b of M and X join on CP. CN is the held reference: both
+* rows' ml_share hold switches, two copies of the segment's hold cap and the two dummy latches'
+* INN on one node, i.e. two copies of the segment's VREFH in parallel (the same hold-switch charge
+* per cap, 2x the segment's hold cap, as C(CP) ~ 2 C(ML_b)).
 XAND1 sae_m sae_x avg VDD VSS and2               ; AVG only once both share devices are off
-XAVM mlb_m avg cp VSS sg13_lv_nmos w=0.5u l=0.13u   ; join: ~2 kOhm, tau ~70 ps on C(ML_b); ~0.4 fF on ML_b
-XAVX mlb_x avg cp VSS sg13_lv_nmos w=0.5u l=0.13u   ; matched to XAVM, one by one
-XAVH1 h1 avg cn VSS sg13_lv_nmos w=0.5u l=0.13u     ; matched to XAVM: same charge and RC on the CN side
-XAVH2 h2 avg cn VSS sg13_lv_nmos w=0.5u l=0.13u     ; matched to XAVM
+XAVM mlb_m avg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; join: small, ~0.2 fF on ML_b; ~4 kOhm, tau ~0.1 ns
+XAVX mlb_x avg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; matched to XAVM, one by one
+XAVD cn avg cn VSS sg13_lv_nmos w=0.3u l=0.13u      ; dummy: gives CN the joins' turn-on charge per cap
 XCWP cp VSS cparasitic c=1f ; wire load (est.) CP, between the rows and the comparator
-XCWN cn VSS cparasitic c=1f ; wire load (est.) CN, as CP
 
 * Comparator clock: AVG and AVG delayed by two slow stages (~0.2 ns: CP within a few mV of the
 * average); falls with AVG, so the comparator resets with EN.
@@ -103,15 +106,13 @@ XD1 avg d1 VDD VSS replica_dly                   ; delay stage 1
 XD2 d1 d2 VDD VSS replica_dly                    ; delay stage 2
 XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives the latch SAE
 
-* Held references H1, H2 (hold switches in the rows' ml_share) and the CP/CN presets, closed
-* while EN and CLK are both low (after the comparator reset).
+* Held reference CN (hold switches in the rows' ml_share) and the CP preset, closed while
+* EN and CLK are both low (after the comparator reset).
 XNH EN_IN clk ghr VDD VSS nor2                   ; preset gate, as ml_share's hold gate
-XCH1 h1 VSS cap_cmim w=3.6u l=3.6u               ; copy of the segment's hold cap (~C(ML_b))
-XCH2 h2 VSS cap_cmim w=3.6u l=3.6u               ; copy, one by one
-XCWH1 h1 VSS cparasitic c=0.5f ; wire load (est.) as the segment's hold node
-XCWH2 h2 VSS cparasitic c=0.5f ; wire load (est.) as the segment's hold node
+XCH1 cn VSS cap_cmim w=3.6u l=3.6u               ; copy of the segment's hold cap
+XCH2 cn VSS cap_cmim w=3.6u l=3.6u               ; copy, one by one: 2x the segment's
+XCWH1 cn VSS cparasitic c=1f ; wire load (est.) two hold nodes' worth
 XMPP VREF ghr cp VSS sg13_lv_nmos w=0.3u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref
-XMPN VREF ghr cn VSS sg13_lv_nmos w=0.3u l=0.13u    ; CN preset, matched to XMPP
 
 * Swap pair: SWAP low: INP = CP, INN = CN; SWAP high: exchanged. Static during a search.
 XISB SWAP swb VDD VSS inv                        ; SWAP complement, unit: 2 gates

@@ -18,7 +18,8 @@
 .include blocks/gates.sp
 .subckt sl_driver KEY SLE W1 W2 SL SLB BL1 BL1B BL2 BL2B VDD VSS
 XKI KEY kb VDD VSS inv                                 ; key input inverter, outside the SLE path
-XCB SLE ckb VDD VSS inv wn=0.6u wp=1.2u                ; local clock phase: drives 6 TG gates (~6 fF)
+XCB SLE ckb VDD VSS inv wn=1.0u wp=2.0u                ; local clock phase: drives 6 TG gates (~6 fF); a slave node's rise
+*                                                        (SL/SLB rising: the miss path) waits for ckb to open the TG's PMOS
 * master: transparent while SLE is low
 XT1 kb m1 ckb SLE VDD VSS tg                           ; master input
 XI1 m1 m2 VDD VSS inv wn=0.9u wp=1.8u                  ; m2 = KEY: the source behind slave A's TG; drives XI1B and the keeper

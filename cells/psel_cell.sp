@@ -17,10 +17,11 @@ XPD2B d2b d2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPU2B d2b d2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XPG2B d2b WL BL2B VSS sg13_lv_nmos w=0.20u l=0.13u
 * AOI22 compare: it drives one nand4 input (~1.5 fF) and the wire to the tree
-XN1 MB SL n1 VSS sg13_lv_nmos w=0.40u l=0.13u        ; 2-stack pull-down, 2x a 0.2 um unit for a small cell
-XN2 n1 d1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XN3 MB SLB n2 VSS sg13_lv_nmos w=0.40u l=0.13u
-XN4 n2 d2 VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XN1 MB SL n1 VSS sg13_lv_nmos w=0.60u l=0.13u        ; 2-stack pull-down: MB's fall heads the miss path into PS_MATCH;
+*                                                      0.6 um: at 0.4 um it took 117 ps from SL at tt
+XN2 n1 d1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XN3 MB SLB n2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XN4 n2 d2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XP1 p1 SL VDD VDD sg13_lv_pmos w=1.00u l=0.13u       ; 2-stack pull-up: MB's rise heads the slow PS_MATCH edge (DR4);
 *                                                      1.0 um: 0.6 um took 84 ps from SL at tt
 XP2 p1 d1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u

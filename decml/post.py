@@ -89,7 +89,7 @@ def energy_figures(waves, case, vdd, bits=64):
     rises, falls = search_edges(waves, vdd, len(searches))
     charge = -integral(t, i_ml, rises[j], rises[j + 1])     # a source's current is negative when it delivers
     idle = -integral(t, i_ml, falls[j - 1] + 0.5e-9, rises[j] - 0.05e-9) / (rises[j] - 0.05e-9 - falls[j - 1] - 0.5e-9)
-    return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": idle * 1e6}
+    return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": abs(idle) * 1e6}
 
 
 def slice_figures(waves, case, vdd):
@@ -113,8 +113,13 @@ def glitch_figures(waves, case, vdd):
     t = signal(waves, "time")
     rises, falls = search_edges(waves, vdd, len(searches))
     r, f = rises[j], falls[j]
-    must_cross(t, signal(waves, "v(miss)"), vdd / 2, True, r, f, "MISS on the one-bit ML_a miss")
-    peak = float(np.max(window(t, signal(waves, "v(match)"), r, f)))
+    # The glitch is judged from the segment's own EN rise: before it, MATCH may still be resetting
+    # from the previous search, which the next segment sees as the end of its last enable.
+    en_up = must_cross(t, signal(waves, "v(en)"), vdd / 2, True, r, f, "the segment's EN")
+    if at(t, signal(waves, "v(match)"), en_up) > vdd / 2:
+        raise MeasureError("MATCH is still high from the previous search when EN rises")
+    must_cross(t, signal(waves, "v(miss)"), vdd / 2, True, en_up, f, "MISS on the one-bit ML_a miss")
+    peak = float(np.max(window(t, signal(waves, "v(match)"), en_up, f)))
     figures = {"enable_glitch_vdd": peak / vdd}
     sae = signal(waves, "v(sae)")
     for k, s in enumerate(searches):

@@ -20,7 +20,9 @@ T_SETUP = 0.6e-9       # key set-up before the SLE rise
 R_SOURCE = "2k"        # bench data sources: a real source impedance into a gate input
 TRIM_STEPS = 8         # two 4-bit binary searches
 TRIM_DT = 42.5e-9      # one trim step: a search cycle and 16 cycles with SLE low for VREF to settle
-TRIM_READ = 1.5e-9     # DECIDE is read this long after the step's SLE rise, before SLE falls
+TRIM_HIGH = 3.0e-9     # SLE high in a trim step: the replica's levels freeze at its SAE, as the word's do;
+                       # the average and the comparator after it may take longer than a search allows
+TRIM_READ = 2.9e-9     # DECIDE is read this long after the step's SLE rise, before SLE falls
 
 
 def ns(t):
@@ -169,16 +171,19 @@ def write_changes(bits, rows, width):
     return w1, w2
 
 
-def sle_source(deck, rises, dummy=True):
+def sle_source(deck, rises, high=T_HIGH, dummy=True):
     points = []
     if dummy:  # one early clock sets the key flops from their power-up state
-        points.append((0.2e-9, 0.6e-9))
-    points += [(r, r + T_HIGH) for r in rises]
+        points.append((0.2e-9, 0.75e-9))
+    points += [(r, r + high) for r in rises]
     changes = []
     for up, down in points:
         changes += [(up, 1), (down, 0)]
     deck.add(f"VSLE sles 0 {pwl(changes, 0)}",
-             "XBSLE sles sle vd 0 buf wn=4u wp=8u     ; SLE clock driver: ~100 flop clock inputs")
+             "XSLE1 sles sle1 vd 0 inv wn=0.5u wp=1u    ; SLE clock driver, taper ~4-5 a stage into ~1.1 pF:",
+             "XSLE2 sle1 sle2 vd 0 inv wn=2u wp=4u      ; 80 key flops at ~12 fF of clock gate each, timing, capture",
+             "XSLE3 sle2 sle3 vd 0 inv wn=8u wp=16u",
+             "XSLE4 sle3 sle vd 0 inv wn=32u wp=64u")
 
 
 def select_source(deck, name, t_on, t_off):
@@ -188,7 +193,7 @@ def select_source(deck, name, t_on, t_off):
 def we_source(deck, slots):
     changes = []
     for t in slots:
-        changes += [(t + 0.2e-9, 1), (t + 0.8e-9, 0)]
+        changes += [(t + 0.1e-9, 1), (t + 0.55e-9, 0)]   # WL falls ~0.15 ns after WE, before the next data
     deck.add(f"VWE wes 0 {pwl(changes, 0)}", "XBWE wes we vd 0 buf")
 
 
@@ -196,10 +201,10 @@ def trim_control(deck, t_first, saves, stop, wrdata):
     """The deck's .control: the trim search in one transient of the trim circuit (trim = 1), then the
     measured run of the whole bench (trim = 0) with the code found."""
     deck.add(".control",
-             "set noprogress", "set wr_singlescale", "set wr_vecnames",
+             "set noprogress", "set wr_singlescale", "set wr_vecnames", "set trim_supply = vd",
              f"let trim_t0 = {t_first + TRIM_READ:.4e}",
              f"let trim_dt = {TRIM_DT:.4e}",
-             f"let trim_stop = {t_first + (TRIM_STEPS - 1) * TRIM_DT + T_HIGH + 0.1e-9:.4e}",
+             f"let trim_stop = {t_first + (TRIM_STEPS - 1) * TRIM_DT + TRIM_HIGH + 0.1e-9:.4e}",
              "save v(decide) v(vd)",
              ".include benches/trim_loop.inc",
              "rusage time",
@@ -219,9 +224,9 @@ def trim_rises(t_first):
     return [t_first + k * TRIM_DT for k in range(TRIM_STEPS)]
 
 
-def timed_columns(deck, bits, width, rises, keys, writes):
+def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH):
     """SLE and the column drivers for one timeline: searches at `rises` with `keys`, writes before."""
-    sle_source(deck, rises)
+    sle_source(deck, rises, high)
     w1, w2 = write_changes(bits, writes, width)
     drivers(deck, bits, key_changes(bits, keys, rises, width), w1, w2)
 
@@ -242,19 +247,19 @@ def word_like(case, source, title):
     common_head(deck, ["blocks/gates.sp", "blocks/sl_driver.sp", "blocks/wl_driver.sp", "blocks/timing.sp",
                        "blocks/ref4.sp", "blocks/replica.sp", "blocks/word.sp", "benches/lib/bank.sp"])
     we_source(deck, [1.0e-9, 2.0e-9, 3.0e-9])
-    select_source(deck, "m", 1.9e-9, 2.95e-9)
-    select_source(deck, "x", 2.9e-9, 3.95e-9)
+    select_source(deck, "m", 1.9e-9, 2.85e-9)
+    select_source(deck, "x", 2.9e-9, 3.85e-9)
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits_b2)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=59   ; the bank's other hold caps on VREF (4 in the word, 1 replica)",
              "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL to the bank's 16 other words",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
-    timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes)
+    timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else",
              "* Searches: the critical word with all 80 columns and its word line")
     timed_columns(deck, bits_all, 80, rises, keys, writes)
-    select_source(deck, "w", 0.9e-9, 1.95e-9)
+    select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
              f"XW wlw {col_nets('', bits_all)} eval sle vref word_out match vddml vd 0 word",
              "XCWOUT word_out 0 cparasitic c=10f            ; wire load (est.) Word_out to the bank's output",
@@ -299,20 +304,20 @@ def slice_bench(case):
     common_head(deck, ["blocks/gates.sp", "blocks/sl_driver.sp", "blocks/wl_driver.sp", "blocks/timing.sp",
                        "blocks/ref4.sp", "blocks/replica.sp", "blocks/segment.sp", "benches/lib/bank.sp"])
     we_source(deck, slots)
-    select_source(deck, "m", slots[n] - 0.1e-9, slots[n] + 0.95e-9)
-    select_source(deck, "x", slots[n + 1] - 0.1e-9, slots[n + 1] + 0.95e-9)
+    select_source(deck, "m", slots[n] - 0.1e-9, slots[n] + 0.85e-9)
+    select_source(deck, "x", slots[n + 1] - 0.1e-9, slots[n + 1] + 0.85e-9)
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              f"XBANK vref eval vd 0 bank_rest nrest={64 - n - 1}",
              "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL across the bank",
-             "XCWSLE sle 0 cparasitic c=130f               ; wire load (est.) the other 64 columns' key flops on SLE",
+             "XCWSLE sle 0 cparasitic c=800f               ; the other 64 columns' key-flop clock gates (~12 fF each) and wire (est.)",
              ".if (trim == 1)",
              "* Trim: the replica on the slice's columns, trim searches with keys[0]")
-    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes)
+    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else", "* Searches: 16 words")
     timed_columns(deck, bits, 16, rises, keys, writes)
     for w in range(n):
-        select_source(deck, f"w{w}", slots[w] - 0.1e-9, slots[w] + 0.95e-9)
+        select_source(deck, f"w{w}", slots[w] - 0.1e-9, slots[w] + 0.85e-9)
         deck.add(f"XWL{w} selw{w} we wl{w} vd 0 wl_driver",
                  f"XCWL{w} wl{w} 0 cparasitic c=128f          ; the word's other 64 cells on its WL: gates and wire (est.)",
                  f"XEN{w} eval vd en{w} vd 0 and2           ; EN0 gate of word {w} (its pre-select taken as matched)",
@@ -343,18 +348,18 @@ def glitch_bench(case):
     common_head(deck, ["blocks/gates.sp", "blocks/sl_driver.sp", "blocks/wl_driver.sp", "blocks/timing.sp",
                        "blocks/ref4.sp", "blocks/replica.sp", "blocks/segment.sp", "benches/lib/bank.sp"])
     we_source(deck, [1.0e-9, 2.0e-9, 3.0e-9])
-    select_source(deck, "m", 1.9e-9, 2.95e-9)
-    select_source(deck, "x", 2.9e-9, 3.95e-9)
+    select_source(deck, "m", 1.9e-9, 2.85e-9)
+    select_source(deck, "x", 2.9e-9, 3.85e-9)
     nxt = " ".join(["0"] * 96)
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=61",
              "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL across the bank",
              ".if (trim == 1)")
-    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes)
+    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else")
     timed_columns(deck, bits, 16, rises, keys, writes)
-    select_source(deck, "w", 0.9e-9, 1.95e-9)
+    select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
              "XCWLW wlw 0 cparasitic c=128f               ; the word's other 64 cells on its WL (est.)",
              "XEN eval vd en vd 0 and2                  ; the segment's EN driver: the word's EN0 gate",

@@ -6,7 +6,7 @@
 * Searches (EN_IN rises 4, 8, 12, 16 ns, high 1.6 ns; VREF and SWAP change 2.5 ns after): VREF = 0.15, 0.32, 0.15, 0.32 VDD;
 * SWAP = 0, 0, 1, 1. DECIDE must read 1, 0, 1, 0.
 * Prints: v_match, v_miss (ML_b of M and X at their SAE 50% rise), v_avg_calc, v_cp (comparator
-* average node at CLK rise), v_cn, v_held (H1 at SAE: the held VREF), t_sae_ps, t_clk_ps (from EN_IN 50%), decide_k, decide_errors.
+* average node at CLK rise), v_cn, v_held (CN at SAE: the held VREF), t_sae_ps, t_clk_ps (from EN_IN 50%), decide_k, decide_errors.
 .include blocks/gates.sp
 .include blocks/replica.sp
 .option method=gear reltol=1e-4
@@ -63,16 +63,13 @@ XR wlm wlx
 + en swap vref decide vddml vdd 0 replica
 XCLD decide 0 cparasitic c=5f ; wire load (est.) DECIDE to the trim FSM
 
-.save v(en) v(decide) v(vdd) v(xr.mlb_m) v(xr.mlb_x) v(xr.sae_m) v(xr.sae_x) v(xr.clk) v(xr.cp) v(xr.cn) v(xr.avg) v(vref) v(xr.h1)
+.save v(en) v(decide) v(vdd) v(xr.mlb_m) v(xr.mlb_x) v(xr.sae_m) v(xr.sae_x) v(xr.clk) v(xr.cp) v(xr.cn) v(xr.avg) v(vref)
 .control
 tran 5p 17.8n
 meas tran vddv find v(vdd) at=1n
 let half = 0.5*vddv
 let k = 1
 let errs = 0
-let want = vector(4)
-let want[0] = 1
-let want[2] = 1
 while k <= 4
   meas tran ten when v(en)=$&half rise=$&k
   meas tran tsm when v(xr.sae_m)=$&half rise=$&k
@@ -82,7 +79,7 @@ while k <= 4
   meas tran vx find v(xr.mlb_x) at=$&tsx
   meas tran vcp find v(xr.cp) at=$&tck
   meas tran vcn find v(xr.cn) at=$&tck
-  meas tran vh1 find v(xr.h1) at=$&tsm
+  meas tran vh1 find v(xr.cn) at=$&tsm
   let tend = ten + 1.75n
   meas tran dmax max v(decide) from=$&ten to=$&tend
   let d = dmax gt half
@@ -98,8 +95,8 @@ while k <= 4
   echo "t_sae_ps_$&k = $&tsae"
   echo "t_clk_ps_$&k = $&tclk"
   echo "decide_$&k = $&d"
-  let kk = k - 1
-  let errs = errs + abs(d - want[kk])
+  let w = k - 2*floor(k/2)
+  let errs = errs + abs(d - w)
   let k = k + 1
 end
 echo "decide_errors = $&errs"

@@ -89,7 +89,7 @@ XLX miss 0 cparasitic c=10f ; wire load (est.) MISS wire plus NOR5 input
 .save @n.xseg.xsh.xmn1.nsg13_lv_nmos[vth]
 
 .control
-tran 2p 20.5n
+tran 10p 20.5n 0 50p
 * figures: levels at the SAE 50% crossing (sep_vdd: full match against the worse one-bit ML_a
 * miss; sep_mlb_vdd: against the ML_b miss), delay EN_IN 50% to MATCH/MISS 50%, glitch, kick, energy
 meas tran vddv find v(vd) at=2n

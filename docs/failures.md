@@ -1,0 +1,69 @@
+# Design failures
+
+Each failure met while building decml, with its cause and fix. Figures are from the schematic
+(first-cut transistors, estimated wire loads) at the corner named, from the run named.
+
+## Issue 4: the whole search path at first-cut transistors
+
+- **Segment unpowered in long instance lines.** A bench node named `vdd` (the name of the supply
+  .param) past about the 98th node of an instance line became a new, unpowered node: ngspice 45
+  reads such a token as a parameter there. It hit the segment (106 nodes), pre-select (102),
+  replica (105) and word lines. Found by helper h2 in its segment bench, reproduced by the lead in
+  /tmp decks of 100 to 150 nodes (a node at position 95 is read right, at 99 wrongly). Fix: the
+  benches' supply node is `vd`, the swap net is `swp`, and the word names its core supply port
+  `VDDC`, so no node past that position is named like a parameter.
+- **Flipped StrongARM latch too slow** (~250 ps SAE to output, tt): the 1 x 0.3 um PMOS pair gives
+  ~65 uA into ~7 fF output nodes. Fix: a double-tail latch whose PMOS pair charges ~2 fF and whose
+  NMOS pair regenerates (blocks/sense_latch.sp).
+- **35 mV kick residue with a 20 fF hold cap:** the share device still conducts at V0, so the
+  latch's kick lands on C(ML_a) + C(ML_b), not C(ML_b) alone. Fix: hold cap matched to
+  C(ML_a) + C(ML_b), ~34 fF (segment unit bench, tt). It costs bank VREF capacitance: see
+  docs/review.md, DR11.
+- **ML_b miss read as a match** (tt) when the share waited for ML_a to pre-discharge: an ML_b miss
+  only has the time after the share to pull ML_b down. Fix: the share starts at EN.
+- **Slow EN buffer** (75-90 ps over two inverters): MP1, MN3, the first t_sense stage and the hold
+  gate now take EN_IN directly.
+- **Undersized SAE buffer** (helper h2b): the first three-inverter buffer took ~40 ps a stage off
+  the slow stack ramp, so SAE came 110 ps after the chain. Fix: tapered sizes.
+- **MATCH glitch of 0.30 VDD at ss_cold** (segment unit bench): an output inverter with a 1.5 um
+  pull-up and a 0.4 um pull-down tripped high and passed the losing side's dip. Fix: a 1 um
+  pull-down, trip near 0.45 VDD; the glitch is 0.02 VDD there.
+- **A regenerating first stage that did not regenerate**: cross-coupled NMOS on the double-tail's
+  first-stage nodes could not overcome the 2 x 0.2 um PMOS pair (~210 ps, no gain). Dropped.
+- **PMOS-input StrongARM slower still (340 ps)**: its cross-coupled PMOS wait for the pair's drains
+  to pass |Vtp|. Dropped in favour of the double-tail latch.
+- **A 96 ps SAE edge from a single inverter** let the latch's tail come on late. Fix: the tapered
+  SAE buffer above.
+- **Key flop too slow** (helper h1, pre-select unit bench): the shared dffp's clock buffers, weak
+  slave gate and Q -> QB -> SL chain took 350 ps from SLE to SL at tt. Fix: sl_driver has its own
+  flop, a master latch and one slave per polarity, each driving its search line through a taper.
+- **Timing replica never reset** (fs_cold): its slave returned only through a 0.15 um keeper and
+  was not reset by the next SLE within 1.2 ns. Fix: reset devices driven by SLE.
+- **A late pre-select miss fired EN0**: with a nand4 -> nor4 tree (4.8 um nor4 PMOS, 0.3 um NMOS)
+  PS_MATCH fell 100 ps after EVAL on a pre-select miss. Fix: a four-stage tree, and EVAL also waits
+  for the miss path.
+- **Timing margin far too large**: a full copy of the tree plus a two-stage EVAL driver gave 240 to
+  300 ps of margin. Fix: the EVAL gate and driver stand in for the tree's last stages.
+- **Search over 1.6 ns at tt with the pre-select in the search path**: SLE -> EVAL was 672 ps at tt
+  and 1073 ps at ss_cold (pre-select unit bench), because the key, the AOI22 and the AND tree all
+  sat between the SLE rise and EVAL. The specification has the pre-select resolve during
+  precharge. Fix: see the issue's closing note and the blocks table (pre-select columns latched
+  while SLE is low; EVAL follows the segment columns' search lines).
+- **Comparator decided on its own kick** (helper h3, replica unit bench): CP was a 5 fF node
+  behind 4 kOhm and took the comparator's kick alone (wrong decision at 28 mV). Fix: the
+  comparator's inputs are the hold caps themselves, with 1 um swap switches.
+- **Held reference lifted 65 mV**: CN was joined through switches to hold caps smaller than
+  C(ML_b); join charge and kick gave a 39 mV error. Fix: CN is the two hold caps, plus a dummy
+  switch for the joins' turn-on charge.
+- **Comparator clock never rose**: delay stages with l = 1 um had ~12 fF of gate each. Fix:
+  l = 0.4 um.
+- **Trim read before the replica decided** (ss_cold): the replica decides ~2.1 ns after the SLE
+  rise; a read at 1.5 ns (the lead's benches) or 2.15 ns (the trim bench) returned code 0. Fix:
+  trim search cycles keep SLE high 3 ns and read DECIDE at 2.9 ns; the replica's levels still
+  freeze at its own SAE.
+- **Replica row overwritten by the next write** (lead, glitch bench): the row select and write
+  enable left WL high ~0.15 ns past the next row's data change, so row M took row X's bit 0 and
+  stored both D1 and D2, and every trim step read a miss. Fix: WE 0.1-0.55 ns into each 1 ns slot,
+  data changes only with WL low.
+- **Trim search with shared drivers gave code 0 at ff_hot** (trim bench, three shared sl_drivers
+  in the trim phase to save time): cause not found. Fix: 16 drivers in both phases.
