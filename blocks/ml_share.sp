@@ -16,11 +16,11 @@
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
 
-* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.4 um), rises
+* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.6 um), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.4u l=0.13u                ; = cell compare NMOS (data side)
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.4u l=0.13u              ; = cell compare NMOS (SL side)
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u                ; = cell compare NMOS (data side)
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u              ; = cell compare NMOS (SL side)
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 
@@ -33,9 +33,9 @@ XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; ML_b reset: small, 
 XNR EN gsh grst VDD VSS nor2 wn=0.15u wp=0.6u              ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
 XIEB EN enb VDD VSS inv wn=1.2u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise
 XNSH FRZ enb gsh VDD VSS nor2 wn=0.3u wp=4u                ; share gate = EN & !FRZ; 4 um stack PMOS opens MN1 ~65 ps after EN
-* t_sense: two stack-limited falls with fast rises between, then a tapered buffer (~255 ps at tt)
+* t_sense: two stack-limited falls with fast rises between, then a tapered buffer (~230 ps at tt)
 XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1
-XCS1 s1 VSS cap_cmim w=0.7u l=0.7u                         ; ~1 fF: trims t_sense to the ML_b-miss separation (~255 ps at tt)
+XCS1 s1 VSS cap_cmim w=0.85u l=0.85u                       ; ~1.3 fF: trims t_sense to the ML_b-miss separation (~230 ps at tt)
 XI2 s1 s2 VDD VSS inv wn=0.3u wp=1.2u                      ; 2x PMOS: fast rise into the second stack stage
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
 XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=1.2u                   ; stack stage 2's load (with its own drains); 2x unit

@@ -3,7 +3,7 @@
 * EVAL & !PS_MATCH marks the word. The pre-select's search lines come from psl_driver latches that
 * are transparent during precharge, so PS_MATCH resolves before SLE rises; the timing block starts
 * EVAL after the segment columns' search lines, and DR4 is a key set-up requirement: a word's
-* PS_MATCH must have settled before EVAL rises. EVAL load per word: 2.6 um NMOS, 1.4 um PMOS gate.
+* PS_MATCH must have settled before EVAL rises. EVAL load per word: 1.8 um NMOS, 0.9 um PMOS gate.
 * Ports grouped by kind, local bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
 .include cells/psel_cell.sp
 .include blocks/gates.sp
@@ -49,11 +49,12 @@ XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: feeds PS_M
 XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: drives the EN0 gate and the tree wire
 XCWT ps_match VSS cparasitic c=3f ; wire load (est.) tree output across 16 cells
 XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the PS_MISS gate
-XEN EVAL ps_match en0b VDD VSS nand2 wn=2.0u wp=0.8u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match is
-*                                                     settled first); skewed for the EVAL rise: 2 um stack, 0.8 um pull-ups
-XEND en0b EN0 VDD VSS inv wn=1.2u wp=5.0u          ; skewed for EN0 rising into two segments' EN_IN (~2 x 7 um gate)
-*                                                     and ~10 fF of wire; the 1.2 um pull-down resets EN0 in precharge
+XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=0.5u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match has
+*                                                     settled); stage effort ~4.6 on the slr-to-EN0 path (blocks/timing.sp);
+*                                                     0.5 um pull-ups: EN0's reset has the precharge
+XEND en0b EN0 VDD VSS inv wn=1.2u wp=4.8u          ; PMOS-heavy for EN0 rising into two segments' EN_IN (~2 x 7 um of
+*                                                     gate) and ~10 fF of wire, ~70 fF
 XCWE EN0 VSS cparasitic c=10f                      ; wire load (est.) EN0 to segments A1 and B1
-XPM EVAL psmb psmissb VDD VSS nand2 wn=0.6u wp=0.6u ; PS_MISS = EVAL & !PS_MATCH; modest, it loads EVAL
-XPMD psmissb PS_MISS VDD VSS inv wn=0.4u wp=1.6u   ; skewed for PS_MISS rising into one NOR5 input
+XPM EVAL psmb psmissb VDD VSS nand2 wn=0.6u wp=0.4u ; PS_MISS = EVAL & !PS_MATCH; small, it loads EVAL
+XPMD psmissb PS_MISS VDD VSS inv wn=0.4u wp=1.6u   ; PMOS-heavy for PS_MISS rising into one NOR5 input (~8 fF)
 .ends preselect

@@ -12,20 +12,17 @@
 * Junction areas: as/ad/ps/pd left at 0, computed by the kit's sg13_lv wrapper.
 .include blocks/gates.sp
 .subckt psl_driver KEY SLE W1 W2 SL SLB BL1 BL1B BL2 BL2B VDD VSS
-XCB SLE ckb VDD VSS inv wn=0.3u wp=0.6u                ; local clock phase: two minimum TGs, nothing timed from SLE here
-XKI KEY kb VDD VSS inv wn=0.3u wp=0.6u                 ; key input inverter: one TG load
-* latch: transparent while SLE is low (ckb high), holds while SLE is high
-XT1 kb l1 ckb SLE VDD VSS tg                           ; input TG, minimum: the key has >= 0.6 ns of set-up
-XI1 l1 l2 VDD VSS inv wn=0.6u wp=1.2u                  ; l2 = KEY; drives the keeper and the two output chains (~5 fF)
+XCB SLE ckb VDD VSS inv wn=0.3u wp=0.6u                ; local clock phase: two TGs, nothing is timed from SLE here
+* latch: transparent while SLE is low (ckb high), holds while SLE is high. The key's set-up sets
+* how early a search must present its key, so the path KEY -> SL/SLB is short: no input inverter,
+* SLB one stage after the latch node l1, SL two.
+XT1 KEY l1 ckb SLE VDD VSS tg wn=1.0u wp=2.0u          ; input TG: l1 = KEY; drives XI1 and XSB (~9 um of gate)
+XI1 l1 l2 VDD VSS inv wn=0.6u wp=1.2u                  ; l2 = !KEY: drives the keeper and XSL (~6 um of gate)
 XI2 l2 l3 VDD VSS inv wn=0.15u wp=0.15u                ; weak keeper
 XT2 l3 l1 SLE ckb VDD VSS tg                           ; feedback TG: closes the loop while SLE is high
-* SL = KEY: two inverters from l2; SLB = !KEY: three, one of them from the latch's own l1 side
-XPA l2 a VDD VSS inv wn=0.6u wp=1.2u                   ; taper ~5 into the SL driver
-XSL a SL VDD VSS inv wn=3.0u wp=6.0u                   ; SL driver: ~40 fF column in ~70 ps 10-90% (tt); the key's
-*                                                        set-up, not the search, waits for it
-XPB l2 b1 VDD VSS inv wn=0.3u wp=0.6u                  ; !KEY, kept off the latch node l1
-XPB2 b1 b VDD VSS inv wn=0.6u wp=1.2u                  ; taper ~5 into the SLB driver
-XSB b SLB VDD VSS inv wn=3.0u wp=6.0u                  ; SLB driver, as XSL
+XSL l2 SL VDD VSS inv wn=2.0u wp=4.0u                  ; SL = KEY: ~40 fF column in 120 ps 10-90% (tt); set-up only
+XSB l1 SLB VDD VSS inv wn=2.0u wp=4.0u                 ; SLB = !KEY, straight off the latch node: two stages
+*                                                        (0.5/1 um, then this) took 70 ps more at tt
 * write bit lines, static, as sl_driver
 XB1B W1 BL1B VDD VSS inv wn=0.6u wp=1.2u               ; write bit line BL1B = !W1: 15 fF, edges only need to fit a 1 ns write
 XB1 BL1B BL1 VDD VSS inv wn=0.6u wp=1.2u               ; BL1 = W1

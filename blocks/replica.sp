@@ -109,8 +109,8 @@ XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives 
 * Held reference CN (hold switches in the rows' ml_share) and the CP preset, closed while
 * EN and CLK are both low (after the comparator reset).
 XNH EN_IN clk ghr VDD VSS nor2                   ; preset gate, as ml_share's hold gate
-XCH1 cn VSS cap_cmim w=3.6u l=3.6u               ; copy of the segment's hold cap
-XCH2 cn VSS cap_cmim w=3.6u l=3.6u               ; copy, one by one: 2x the segment's
+XCH1 cn VSS cap_cmim w=5.1u l=5.1u               ; copy of the segment's hold cap (~39 fF)
+XCH2 cn VSS cap_cmim w=5.1u l=5.1u               ; copy, one by one: 2x the segment's
 XCWH1 cn VSS cparasitic c=1f ; wire load (est.) two hold nodes' worth
 XMPP VREF ghr cp VSS sg13_lv_nmos w=0.3u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref
 

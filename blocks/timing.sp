@@ -26,13 +26,16 @@ XI2 m2 m3 VDD VSS inv wn=0.15u wp=0.15u                ; load: master keeper on 
 XT3 m2 sa SLE ckb VDD VSS tg wn=0.9u wp=1.8u           ; as XT3A
 XKA oa ka VDD VSS inv wn=0.15u wp=0.15u                ; as XKA, the slave keeper
 XT4 ka sa ckb SLE VDD VSS tg                           ; as XT4A
-XRS sa SLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; reset high while SLE is low (the keeper alone is too slow);
-*                                                        off at the SLE rise: a brief fight that only delays RF
-XOA sa oa VDD VSS inv wn=1.5u wp=3.0u                  ; as XOA
-XSL oa slf VDD VSS inv wn=4.0u wp=8.0u                 ; as XSL: slf falls as a turning-off search line does
-XGF VSS slf VSS VSS sg13_lv_nmos w=7.2u l=0.13u        ; load: 18 rows of 0.4 um compare gates (tcam16t XMS1)
+XRS sa SLE VDD VDD sg13_lv_pmos w=0.8u l=0.13u         ; reset high while SLE is low, against the keeper's 0.15 um NMOS:
+*                                                        0.3 um took > 0.6 ns (ss_cold); off at the SLE rise, a brief
+*                                                        fight that only delays RF
+XOA sa oa VDD VSS inv wn=1.0u wp=2.0u                  ; as XOA
+XSL oa slf VDD VSS inv wn=2.5u wp=5.0u                 ; as XSL: slf falls as a turning-off search line does
+XGF VSS slf VSS VSS sg13_lv_nmos w=4.2u l=0.13u        ; load: 18 rows of 0.4 um compare gates (tcam16t XMS1), less
+*                                                        the 3 um of XFI's gates that stand in for 7 of them
 XCWF slf VSS cparasitic c=9f ; wire load (est.) 18 rows x 0.5 fF
-XFI slf slfb VDD VSS inv wn=0.3u wp=0.6u               ; RF's done flag, rising; its delay adds to RF's margin
+XFI slf slfb VDD VSS inv wn=0.6u wp=2.4u               ; RF's done flag, skewed for its rise into the nand3; its delay adds
+*                                                        to RF's margin
 * ---- RR: SL rising (slave node sb rises through the TG's PMOS once ckb falls)
 XJ1 VSS q2 VDD VSS inv wn=0.9u wp=1.8u                 ; as sl_driver XI1B, output held 1
 XJ1B q2 q4 VDD VSS inv wn=0.9u wp=1.8u                 ; load: as XI1B's own input load on m4
@@ -42,17 +45,25 @@ XKB ob kbb VDD VSS inv wn=0.15u wp=0.15u               ; as XKB
 XU4 kbb sb ckb SLE VDD VSS tg                          ; as XT4B
 XRT sb ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; reset low while SLE is low; off as ckb falls, when the TG's
 *                                                        PMOS opens: a fight that only delays RR
-XOB sb ob VDD VSS inv wn=1.5u wp=3.0u                  ; as XOB
-XSB ob slr VDD VSS inv wn=4.0u wp=8.0u                 ; as XSB: slr rises as a turning-on search line does
-XGR VSS slr VSS VSS sg13_lv_nmos w=7.2u l=0.13u        ; load: 18 rows of 0.4 um compare gates (tcam16t XMS2)
+XOB sb ob VDD VSS inv wn=1.0u wp=2.0u                  ; as XOB
+XSB ob slr VDD VSS inv wn=2.5u wp=5.0u                 ; as XSB: slr rises as a turning-on search line does
+XGR VSS slr VSS VSS sg13_lv_nmos w=1.3u l=0.13u        ; load: 18 rows of 0.4 um compare gates (tcam16t XMS2), less
+*                                                        the 5.9 um of nand3 input (XG1, XG4) that stand in for 15 of them
 XCWR slr VSS cparasitic c=9f ; wire load (est.) 18 rows x 0.5 fF
-XRI slr slrb VDD VSS inv wn=0.3u wp=0.6u               ; load: matches XFI on slf (RR's flag is slr itself)
-* ---- EVAL gate (nand3: SLE & RR & RF) and driver: the margin over the real far-end search line
-XG1 evb slr VDD VDD sg13_lv_pmos w=0.9u l=0.13u        ; nand3 pull-ups
+* ---- EVAL gate (nand3: SLE & RR & RF) and driver: the margin over the real far-end search line.
+* Sized as one path with the pre-select's EN0 gate (slr -> nand3 -> EVAL across 17 words -> nand2
+* -> EN0 into two segments' EN_IN), rising edges favoured (the falling ones reset in precharge).
+* The nand3's inputs and XFI are counted in the replica columns' load (XGR, XGF are cut to match).
+XG1 evb slr VDD VDD sg13_lv_pmos w=0.9u l=0.13u        ; nand3 pull-ups on the replica flags: minimum useful, they load them
 XG2 evb slfb VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-XG3 evb SLE VDD VDD sg13_lv_pmos w=0.9u l=0.13u        ; EVAL falls with SLE at once
-XG4 evb slr g1 VSS sg13_lv_nmos w=2.0u l=0.13u         ; 3-stack pull-down; the replicas, last to arrive, at the
-XG5 g1 slfb g2 VSS sg13_lv_nmos w=2.0u l=0.13u         ;   output end; SLE at the foot has long settled
-XG6 g2 SLE VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XED evb EVAL VDD VSS inv wn=5.0u wp=10.0u              ; EVAL driver: 17 rows of EN gating (~60 um of gates) and ~40 fF wire
+XG3 evb SLE VDD VDD sg13_lv_pmos w=2.0u l=0.13u        ; EVAL falls with SLE: the pre-select's latches open then and EN0
+*                                                        must be low before a new key moves PS_MATCH; 0.9 um took ~0.5 ns
+*                                                        at ss_cold
+XG4 evb slr g1 VSS sg13_lv_nmos w=5.0u l=0.13u         ; 3-stack pull-down; the replicas, last to arrive, at the
+XG5 g1 slfb g2 VSS sg13_lv_nmos w=5.0u l=0.13u         ;   output end; SLE at the foot has long settled
+XG6 g2 SLE VSS VSS sg13_lv_nmos w=5.0u l=0.13u         ; 5 um: the gates stand in for column load, so the nand3 can be
+*                                                        wide (2.4 um took 63 ps into XED at tt)
+XED evb EVAL VDD VSS inv wn=4.0u wp=16.0u              ; EVAL driver, PMOS-heavy for the rise: 17 words' EN gating (~46 um
+*                                                        of gate) and ~40 fF of wire, ~150 fF; 4 um NMOS: EVAL falls
+*                                                        <= ~0.3 ns after SLE (3 um took 0.41 ns at ss_cold)
 .ends timing

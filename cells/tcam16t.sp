@@ -20,12 +20,15 @@ XPD2B d2b d2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPU2B d2b d2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XPG2B d2b WL BL2B VSS sg13_lv_nmos w=0.20u l=0.13u
 * Compare stacks: the data-gated device sits on ML, so ML sees only its drain; the SL-gated device
-* sits on DML. W = 0.4 um each: a one-bit miss must discharge ML_a and ML_b (~30 fF) in the sense
-* window (DR9); the stack's mid node is precharged or discharged by the data device, not by SL.
-XMD1 ML d1 x1 VSS sg13_lv_nmos w=0.40u l=0.13u       ; data D1, top of stack 1
-XMS1 x1 SL DML VSS sg13_lv_nmos w=0.40u l=0.13u      ; search line SL, foot of stack 1
-XMD2 ML d2 x2 VSS sg13_lv_nmos w=0.40u l=0.13u       ; data D2, top of stack 2
-XMS2 x2 SLB DML VSS sg13_lv_nmos w=0.40u l=0.13u     ; search line SLB, foot of stack 2
+* sits on DML. W = 0.6 um each (0.4 um first cut): a one-bit miss must discharge ML_a and ML_b
+* (~40 fF) in the sense window (DR9); 0.6 um cut t_sense ~30 ps at tt for the same separation and,
+* with more drain on the 10 ML_b cells than the 6 ML_a ones, brought V0 from 0.38 to 0.36 VDD.
+* Cost: +0.8 um of W in the four compare devices, ~+0.9 um2 if the stacks cannot fold into the
+* 4.5 um height (over the 16 um2 budget: open). The mid node is set by the data device, not by SL.
+XMD1 ML d1 x1 VSS sg13_lv_nmos w=0.60u l=0.13u       ; data D1 (0.6 um: t_sense, V0), top of stack 1
+XMS1 x1 SL DML VSS sg13_lv_nmos w=0.60u l=0.13u      ; search line SL, foot of stack 1
+XMD2 ML d2 x2 VSS sg13_lv_nmos w=0.60u l=0.13u       ; data D2, top of stack 2
+XMS2 x2 SLB DML VSS sg13_lv_nmos w=0.60u l=0.13u     ; search line SLB, foot of stack 2
 * Estimated wire loads of one cell pitch (~3.5 um wide, ~4.5 um tall)
 XCWML ML VSS cparasitic c=1f      ; wire load (est.) match line across one cell
 XCWWL WL VSS cparasitic c=1f      ; wire load (est.) word line across one cell

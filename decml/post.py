@@ -46,7 +46,7 @@ def word_figures(waves, case, vdd):
     ps, ev = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(eval)")
     rises, falls = search_edges(waves, vdd, len(searches))
     errors, misses, margins, eval_margins, search_time = 0, [], [], [], None
-    for s, r, f in zip(searches, rises, falls):
+    for k, (s, r, f) in enumerate(zip(searches, rises, falls)):
         low = float(np.min(window(t, word_out, r, f)))
         if s["match"] and low < vdd / 2:
             errors += 1
@@ -64,7 +64,8 @@ def word_figures(waves, case, vdd):
         if s["match"]:
             ups = [cross(t, sig, vdd / 2, True, r, f) for sig in (a2, b2)]
             margins.append(f - max(ups) if None not in ups else -math.inf)
-        ps_up = cross(t, ps, vdd / 2, True, r, f)
+        # the pre-select resolves during precharge: its key arrives after the previous SLE fall
+        ps_up = cross(t, ps, vdd / 2, True, falls[k - 1] if k else r - 0.8e-9, f)
         if ps_up is not None:
             eval_margins.append(must_cross(t, ev, vdd / 2, True, r, f, "EVAL") - ps_up)
     if search_time is None:
@@ -92,17 +93,20 @@ def energy_figures(waves, case, vdd, bits=64):
     return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": abs(idle) * 1e6}
 
 
-def slice_figures(waves, case, vdd):
+def slice_figures(waves, case, vdd, settle=50e-12):
+    """Wrong match-vector bits: each word's latch is read just before the SLE fall, as a capture
+    would take it; a word whose MATCH and MISS agree (neither or both high) counts as wrong."""
     keys, expected = case["keys"], case["expected"]
     t = signal(waves, "time")
     rises, falls = search_edges(waves, vdd, len(keys))
     errors, misses = 0, []
-    for j, (r, f) in enumerate(zip(rises, falls)):
+    for j, f in enumerate(falls):
         for w, want in enumerate(expected[j]):
-            got = float(np.max(window(t, signal(waves, f"v(match{w})"), r, f))) > vdd / 2
-            if got != bool(want):
+            hit = at(t, signal(waves, f"v(match{w})"), f - settle) > vdd / 2
+            miss = at(t, signal(waves, f"v(miss{w})"), f - settle) > vdd / 2
+            if hit == miss or hit != bool(want):
                 errors += 1
-                misses.append(f"search {j} word {w}: MATCH {int(got)}, expected {want}")
+                misses.append(f"search {j} word {w}: MATCH {int(hit)} MISS {int(miss)}, expected match {want}")
     return {"match_errors": errors}, misses
 
 

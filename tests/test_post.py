@@ -72,6 +72,12 @@ def test_energy_known_charge_and_sign():
 
 def test_slice_counts_wrong_bits():
     case = {"keys": ["k0", "k1"], "expected": [[1, 0], [0, 0]]}
-    waves = {"time": T, "v(sle)": sle(), "v(match0)": pulse(1.5e-9, 2.6e-9), "v(match1)": pulse(4e-9, 5e-9)}
+    waves = {"time": T, "v(sle)": sle(),
+             "v(match0)": pulse(1.5e-9, 2.7e-9), "v(miss0)": pulse(4e-9, 5.2e-9),
+             "v(match1)": pulse(4e-9, 5.2e-9), "v(miss1)": pulse(1.5e-9, 2.7e-9)}
     figures, misses = post.slice_figures(waves, case, VDD)
     assert figures["match_errors"] == 1 and "search 1 word 1" in misses[0]
+    # a latch that never decides is wrong whatever was expected
+    waves["v(miss0)"] = 0 * T
+    figures, misses = post.slice_figures(waves, case, VDD)
+    assert figures["match_errors"] == 2

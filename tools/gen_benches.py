@@ -135,14 +135,17 @@ def common_head(deck, includes):
              "XREN eval vd ren vd 0 and2            ; the replica's EN gate, as a word's EN0 gate")
 
 
-def drivers(deck, bits, changes_key, changes_w1, changes_w2, start=0):
-    """One sl_driver a column, its KEY, W1 and W2 from PWL sources through a source impedance."""
+def drivers(deck, bits, changes_key, changes_w1, changes_w2, psel=()):
+    """One driver a column (psl_driver on the pre-select columns, whose key latch is transparent
+    while SLE is low; sl_driver with its key flop elsewhere), KEY, W1 and W2 from PWL sources
+    through a source impedance."""
     for b in bits:
+        cell = "psl_driver" if b in psel else "sl_driver"
         k, w1, w2 = changes_key[b], changes_w1[b], changes_w2[b]
         deck.add(f"VK{b} ks{b} 0 {pwl(k, 0)}", f"RK{b} ks{b} k{b} {R_SOURCE}",
                  f"VWA{b} was{b} 0 {pwl(w1, 0)}", f"RWA{b} was{b} wa{b} {R_SOURCE}",
                  f"VWB{b} wbs{b} 0 {pwl(w2, 0)}", f"RWB{b} wbs{b} wb{b} {R_SOURCE}",
-                 f"XSD{b} k{b} sle wa{b} wb{b} sl_{b} slb_{b} bl1_{b} bl1b_{b} bl2_{b} bl2b_{b} vd 0 sl_driver")
+                 f"XSD{b} k{b} sle wa{b} wb{b} sl_{b} slb_{b} bl1_{b} bl1b_{b} bl2_{b} bl2b_{b} vd 0 {cell}")
 
 
 def search_times(n, first):
@@ -180,10 +183,10 @@ def sle_source(deck, rises, high=T_HIGH, dummy=True):
     for up, down in points:
         changes += [(up, 1), (down, 0)]
     deck.add(f"VSLE sles 0 {pwl(changes, 0)}",
-             "XSLE1 sles sle1 vd 0 inv wn=0.5u wp=1u    ; SLE clock driver, taper ~4-5 a stage into ~1.1 pF:",
-             "XSLE2 sle1 sle2 vd 0 inv wn=2u wp=4u      ; 80 key flops at ~12 fF of clock gate each, timing, capture",
-             "XSLE3 sle2 sle3 vd 0 inv wn=8u wp=16u",
-             "XSLE4 sle3 sle vd 0 inv wn=32u wp=64u")
+             "XSLE1 sles sle1 vd 0 inv wn=1u wp=2u      ; SLE clock driver, taper ~4 a stage into ~2 pF:",
+             "XSLE2 sle1 sle2 vd 0 inv wn=4u wp=8u      ; 80 key flops' and latches' clock gates, timing, capture",
+             "XSLE3 sle2 sle3 vd 0 inv wn=16u wp=32u",
+             "XSLE4 sle3 sle vd 0 inv wn=64u wp=128u")
 
 
 def select_source(deck, name, t_on, t_off):
@@ -194,7 +197,11 @@ def we_source(deck, slots):
     changes = []
     for t in slots:
         changes += [(t + 0.1e-9, 1), (t + 0.55e-9, 0)]   # WL falls ~0.15 ns after WE, before the next data
-    deck.add(f"VWE wes 0 {pwl(changes, 0)}", "XBWE wes we vd 0 buf")
+    deck.add(f"VWE wes 0 {pwl(changes, 0)}",
+             "XWE1 wes we1 vd 0 inv wn=0.5u wp=1u        ; WE driver, taper ~4: up to 18 word-line drivers' nand2 inputs",
+             "XWE2 we1 we2 vd 0 inv wn=2u wp=4u          ; (~4 um of gate each, ~100 fF in all)",
+             "XWE3 we2 we3 vd 0 inv wn=4u wp=8u",
+             "XWE4 we3 we vd 0 inv wn=8u wp=16u")
 
 
 def trim_control(deck, t_first, saves, stop, wrdata):
@@ -224,11 +231,11 @@ def trim_rises(t_first):
     return [t_first + k * TRIM_DT for k in range(TRIM_STEPS)]
 
 
-def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH):
+def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=()):
     """SLE and the column drivers for one timeline: searches at `rises` with `keys`, writes before."""
     sle_source(deck, rises, high)
     w1, w2 = write_changes(bits, writes, width)
-    drivers(deck, bits, key_changes(bits, keys, rises, width), w1, w2)
+    drivers(deck, bits, key_changes(bits, keys, rises, width), w1, w2, psel)
 
 
 # ---------------------------------------------------------------- the word and energy benches
@@ -244,8 +251,9 @@ def word_like(case, source, title):
     x_row = tcam.flip(m_row, 0)
     writes = [(0.9e-9, stored, 0), (1.9e-9, m_row, 0), (2.9e-9, x_row, 0)]
     deck = Deck(title, source)
-    common_head(deck, ["blocks/gates.sp", "blocks/sl_driver.sp", "blocks/wl_driver.sp", "blocks/timing.sp",
-                       "blocks/ref4.sp", "blocks/replica.sp", "blocks/word.sp", "benches/lib/bank.sp"])
+    common_head(deck, ["blocks/gates.sp", "blocks/sl_driver.sp", "blocks/psl_driver.sp", "blocks/wl_driver.sp",
+                       "blocks/timing.sp", "blocks/ref4.sp", "blocks/replica.sp", "blocks/word.sp",
+                       "benches/lib/bank.sp"])
     we_source(deck, [1.0e-9, 2.0e-9, 3.0e-9])
     select_source(deck, "m", 1.9e-9, 2.85e-9)
     select_source(deck, "x", 2.9e-9, 3.85e-9)
@@ -258,7 +266,7 @@ def word_like(case, source, title):
     timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else",
              "* Searches: the critical word with all 80 columns and its word line")
-    timed_columns(deck, bits_all, 80, rises, keys, writes)
+    timed_columns(deck, bits_all, 80, rises, keys, writes, psel=range(64, 80))
     select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
              f"XW wlw {col_nets('', bits_all)} eval sle vref word_out match vddml vd 0 word",
@@ -310,7 +318,7 @@ def slice_bench(case):
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              f"XBANK vref eval vd 0 bank_rest nrest={64 - n - 1}",
              "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL across the bank",
-             "XCWSLE sle 0 cparasitic c=800f               ; the other 64 columns' key-flop clock gates (~12 fF each) and wire (est.)",
+             "XCWSLE sle 0 cparasitic c=1500f              ; the other 64 columns' key-flop clock gates (~20 fF each) and wire (est.)",
              ".if (trim == 1)",
              "* Trim: the replica on the slice's columns, trim searches with keys[0]")
     timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)

@@ -11,8 +11,9 @@
 * wl_driver loaded as 80 cells; EVAL carries the EN gating of 16 more words and 40 fF of wire, EN0
 * two segments' EN_IN gates (~7 um each), PS_MISS a NOR5 input.
 * Stored (bit 15..0): 010101010X010101  (bit 6 don't care).
-* Searches, SLE rising at 1.5, 4.0, 6.5, 9.0 ns (cycle 2.5 ns, high 1.25 ns); every key changes
-* 0.6 ns before its SLE rise: S1 every cared bit flipped (pre-select miss); S2 full match, 15
+* Searches, SLE's source rising at 1.5, 4.0, 6.5, 9.0 ns (cycle 2.5 ns, high 1.25 ns); every key
+* source changes 0.3 ns before it, which is 0.6 ns before SLE itself at tt (the clock driver takes
+* 0.38 ns, the key's buf 0.08 ns; less at ff_hot, more at the slow corners; key_setup_ps prints it): S1 every cared bit flipped (pre-select miss); S2 full match, 15
 * columns turn from mismatch to match; S3 bit 3 miss; S4 full match again, bit 3 alone turning.
 * The don't-care key toggles; the segment column's key toggles every search, so one of sls/slbs
 * rises and the other falls each time.
@@ -20,8 +21,11 @@
 * crossing and the segment column's later SL/SLB 50% crossing), sl_margin_ps (the same over the
 * search line alone), ps_setup_ps (SLE 50% rise minus the last PS_MATCH crossing: > 0 when the
 * pre-select settles in precharge), t_sle_to_eval_ps and t_sle_to_en0_ps (S2 and S4),
-* ps_miss_on_match_vdd (S2, S4), en0_on_miss_vdd (S1, S3), search_ok (EN0 up on S2 and S4,
-* PS_MISS up on S1 and S3), meas_ok (every measure ran) and sl_edge_ps (pre-select column 3).
+* ps_miss_on_match_vdd (S2, S4) and en0_on_miss_vdd (S1, S3) from the SLE rise to 2.2 ns after it, search_ok (EN0 up on S2 and S4,
+* PS_MISS up on S1 and S3), meas_ok (every measure ran), sl_edge_ps (pre-select column 3),
+* key_setup_ps (SLE 50% rise minus the key's 50% edge at column 3, S3), t_key_to_ps_match_ps (key
+* 50% at column 3 to the last PS_MATCH crossing, worst of S2..S4) and t_sle_fall_to_eval_ps
+* (SLE 50% fall to EVAL 50% fall, S2: how soon after SLE falls a new pre-select key may arrive).
 .include blocks/gates.sp
 .include blocks/sl_driver.sp
 .include blocks/psl_driver.sp
@@ -48,7 +52,7 @@ XWLG 0 wl 0 0 sg13_lv_nmos w=51.2u l=0.13u          ; load: 64 more cells x 4 ac
 XCWL wl 0 cparasitic c=64f ; wire load (est.) word line over 64 more cells
 
 * pre-select column 0: stored 1
-VK0 k0s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK0 k0s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK0 k0s k0 vd 0 buf
 VW1_0 w1_0s 0 0
 XBW1_0 w1_0s w1_0 vd 0 buf
@@ -70,7 +74,7 @@ XCbl2_0 bl2_0 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_0 bl2b_0 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_0 bl2b_0 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 1: stored 0
-VK1 k1s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK1 k1s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK1 k1s k1 vd 0 buf
 VW1_1 w1_1s 0 {vdd}
 XBW1_1 w1_1s w1_1 vd 0 buf
@@ -92,7 +96,7 @@ XCbl2_1 bl2_1 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_1 bl2b_1 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_1 bl2b_1 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 2: stored 1
-VK2 k2s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK2 k2s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK2 k2s k2 vd 0 buf
 VW1_2 w1_2s 0 0
 XBW1_2 w1_2s w1_2 vd 0 buf
@@ -114,7 +118,7 @@ XCbl2_2 bl2_2 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_2 bl2b_2 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_2 bl2b_2 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 3: stored 0
-VK3 k3s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0 5.90n 0 5.94n {vdd} 8.40n {vdd} 8.44n 0)
+VK3 k3s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0 6.20n 0 6.24n {vdd} 8.70n {vdd} 8.74n 0)
 XBK3 k3s k3 vd 0 buf
 VW1_3 w1_3s 0 {vdd}
 XBW1_3 w1_3s w1_3 vd 0 buf
@@ -136,7 +140,7 @@ XCbl2_3 bl2_3 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_3 bl2b_3 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_3 bl2b_3 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 4: stored 1
-VK4 k4s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK4 k4s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK4 k4s k4 vd 0 buf
 VW1_4 w1_4s 0 0
 XBW1_4 w1_4s w1_4 vd 0 buf
@@ -158,7 +162,7 @@ XCbl2_4 bl2_4 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_4 bl2b_4 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_4 bl2b_4 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 5: stored 0
-VK5 k5s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK5 k5s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK5 k5s k5 vd 0 buf
 VW1_5 w1_5s 0 {vdd}
 XBW1_5 w1_5s w1_5 vd 0 buf
@@ -180,7 +184,7 @@ XCbl2_5 bl2_5 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_5 bl2b_5 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_5 bl2b_5 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 6: stored X
-VK6 k6s 0 PWL(0 0 3.40n 0 3.44n {vdd} 5.90n {vdd} 5.94n 0 8.40n 0 8.44n {vdd})
+VK6 k6s 0 PWL(0 0 3.70n 0 3.74n {vdd} 6.20n {vdd} 6.24n 0 8.70n 0 8.74n {vdd})
 XBK6 k6s k6 vd 0 buf
 VW1_6 w1_6s 0 0
 XBW1_6 w1_6s w1_6 vd 0 buf
@@ -202,7 +206,7 @@ XCbl2_6 bl2_6 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_6 bl2b_6 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_6 bl2b_6 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 7: stored 0
-VK7 k7s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK7 k7s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK7 k7s k7 vd 0 buf
 VW1_7 w1_7s 0 {vdd}
 XBW1_7 w1_7s w1_7 vd 0 buf
@@ -224,7 +228,7 @@ XCbl2_7 bl2_7 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_7 bl2b_7 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_7 bl2b_7 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 8: stored 1
-VK8 k8s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK8 k8s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK8 k8s k8 vd 0 buf
 VW1_8 w1_8s 0 0
 XBW1_8 w1_8s w1_8 vd 0 buf
@@ -246,7 +250,7 @@ XCbl2_8 bl2_8 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_8 bl2b_8 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_8 bl2b_8 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 9: stored 0
-VK9 k9s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK9 k9s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK9 k9s k9 vd 0 buf
 VW1_9 w1_9s 0 {vdd}
 XBW1_9 w1_9s w1_9 vd 0 buf
@@ -268,7 +272,7 @@ XCbl2_9 bl2_9 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_9 bl2b_9 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_9 bl2b_9 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 10: stored 1
-VK10 k10s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK10 k10s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK10 k10s k10 vd 0 buf
 VW1_10 w1_10s 0 0
 XBW1_10 w1_10s w1_10 vd 0 buf
@@ -290,7 +294,7 @@ XCbl2_10 bl2_10 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_10 bl2b_10 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_10 bl2b_10 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 11: stored 0
-VK11 k11s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK11 k11s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK11 k11s k11 vd 0 buf
 VW1_11 w1_11s 0 {vdd}
 XBW1_11 w1_11s w1_11 vd 0 buf
@@ -312,7 +316,7 @@ XCbl2_11 bl2_11 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_11 bl2b_11 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_11 bl2b_11 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 12: stored 1
-VK12 k12s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK12 k12s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK12 k12s k12 vd 0 buf
 VW1_12 w1_12s 0 0
 XBW1_12 w1_12s w1_12 vd 0 buf
@@ -334,7 +338,7 @@ XCbl2_12 bl2_12 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_12 bl2b_12 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_12 bl2b_12 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 13: stored 0
-VK13 k13s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK13 k13s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK13 k13s k13 vd 0 buf
 VW1_13 w1_13s 0 {vdd}
 XBW1_13 w1_13s w1_13 vd 0 buf
@@ -356,7 +360,7 @@ XCbl2_13 bl2_13 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_13 bl2b_13 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_13 bl2b_13 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 14: stored 1
-VK14 k14s 0 PWL(0 0 3.40n 0 3.44n {vdd})
+VK14 k14s 0 PWL(0 0 3.70n 0 3.74n {vdd})
 XBK14 k14s k14 vd 0 buf
 VW1_14 w1_14s 0 0
 XBW1_14 w1_14s w1_14 vd 0 buf
@@ -378,7 +382,7 @@ XCbl2_14 bl2_14 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_14 bl2b_14 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_14 bl2b_14 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * pre-select column 15: stored 0
-VK15 k15s 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0)
+VK15 k15s 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0)
 XBK15 k15s k15 vd 0 buf
 VW1_15 w1_15s 0 {vdd}
 XBW1_15 w1_15s w1_15 vd 0 buf
@@ -400,7 +404,7 @@ XCbl2_15 bl2_15 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 XLbl2b_15 bl2b_15 0 0 0 sg13_lv_nmos w=3.4u l=0.13u     ; load: 17 rows of 0.2 um access-gate junctions
 XCbl2b_15 bl2b_15 0 cparasitic c=8.5f ; wire load (est.) 17 rows x 0.5 fF
 * segment column (sl_driver): key toggles every search, 0.6 ns before the SLE rise
-VKS kss 0 PWL(0 {vdd} 3.40n {vdd} 3.44n 0 5.90n 0 5.94n {vdd} 8.40n {vdd} 8.44n 0)
+VKS kss 0 PWL(0 {vdd} 3.70n {vdd} 3.74n 0 6.20n 0 6.24n {vdd} 8.70n {vdd} 8.74n 0)
 XBKS kss ks vd 0 buf
 XSDS ks sle 0 0 sls slbs bls1 bls1b bls2 bls2b vd 0 sl_driver
 XLsls 0 sls 0 0 sg13_lv_nmos w=7.2u l=0.13u       ; load: 18 rows of 0.4 um compare gates (tcam16t XMS1/XMS2)
@@ -426,8 +430,8 @@ XPS wl
 + eval en0 ps_miss vd 0 preselect
 XTM sle eval vd 0 timing
 * loads
-XEVN 0 eval 0 0 sg13_lv_nmos w=41.6u l=0.13u         ; load: 16 more words' EN0 (2.0 um) and PS_MISS (0.6 um) nand2 NMOS gates
-XEVP vd eval vd vd sg13_lv_pmos w=22.4u l=0.13u      ; load: their PMOS gates (0.8 + 0.6 um)
+XEVN 0 eval 0 0 sg13_lv_nmos w=28.8u l=0.13u         ; load: 16 more words' EN0 (1.2 um) and PS_MISS (0.6 um) nand2 NMOS gates
+XEVP vd eval vd vd sg13_lv_pmos w=14.4u l=0.13u      ; load: their PMOS gates (0.5 + 0.4 um)
 XCEV eval 0 cparasitic c=40f ; wire load (est.) EVAL over 17 rows
 XLE1N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment A1's EN_IN, NMOS gates (MN3 2 um and logic)
 XLE1P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u        ; load: its PMOS gates (MP1 0.8 um and logic)
@@ -435,7 +439,7 @@ XLE2N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment B1's EN_IN, 
 XLE2P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u
 XLPM ps_miss pml vd 0 inv wn=0.3u wp=3.0u           ; load: one NOR5 input (0.3 um NMOS, 5 x 0.6 um PMOS)
 
-.save v(vd) v(sle) v(xps.ps_match) v(eval) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs)
+.save v(vd) v(sle) v(xps.ps_match) v(eval) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3)
 .control
 tran 10p 11.2n 0 50p
 meas tran vdm find v(vd) at=1n
@@ -445,6 +449,7 @@ let v90 = 0.9 * vdm
 let em = 1
 let sm = 1
 let psu = 1
+let kps = 0
 let tev = 0
 let ten = 0
 let pmm = 0
@@ -454,21 +459,24 @@ let mok = 1
 * S2, S3, S4: margins of EVAL over the pre-select and the segment column's search lines
 foreach ts 4.0 6.5 9.0
   let t0 = $ts * 1e-9
-  let tk = t0 - 0.7e-9
+  let tk = t0 - 0.4e-9
   let t1 = t0 + 1.2e-9
   let tsle = -1
   let tev1 = -1
   let tsl = -1
   let tslb = -1
   let tpm = -1
+  let tkk = -1
+  meas tran tkk when v(k3)=$&vh cross=1 from=$&tk
   meas tran tsle when v(sle)=$&vh rise=1 from=$&t0
   meas tran tev1 when v(eval)=$&vh rise=1 from=$&t0
   meas tran tsl when v(sls)=$&vh cross=1 from=$&t0
   meas tran tslb when v(slbs)=$&vh cross=1 from=$&t0
   meas tran tpm when v(xps.ps_match)=$&vh cross=last from=$&tk to=$&t1
-  if (tsle < 0) | (tev1 < 0) | (tsl < 0) | (tslb < 0) | (tpm < 0)
+  if (tsle < 0) | (tev1 < 0) | (tsl < 0) | (tslb < 0) | (tpm < 0) | (tkk < 0)
     let mok = 0
   end
+  let kps = max(kps, tpm - tkk)
   let tslx = max(tsl, tslb)
   let tall = max(tslx, tpm)
   let em = min(em, tev1 - tall)
@@ -478,7 +486,7 @@ end
 * S2, S4: matches
 foreach ts 4.0 9.0
   let t0 = $ts * 1e-9
-  let t1 = t0 + 1.2e-9
+  let t1 = t0 + 2.2e-9
   let tsle = -1
   let tev1 = -1
   let ten1 = -1
@@ -488,8 +496,8 @@ foreach ts 4.0 9.0
   if (tsle < 0) | (tev1 < 0) | (ten1 < 0)
     let mok = 0
   end
-  meas tran pm1 max v(ps_miss) from=$&t0 to=$&t1
-  meas tran en1 max v(en0) from=$&t0 to=$&t1
+  meas tran pm1 max v(ps_miss) from=$&tsle to=$&t1
+  meas tran en1 max v(en0) from=$&tsle to=$&t1
   let tev = max(tev, tev1 - tsle)
   let ten = max(ten, ten1 - tsle)
   let pmm = max(pmm, pm1)
@@ -500,16 +508,23 @@ end
 * S1, S3: misses
 foreach ts 1.5 6.5
   let t0 = $ts * 1e-9
-  let t1 = t0 + 1.2e-9
-  meas tran en1 max v(en0) from=$&t0 to=$&t1
-  meas tran pm1 max v(ps_miss) from=$&t0 to=$&t1
+  let t1 = t0 + 2.2e-9
+  meas tran tsle when v(sle)=$&vh rise=1 from=$&t0
+  meas tran en1 max v(en0) from=$&tsle to=$&t1
+  meas tran pm1 max v(ps_miss) from=$&tsle to=$&t1
   let enm = max(enm, en1)
   if pm1 < v90
     let ok = 0
   end
 end
-meas tran slf trig v(sl_3) val=$&v90 fall=1 from=3.3n targ v(sl_3) val=$&v10 fall=1 from=3.3n
-meas tran slr trig v(sl_3) val=$&v10 rise=1 from=5.8n targ v(sl_3) val=$&v90 rise=1 from=5.8n
+meas tran slf trig v(sl_3) val=$&v90 fall=1 from=3.5n targ v(sl_3) val=$&v10 fall=1 from=3.5n
+meas tran slr trig v(sl_3) val=$&v10 rise=1 from=6.0n targ v(sl_3) val=$&v90 rise=1 from=6.0n
+meas tran tks when v(k3)=$&vh cross=1 from=6.0n
+meas tran tsk when v(sle)=$&vh rise=1 from=6.5n
+meas tran tsf when v(sle)=$&vh fall=1 from=4.5n
+meas tran tef when v(eval)=$&vh fall=1 from=4.5n
+let key_setup_ps = (tsk - tks) * 1e12
+let t_sle_fall_to_eval_ps = (tef - tsf) * 1e12
 let eval_margin_ps = em * 1e12
 let sl_margin_ps = sm * 1e12
 let ps_setup_ps = psu * 1e12
@@ -528,4 +543,8 @@ echo "en0_on_miss_vdd = $&en0_on_miss_vdd"
 echo "search_ok = $&ok"
 echo "meas_ok = $&mok"
 echo "sl_edge_ps = $&sl_edge_ps"
+echo "key_setup_ps = $&key_setup_ps"
+let t_key_to_ps_match_ps = kps * 1e12
+echo "t_key_to_ps_match_ps = $&t_key_to_ps_match_ps"
+echo "t_sle_fall_to_eval_ps = $&t_sle_fall_to_eval_ps"
 .endc

@@ -67,3 +67,18 @@ Each failure met while building decml, with its cause and fix. Figures are from 
   data changes only with WL low.
 - **Trim search with shared drivers gave code 0 at ff_hot** (trim bench, three shared sl_drivers
   in the trim phase to save time): cause not found. Fix: 16 drivers in both phases.
+
+## Pre-select resolved in precharge (helper h1b, pre-select unit bench, schematic)
+
+- **EVAL gate too slow for the 330 ps target** (tt): a 2 um nand3 and a 5/10 um driver put EVAL
+  145 ps after the replica's search line (SLE -> EVAL 362 ps). Fix: the nand3's inputs and the RF
+  flag inverter count as part of the replica column's load, so the nand3 could be 5 um wide and
+  the driver 4/16 um (PMOS-heavy); EVAL 330 ps after SLE, margin 87-176 ps over the corners.
+- **EVAL stayed high into the next precharge** (ss_cold): the nand3's 0.9 um SLE pull-up took
+  ~0.5 ns to drop EVAL, and the RF replica's 0.3 um reset lost to its keeper for > 0.6 ns, so a
+  pre-select key arriving after SLE fell could pulse EN0. Fix: 2 um SLE pull-up, 4 um driver
+  NMOS, 0.8 um reset; EVAL falls 191-385 ps after SLE.
+- **Bench windows ran past the slow corner's edges** (ss_cold): EN0 rose 0.76 ns after SLE, after
+  a window fixed from SLE's source, and search_ok read 0. Fix: windows start at the SLE node.
+- **SLB two stages behind SL** in the first psl_driver (input inverter, three stages to SLB):
+  70 ps more key set-up at tt. Fix: no input inverter, SLB driven straight off the latch node.
