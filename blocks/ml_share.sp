@@ -39,9 +39,11 @@ XCS1 s1 VSS cap_cmim w=0.85u l=0.85u                       ; ~1.3 fF: trims t_se
 XI2 s1 s2 VDD VSS inv wn=0.3u wp=1.2u                      ; 2x PMOS: fast rise into the second stack stage
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
 XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=1.2u                   ; stack stage 2's load (with its own drains); 2x unit
-XISA2 sa1 sa2 VDD VSS inv wn=1.2u wp=1.2u                  ; falling edge matters: NMOS-heavy, fan-out ~2.5
+XISA2 sa1 EN sa2 VDD VSS nand2 wn=2.4u wp=1.2u             ; sa2 = !(sa1 & EN): falling edge (SAE rise) through a 2.4 um stack,
+*                                                            as fast as the inverter it replaces; EN low forces SAE low two gates
+*                                                            after EN falls, so the latch resets at once and the cascade's
+*                                                            precharge fits its 0.9 ns (the chain's own reset took ~380 ps)
 XISA sa2 SAE VDD VSS inv wn=1u wp=3u                       ; SAE rise ~25 ps into the latch inverter, resets, hold NOR (~6 fF)
-* VREF hold switch: closed while EN and SAE are both low
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection ~10 mV, trimmed out
 .ends ml_share

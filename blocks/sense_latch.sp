@@ -20,8 +20,8 @@ XISB SAE saeb VDD VSS inv wn=1.5u wp=0.6u                  ; NMOS-heavy: tail on
 XMT1 tail saeb VDD VDD sg13_lv_pmos w=3u l=0.13u           ; input tail: 1.5x the pair width, stays in triode
 XM1 da INN tail VDD sg13_lv_pmos w=2u l=0.2u               ; input pair 2 x 0.2 um: 3x the current of 1 x 0.3, larger area (offset)
 XM2 db INP tail VDD sg13_lv_pmos w=2u l=0.2u               ; matched to XM1, one by one; gate ~3.5 fF (est.), DR8 allows 4 fF
-XMR1 da saeb VSS VSS sg13_lv_nmos w=0.15u l=0.13u          ; reset da/db to 0: minimum, little injection onto da
-XMR2 db saeb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMR1 da saeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; reset da/db to 0 within ~60 ps of the SAE fall: the winner's MNA must let go so oa/ob can reset (0.15 um took ~300 ps)
+XMR2 db saeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; as XMR1
 * output stage: oa/ob reset high; fall through the da/db-gated NMOS under the cross-coupled pair
 XMNA xa da VSS VSS sg13_lv_nmos w=1u l=0.13u               ; da-gated pull-down: gm for ~5 fF, ~1.3 fF on da
 XMNB xb db VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -29,8 +29,8 @@ XMN3 oa ob xa VSS sg13_lv_nmos w=1.5u l=0.13u              ; cross-coupled NMOS:
 XMN4 ob oa xb VSS sg13_lv_nmos w=1.5u l=0.13u
 XMP3 oa ob VDD VDD sg13_lv_pmos w=0.3u l=0.13u             ; cross-coupled PMOS: holds the loser high; small, little fight
 XMP4 ob oa VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMP5 oa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u            ; reset oa/ob high while SAE is low (1.1 ns of precharge)
-XMP6 ob SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMP5 oa SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u            ; reset oa/ob high while SAE is low: the cascade resets stage by stage within 0.9 ns of precharge
+XMP6 ob SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u            ; as XMP5
 * output drivers: oa falls for MATCH, ob for MISS; each drives the next EN_IN (~8 fF) plus wire
 XMOP1 MATCH oa VDD VDD sg13_lv_pmos w=1.5u l=0.13u          ; pull-up for ~16 fF in ~50 ps
 XMON1 MATCH oa VSS VSS sg13_lv_nmos w=1u l=0.13u            ; pull-down 1 um against 1.5 um: trip ~0.45 VDD, so the loser's dip is no glitch

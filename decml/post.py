@@ -79,8 +79,8 @@ def word_figures(waves, case, vdd):
 
 def energy_figures(waves, case, vdd, bits=64):
     """Match-line energy of the measured search: charge from VDDML over its cycle (SLE rise to the
-    next SLE rise) times VDD, per match-line bit; and the mean VDDML current late in the preceding
-    precharge, with the both-halves-miss key still on the search lines (DR2)."""
+    next SLE rise) times VDD, per match-line bit; and the mean VDDML current over the last ns of the
+    preceding (long) precharge, with the both-halves-miss key still on the search lines (DR2)."""
     searches = case["searches"]
     names = [s["name"] for s in searches]
     j = names.index(case["measured_search"])
@@ -89,8 +89,11 @@ def energy_figures(waves, case, vdd, bits=64):
     t, i_ml = signal(waves, "time"), signal(waves, "i(vddml)")
     rises, falls = search_edges(waves, vdd, len(searches))
     charge = -integral(t, i_ml, rises[j], rises[j + 1])     # a source's current is negative when it delivers
-    idle = -integral(t, i_ml, falls[j - 1] + 0.5e-9, rises[j] - 0.05e-9) / (rises[j] - 0.05e-9 - falls[j - 1] - 0.5e-9)
-    return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": abs(idle) * 1e6}
+    start, stop = rises[j] - 1.0e-9, rises[j] - 0.05e-9
+    if start < falls[j - 1] + 1.5e-9:
+        raise MeasureError("the precharge before the measured search is too short to show a settled VDDML current")
+    idle = -integral(t, i_ml, start, stop) / (stop - start)
+    return {"ml_energy_fj_per_bit": charge * vdd / bits * 1e15, "precharge_current_ua": abs(idle) * 1e6}, []
 
 
 def slice_figures(waves, case, vdd, settle=50e-12):

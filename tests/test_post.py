@@ -60,13 +60,13 @@ def test_missing_search_or_edge_fails():
 
 def test_energy_known_charge_and_sign():
     case = {"measured_search": "b", "searches": [{"name": n, "match": True} for n in "abc"]}
-    s = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 1.5e-9) + pulse(3e-9, 3.5e-9) + pulse(5e-9, 5.5e-9)
+    s = pulse(0.1e-9, 0.2e-9) + pulse(0.3e-9, 0.45e-9) + pulse(3e-9, 3.5e-9) + pulse(5e-9, 5.5e-9)
     # the source delivers 64 uA from 3 ns to 5 ns: 128 fC, times 1.2 V over 64 bits = 2.4 fJ/bit
     current = np.where((T > 3.015e-9) & (T < 5.015e-9), -64e-6, 0.0)
-    figures = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": current}, case, VDD)
+    figures, _ = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": current}, case, VDD)
     assert figures["ml_energy_fj_per_bit"] == pytest.approx(2.4, rel=0.01)
     assert figures["precharge_current_ua"] == pytest.approx(0, abs=1e-6)
-    figures = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": -current}, case, VDD)
+    figures, _ = post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": -current}, case, VDD)
     assert figures["ml_energy_fj_per_bit"] < 0
 
 
@@ -81,3 +81,10 @@ def test_slice_counts_wrong_bits():
     waves["v(miss0)"] = 0 * T
     figures, misses = post.slice_figures(waves, case, VDD)
     assert figures["match_errors"] == 2
+
+
+def test_energy_needs_a_settled_precharge():
+    case = {"measured_search": "b", "searches": [{"name": n, "match": True} for n in "abc"]}
+    s = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 2.5e-9) + pulse(3e-9, 3.5e-9) + pulse(5e-9, 5.5e-9)
+    with pytest.raises(MeasureError):
+        post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": 0 * T}, case, VDD)

@@ -55,7 +55,7 @@ def word_block():
     lines = [generated("decml word (plan: \"Organisation\"): pre-select, two branches of two segments, NOR5, capture.",
                        "the plan's bit map"),
              "* Bits 79..64 pre-select; A1 = 63..48, A2 = 47..32, B1 = 31..16, B2 = 15..0 (bit 0, the last bit, on",
-             "* ML_a of B2). EN0 starts A1 and B1; each MATCH enables the next segment. WORD_OUT =",
+             "* ML_a of B2). EN0 starts A1 and B1; A1's MATCH and EN0 enable A2 (B1's and EN0, B2). WORD_OUT =",
              "* NOR(MISS_A1, MISS_A2, MISS_B1, MISS_B2, PS_MISS) falls on a miss; at the SLE fall the capture",
              "* flop takes MATCH = WORD_OUT & MATCH_A2 & MATCH_B2, so a latch that never fires reads as a miss.",
              "* Junction areas: left at 0, computed by the kit's sg13_lv wrapper. The core supply port is",
@@ -91,9 +91,11 @@ def word_block():
 
     lines += [f"XPS WL {seg_cols(64)} EVAL en0 ps_miss VDDC VSS preselect",
               f"XA1 WL {seg_cols(48)} en0 VREF VSS mlb_a1 sae_a1 match_a1 miss_a1 VDDML VDDC VSS segment",
-              f"XA2 WL {seg_cols(32)} match_a1 VREF VSS mlb_a2 sae_a2 match_a2 miss_a2 VDDML VDDC VSS segment",
+              f"XA2 WL {seg_cols(32)} en_a2 VREF VSS mlb_a2 sae_a2 match_a2 miss_a2 VDDML VDDC VSS segment",
               f"XB1 WL {seg_cols(16)} en0 VREF VSS mlb_b1 sae_b1 match_b1 miss_b1 VDDML VDDC VSS segment",
-              f"XB2 WL {seg_cols(0)} match_b1 VREF VSS mlb_b2 sae_b2 match_b2 miss_b2 VDDML VDDC VSS segment",
+              f"XB2 WL {seg_cols(0)} en_b2 VREF VSS mlb_b2 sae_b2 match_b2 miss_b2 VDDML VDDC VSS segment",
+              "XGA2 match_a1 en0 en_a2 VDDC VSS and2           ; A2 enabled by A1's match, and reset with EN0 at once:",
+              "XGB2 match_b1 en0 en_b2 VDDC VSS and2           ; the second segments precharge without waiting for the first to reset",
               "XOUT miss_a1 miss_a2 miss_b1 miss_b2 ps_miss WORD_OUT VDDC VSS word_nor5",
               "XCWO WORD_OUT VSS cparasitic c=5f               ; wire load (est.) to the capture gate and the pin",
               "XCAP WORD_OUT match_a2 match_b2 cap_d VDDC VSS word_and3",
@@ -148,8 +150,15 @@ def drivers(deck, bits, changes_key, changes_w1, changes_w2, psel=()):
                  f"XSD{b} k{b} sle wa{b} wb{b} sl_{b} slb_{b} bl1_{b} bl1b_{b} bl2_{b} bl2b_{b} vd 0 {cell}")
 
 
-def search_times(n, first):
-    return [first + j * T_CYCLE for j in range(n)]
+def search_times(n, first, idle=None):
+    """SLE rises of n searches, one cycle apart, with extra idle time (s) before a search."""
+    idle = [0.0] * n if idle is None else [x * 1e-9 for x in idle]
+    times, t = [], first
+    for j in range(n):
+        t += idle[j]
+        times.append(t)
+        t += T_CYCLE
+    return times
 
 
 def key_changes(bits, keys, rises, width):
@@ -244,7 +253,7 @@ def word_like(case, source, title):
     stored, trim_key = case["stored"], case["trim_key"]
     keys = [s["key"] for s in case["searches"]]
     first = 4.5e-9
-    rises = search_times(len(keys), first)
+    rises = search_times(len(keys), first, case.get("idle_ns_before"))
     stop = rises[-1] + T_CYCLE
     bits_all, bits_b2 = list(range(80)), list(range(16))
     m_row = trim_key[-16:]

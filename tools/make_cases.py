@@ -63,6 +63,7 @@ def word_cases():
         "stored": word,
         "trim_key": k0,
         "measured_search": "full_match_after_both_halves_miss",
+        "idle_ns_before": [0, 3.0, 0],   # a long precharge before the measured search: DR2's DC path, if any, settles
         "searches": [{"name": n, "key": k, "match": tcam.matches(word, k)} for n, k in
                      [("both_halves_miss_every_segment", every), ("full_match_after_both_halves_miss", k0),
                       ("full_match_again", k0)]],
