@@ -49,10 +49,10 @@ XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: feeds PS_M
 XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: drives the EN0 gate and the tree wire
 XCWT ps_match VSS cparasitic c=3f ; wire load (est.) tree output across 16 cells
 XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the PS_MISS gate
-XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=1.0u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match has
+XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=2.0u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match has
 *                                                     settled); stage effort ~4.6 on the slr-to-EN0 path (blocks/timing.sp);
-*                                                     1 um pull-ups: EN0 falls ~60 ps after EVAL, starting the precharge
-XEND en0b EN0 VDD VSS inv wn=1.2u wp=4.8u          ; PMOS-heavy for EN0 rising into two segments' EN_IN (~2 x 7 um of
+*                                                     2 um pull-ups: EN0 falls soon after EVAL, starting the precharge
+XEND en0b EN0 VDD VSS inv wn=2.4u wp=4.8u          ; PMOS-heavy for EN0 rising into two segments' EN_IN (~2 x 7 um of
 *                                                     gate) and ~10 fF of wire, ~70 fF
 XCWE EN0 VSS cparasitic c=10f                      ; wire load (est.) EN0 to segments A1 and B1
 XPM EVAL psmb psmissb VDD VSS nand2 wn=0.6u wp=0.4u ; PS_MISS = EVAL & !PS_MATCH; small, it loads EVAL

@@ -15,7 +15,7 @@
 
 .subckt sense_latch INP INN SAE MATCH MISS VDD VSS
 * local phase: saeb starts the input stage (falling edge matters)
-XISB SAE saeb VDD VSS inv wn=1.5u wp=0.6u                  ; NMOS-heavy: tail on ~18 ps after SAE; small SAE load
+XISB SAE saeb VDD VSS inv wn=1.5u wp=1.5u                  ; tail on ~18 ps after SAE rises; 1.5 um PMOS: saeb rises (reset, tail off) ~30 ps after SAE falls
 * input stage
 XMT1 tail saeb VDD VDD sg13_lv_pmos w=3u l=0.13u           ; input tail: 1.5x the pair width, stays in triode
 XM1 da INN tail VDD sg13_lv_pmos w=2u l=0.2u               ; input pair 2 x 0.2 um: 3x the current of 1 x 0.3, larger area (offset)

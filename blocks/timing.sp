@@ -56,14 +56,14 @@ XCWR slr VSS cparasitic c=9f ; wire load (est.) 18 rows x 0.5 fF
 * The nand3's inputs and XFI are counted in the replica columns' load (XGR, XGF are cut to match).
 XG1 evb slr VDD VDD sg13_lv_pmos w=0.9u l=0.13u        ; nand3 pull-ups on the replica flags: minimum useful, they load them
 XG2 evb slfb VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-XG3 evb SLE VDD VDD sg13_lv_pmos w=2.0u l=0.13u        ; EVAL falls with SLE: the pre-select's latches open then and EN0
+XG3 evb SLE VDD VDD sg13_lv_pmos w=5.0u l=0.13u        ; EVAL falls with SLE: the pre-select's latches open then and EN0
 *                                                        must be low before a new key moves PS_MATCH; 0.9 um took ~0.5 ns
 *                                                        at ss_cold
 XG4 evb slr g1 VSS sg13_lv_nmos w=5.0u l=0.13u         ; 3-stack pull-down; the replicas, last to arrive, at the
 XG5 g1 slfb g2 VSS sg13_lv_nmos w=5.0u l=0.13u         ;   output end; SLE at the foot has long settled
 XG6 g2 SLE VSS VSS sg13_lv_nmos w=5.0u l=0.13u         ; 5 um: the gates stand in for column load, so the nand3 can be
 *                                                        wide (2.4 um took 63 ps into XED at tt)
-XED evb EVAL VDD VSS inv wn=4.0u wp=16.0u              ; EVAL driver, PMOS-heavy for the rise: 17 words' EN gating (~46 um
+XED evb EVAL VDD VSS inv wn=8.0u wp=16.0u              ; EVAL driver, PMOS-heavy for the rise: 17 words' EN gating (~46 um
 *                                                        of gate) and ~40 fF of wire, ~150 fF; 4 um NMOS: EVAL falls
 *                                                        <= ~0.3 ns after SLE (3 um took 0.41 ns at ss_cold)
 .ends timing

@@ -82,3 +82,16 @@ Each failure met while building decml, with its cause and fix. Figures are from 
   a window fixed from SLE's source, and search_ok read 0. Fix: windows start at the SLE node.
 - **SLB two stages behind SL** in the first psl_driver (input inverter, three stages to SLB):
   70 ps more key set-up at tt. Fix: no input inverter, SLB driven straight off the latch node.
+- **Word-line pulses too weak in the slice** (lead, slice bench): one write-enable buffer drove 18
+  word-line drivers' inputs, WL reached 0.59 V, and word 0 kept its power-up state (both SRAMs of
+  a cell at 1: a miss on every key). Fix: a tapered WE driver in the benches.
+- **The cascade did not precharge in 0.9 ns** (lead, word bench, tt): after a search where B1
+  matched and B2 missed, MISS_B2 was still high at the next SLE rise, so Word_out dipped on the
+  next full match. The reset ran in series: EVAL fall 230 ps, EN0 fall 230 ps (0.5 um nand
+  pull-up), each segment's SAE waiting for its t_sense chain to reset (~380 ps), the latch reset
+  through 0.15 um devices (~300 ps), then the same again in B2. Fix: A2 and B2 are enabled by
+  MATCH & EN0, so they reset with EN0; SAE is gated with EN inside ml_share; the latch's reset
+  devices are 0.5 um (first stage) and 0.6 um (output stage); EN0's nand pull-up is 1 um.
+- **A precharge current that was recharge** (lead, energy bench): the VDDML current read late in a
+  0.9 ns precharge (251 uA) was the second segments still recharging ML_a, not a DC path. Fix: the
+  energy bench gives the both-halves-miss key a 3 ns precharge and reads the last 1 ns of it.
