@@ -68,13 +68,14 @@ def word_figures(waves, case, vdd):
         ps_up = cross(t, ps, vdd / 2, True, falls[k - 1] if k else r - 0.8e-9, f)
         if ps_up is not None:
             eval_margins.append(must_cross(t, ev, vdd / 2, True, r, f, "EVAL") - ps_up)
-    if search_time is None:
-        raise MeasureError(f"Word_out never falls in the timed search {case['timed_search']}")
     if not eval_margins:
         raise MeasureError("PS_MATCH never rises during a search, so the EVAL margin (DR4) is not shown")
-    return {"search_errors": errors, "search_time_ns": search_time * 1e9,
-            "capture_margin_ps": min(margins) * 1e12 if margins else math.nan,
-            "eval_margin_ps": min(eval_margins) * 1e12}, misses
+    figures = {"search_errors": errors, "eval_margin_ps": min(eval_margins) * 1e12}
+    if search_time is not None:   # a timed miss that Word_out never shows is an error above, and no time
+        figures["search_time_ns"] = search_time * 1e9
+    if margins and all(math.isfinite(m) for m in margins):   # a match that never arrives has no margin
+        figures["capture_margin_ps"] = min(margins) * 1e12
+    return figures, misses
 
 
 def energy_figures(waves, case, vdd, bits=64):

@@ -53,9 +53,9 @@ def test_missing_search_or_edge_fails():
     waves["v(sle)"] = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 2.6e-9)
     with pytest.raises(MeasureError):
         post.word_figures(waves, CASE, VDD)
-    waves = word_waves(out_falls_at=7.9e-9)
-    with pytest.raises(MeasureError):
-        post.word_figures(waves, CASE, VDD)
+    # a timed miss that Word_out never shows: an error, and no search time is printed
+    figures, misses = post.word_figures(word_waves(out_falls_at=7.9e-9), CASE, VDD)
+    assert figures["search_errors"] == 1 and "search_time_ns" not in figures
 
 
 def test_energy_known_charge_and_sign():
