@@ -17,8 +17,6 @@ netlists:
 search:
 	mkdir -p build
 	signoff sim $(CONFIG) word --corner $(CORNER) | tee build/search.log
-	@grep -E "^(code|search_errors|search_time_ns|capture_margin_ps|eval_margin_ps) " build/search.log || \
-	  grep -rhE "^(code|search_errors|search_time_ns) *=" build/ | head
 
 pytest:
 	$(PYTHON) -m pytest -q tests

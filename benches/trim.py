@@ -90,6 +90,11 @@ def main(argv):
     for f in FIGURES:
         if f in found:
             print(f"{f} = {found[f]:g}")
+    analyses = re.findall(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", log)
+    if analyses:   # ngspice's own CPU count over the deck's analyses (rusage in the body)
+        print(f"cpu_s = {sum(map(float, analyses)):g}")
+    else:
+        missing.append("cpu_s (no rusage output)")
     if res.returncode != 0 or missing:
         sys.stderr.write(f"trim.py: ngspice exit {res.returncode}, missing {missing}; "
                          f"see {rundir / 'trim.log'}\n")
