@@ -33,14 +33,14 @@ Every locked row and the project's own rows, worst value at each corner (mismatc
 fixed-seed samples), all from the **schematic** (first-cut transistors, estimated wire loads), from
 the sign-off run of issue 4 (`signoff run signoff/decml.toml` on a clean clone, the run CI repeats),
 except the slice row, from `signoff sim signoff/decml.toml slice` of the same commit (the whole run
-had the slice time out at 30 minutes under 8 parallel jobs; its limit is now 75 minutes).
+had the slice time out at 30 minutes under 8 parallel jobs; its limit is now 100 minutes).
 "pending" rows stand in signoff/pending with their reason; "not built" rows have no bench yet.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical | 0 errors | 0 | | | | | met |
 | function: word searches, every corner | 0 errors | 0 | 7 | 0 | 7 | 7 | pending |
-| slice_match: 16 x 16 slice match vector | 0 bits | SLICE_TT | SLICE_SS | SLICE_FF | SLICE_SF | SLICE_FS | SLICE_STATUS |
+| slice_match: 16 x 16 slice match vector | 0 bits | not measured | not measured | not measured | not measured | not measured | pending |
 | search_time: SLE to Word_out fall (extracted in the spec; schematic here) | 1.6 ns | 1.46 | none | 1.04 | none | none | pending |
 | search_time_stretch | 1.2 ns | 1.46 | none | 1.04 | none | none | stretch, unmet |
 | enable_glitch (extracted in the spec; schematic here) | 0.35 VDD | 0.0028 | no figure | 0.0042 | 0.0030 | 0.0029 | pending |
@@ -124,7 +124,7 @@ glitch about 2.7 times its 1 minute, energy about 2 times and trim about 1.8 tim
 minutes (hand runs above; under a whole sign-off run on 8 cores each takes 1.5 to 2.5 times as
 long). The trim search's eight steps are most of it; the trim FSM in d_cosim is the planned cure.
 The whole CI run of this issue took 48 minutes on 8 cores with the slice timing out at 30 minutes;
-with its 75-minute limit expect 60 to 70 minutes, over the 30-minute aim and inside CI's 120.
+with its 100-minute limit expect 60 to 80 minutes, over the 30-minute aim and inside CI's 120.
 
 
 ## Files

@@ -19,4 +19,4 @@ means `signoff run signoff/decml.toml` of this issue (build/signoff/decml/spec/v
 | DR9 one-bit miss against t_sense at slow corners | compare NMOS >= 0.4 um, footer 2 um; the t_sense chain's falls go through 2-NMOS stacks sized like the cell's; segment unit bench prints both ML_b levels at SAE at tt, ss_cold and sf_hot; the glitch bench prints them too | separation 0.18 VDD (ML_a miss) and 0.16 VDD (ML_b miss) at tt (segment unit bench, lead's last run); ML_b at SAE in the glitch bench: 0.434 / 0.194 V at tt, 0.386 / 0.199 V at sf_hot, 0.387 / 0.149 V at fs_cold (match / bit-0 miss, sign-off run of issue 4). Compare NMOS went to 0.6 um. |
 | DR10 share headroom | segment unit bench prints `headroom_mv` = VDD - Vt(MN1) - V0 | 236 mV at tt, 122 mV at ss_cold (first segment build, unit bench); V0 is 0.37-0.40 VDD, above the 0.30-0.36 budget. Open. |
 | DR11 VREF decap, string current, settling | ref4 unit bench: string current, taps, settling of 1- and 8-code steps into the bank load; the trim loop gives each step 16 cycles with SLE low | 73 uA at tt, 61 uA at ss_cold; an 8-code step settles to 1 mV in 34.5 ns (tt) and 39.95 ns (ss_cold) of the 40 ns step (ref4 unit bench, h3 runs). Bank VREF with 34 fF hold caps is ~2.2 pF, over the 2 pF budget. Open. |
-| DR12 slice bench cost | every bench prints `cpu_s`; README.md lists the CPU time of each bench | slice ~860 s of CPU alone at tt (within 15 min); under 8 parallel jobs it ran past 30 minutes of wall time, so its limit is 75 minutes (README.md) |
+| DR12 slice bench cost | every bench prints `cpu_s`; README.md lists the CPU time of each bench | slice ~860 s of CPU alone at tt (within 15 min); under 8 parallel jobs it ran past 30 minutes of wall time, so its limit is 100 minutes (README.md) |
