@@ -40,7 +40,7 @@ had the slice time out at 30 minutes under 8 parallel jobs; its limit is now 100
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical | 0 errors | 0 | | | | | met |
 | function: word searches, every corner | 0 errors | 0 | 7 | 0 | 7 | 7 | pending |
-| slice_match: 16 x 16 slice match vector | 0 bits | not measured | not measured | not measured | not measured | not measured | pending |
+| slice_match: 16 x 16 slice match vector | 0 bits | not finished | 256 | not finished | not finished | not finished | pending |
 | search_time: SLE to Word_out fall (extracted in the spec; schematic here) | 1.6 ns | 1.46 | none | 1.04 | none | none | pending |
 | search_time_stretch | 1.2 ns | 1.46 | none | 1.04 | none | none | stretch, unmet |
 | enable_glitch (extracted in the spec; schematic here) | 0.35 VDD | 0.0028 | no figure | 0.0042 | 0.0030 | 0.0029 | pending |
