@@ -10,7 +10,7 @@ means `signoff run signoff/decml.toml` of this issue (build/signoff/decml/spec/v
 |---|---|---|
 | DR1 trim range | trim bench (`trim.code`, `trim.code_swap0/1`; row `dr1_code_in_range`); the replica averages the frozen match and one-bit-miss rows, one comparator | trim codes 5 to 10 over 25 runs (5 corners x 5 samples), both searches' codes printed, never at an end (sign-off run of issue 4, schematic). A sweep of code against the averaged level at every corner is not run yet. |
 | DR2 DC path through DML | ML_b stacks end on VSS (blocks/segment.sp); energy bench holds a both-halves-miss key through a 3 ns precharge and prints `energy.precharge_current_ua` (row `dr2_precharge_current`) | 1.03 uA at tt over the last ns of that precharge (leakage; a shared DML would draw ~50 uA a segment); ML energy 1.57 fJ/bit (sign-off run of issue 4, schematic) |
-| DR3 kickback against a stiff VREF | per-latch hold cap on the reference input; segment unit bench prints `kick_mv`; glitch bench prints ML_b and the held reference at SAE | kick residue 19-29 mV at tt in the segment unit bench, over the 5 mV budget; the hold cap was re-matched to C(ML_a) + C(ML_b) (~34 fF) because the share device still conducts at the sense instant. Open. |
+| DR3 kickback against a stiff VREF | per-latch hold cap on the reference input; segment unit bench prints `kick_mv`; glitch bench prints ML_b and the held reference at SAE | kick residue 19-29 mV at tt in the segment unit bench, over the 5 mV budget; the hold cap was re-matched to C(ML_a) + C(ML_b) (~39 fF with the 0.6 um compare drains) because the share device still conducts at the sense instant; 22 mV at tt in the lead's last segment unit-bench run (schematic). Open. |
 | DR4 pre-select slower than EVAL | word bench sequences pre-select miss -> full match and -> last-bit miss, prints `word.eval_margin_ps` (row `dr4_eval_margin`); pre-select unit bench at five corners | EVAL 609 to 644 ps after the word's PS_MATCH rise at all five corners (sign-off run of issue 4, schematic): the pre-select now resolves during precharge (its columns' key latch is transparent while SLE is low), so DR4 is a key set-up requirement, shown by the same figure |
 | DR5 WORD_OUT cannot show a false miss | word bench scores WORD_OUT and the captured MATCH at the real SLE fall, counts a dip below VDD/2 on a match (`word.search_errors`), prints `word.capture_margin_ps` (row `dr5_capture_margin`); tests/test_post.py plants a late MATCH and a dip | the unit tests count both as errors; capture margin 168 ps at tt, 589 ps at ff_hot; at the three slow corners matching searches miss the SLE fall and count as errors (sign-off run of issue 4, schematic) |
 | DR6 benches judged at a guessed code | word, slice, glitch and energy benches each trim on their own replica first (benches/trim_loop.inc, one transient) and print `code` | every such bench prints its code and both searches' codes (sign-off run of issue 4) |
