@@ -19,8 +19,8 @@
 * timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.6 um), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u                ; = cell compare NMOS (data side)
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u              ; = cell compare NMOS (SL side)
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.054p ps=1.38u   ; = cell's SL device (top), mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.054p pd=1.38u as=0.204p ps=1.88u  ; = cell's data device (foot)
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 
