@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decml.toml
 CORNER ?= tt
 
-.PHONY: all netlists search test pytest signoff lock clean
+.PHONY: all deps netlists search test pytest signoff lock clean
 
 all: test
 
@@ -18,7 +18,12 @@ search:
 	mkdir -p build
 	signoff sim $(CONFIG) word --corner $(CORNER) | tee build/search.log
 
-pytest:
+# pytest and numpy from PyPI where the machine lacks them, so both README commands run on a fresh clone.
+deps:
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check "pytest>=7" numpy
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the unit tests, then the whole sign-off of every configuration.

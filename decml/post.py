@@ -17,7 +17,7 @@ CAPTURE_SETTLE = 0.4e-9   # after the SLE fall: the capture flop's clock-to-Q wi
 
 def search_edges(waves, vdd, count):
     t, sle = signal(waves, "time"), signal(waves, "v(sle)")
-    rises, falls, start = [], [], t[0]
+    rises, falls, start = [], [], powered(waves, vdd)
     while True:
         up = cross(t, sle, vdd / 2, True, start)
         if up is None:
@@ -33,6 +33,16 @@ def search_edges(waves, vdd, count):
     return rises[1:], falls[1:]
 
 
+def powered(waves, vdd):
+    """End of the power-up ramp: the first time the core supply reaches 95% of VDD. Edges before
+    it are the clock driver powering up, not clocks."""
+    t = signal(waves, "time")
+    if "v(vd)" not in waves:
+        return t[0]
+    up = cross(t, signal(waves, "v(vd)"), 0.95 * vdd, True)
+    return t[0] if up is None else up
+
+
 def supply(waves):
     return float(np.max(signal(waves, "v(vd)"))) if "v(vd)" in waves else None
 
@@ -45,7 +55,7 @@ def word_figures(waves, case, vdd):
     a2, b2 = signal(waves, "v(xw.match_a2)"), signal(waves, "v(xw.match_b2)")
     ps, ev = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(eval)")
     rises, falls = search_edges(waves, vdd, len(searches))
-    errors, misses, margins, eval_margins, search_time = 0, [], [], [], None
+    errors, misses, margins, eval_margins, search_time, stages = 0, [], [], [], None, {}
     for k, (s, r, f) in enumerate(zip(searches, rises, falls)):
         low = float(np.min(window(t, word_out, r, f)))
         if s["match"] and low < vdd / 2:
@@ -61,6 +71,7 @@ def word_figures(waves, case, vdd):
         if s["name"] == case["timed_search"]:
             fall = cross(t, word_out, vdd / 2, False, r, f)
             search_time = None if fall is None else fall - r
+            stages = stage_delays(waves, vdd, r, f)
         if s["match"]:
             ups = [cross(t, sig, vdd / 2, True, r, f) for sig in (a2, b2)]
             margins.append(f - max(ups) if None not in ups else -math.inf)
@@ -73,9 +84,31 @@ def word_figures(waves, case, vdd):
     figures = {"search_errors": errors, "eval_margin_ps": min(eval_margins) * 1e12}
     if search_time is not None:   # a timed miss that Word_out never shows is an error above, and no time
         figures["search_time_ns"] = search_time * 1e9
+    figures.update(stages)
     if margins and all(math.isfinite(m) for m in margins):   # a match that never arrives has no margin
         figures["capture_margin_ps"] = min(margins) * 1e12
     return figures, misses
+
+
+STAGES = (("sle_to_en0_ps", "v(xw.en0)"), ("segment1_ps", "v(xw.en_b2)"), ("segment2_ps", "v(xw.miss_b2)"))
+
+
+def stage_delays(waves, vdd, rise, fall):
+    """The last-bit miss's path, 50% to 50%: SLE to EN0; EN0 to B2's enable (segment B1 with its
+    match and the EN gate of B2); B2's enable to its MISS; MISS_B2 to Word_out falling. They add up
+    to the search time. A stage whose edge never comes within SLE high is left out (no figure)."""
+    t, out = signal(waves, "time"), {}
+    start = rise
+    for name, node in STAGES:
+        up = cross(t, signal(waves, node), vdd / 2, True, start, fall)
+        if up is None:
+            return out
+        out[name] = (up - start) * 1e12
+        start = up
+    down = cross(t, signal(waves, "v(word_out)"), vdd / 2, False, start, fall)
+    if down is not None:
+        out["miss_to_out_ps"] = (down - start) * 1e12
+    return out
 
 
 def energy_figures(waves, case, vdd, bits=64):
@@ -130,9 +163,24 @@ def glitch_figures(waves, case, vdd):
     peak = float(np.max(window(t, signal(waves, "v(match)"), en_up, f)))
     figures = {"enable_glitch_vdd": peak / vdd}
     sae = signal(waves, "v(sae)")
+    levels, margins, errors, misses = {}, [], 0, []
     for k, s in enumerate(searches):
         when = must_cross(t, sae, vdd / 2, True, rises[k], falls[k], "SAE")
         mlb, ref = at(t, signal(waves, "v(mlb)"), when), at(t, signal(waves, "v(xs.vrefh)"), when)
         figures[f"mlb_at_sae_{s['name']}_v"] = mlb
         figures[f"vrefh_at_sae_{s['name']}_v"] = ref
-    return figures, []
+        levels.setdefault(s["match"], []).append(mlb)
+        # the latch's input on the right side of the held reference, and how far (R7)
+        margins.append((mlb - ref) if s["match"] else (ref - mlb))
+        # its decision, read just before SLE falls as the capture takes it
+        hit = at(t, signal(waves, "v(match)"), falls[k] - 50e-12) > vdd / 2
+        miss = at(t, signal(waves, "v(miss)"), falls[k] - 50e-12) > vdd / 2
+        if hit == miss or hit != s["match"]:
+            errors += 1
+            misses.append(f"{s['name']}: MATCH {int(hit)} MISS {int(miss)}, expected match {int(s['match'])}")
+    if True not in levels or False not in levels:
+        raise MeasureError("the glitch case needs a matching and a missing search")
+    figures["separation_mv"] = (min(levels[True]) - max(levels[False])) * 1e3
+    figures["decision_margin_mv"] = min(margins) * 1e3
+    figures["decision_errors"] = errors
+    return figures, misses

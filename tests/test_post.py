@@ -26,7 +26,9 @@ def word_waves(out_falls_at=4.3e-9, match_hi=(2.7e-9, 3.6e-9), a2_rise=2.0e-9, d
     match = pulse(*match_hi)
     return {"time": T, "v(sle)": sle(), "v(word_out)": out, "v(match)": match,
             "v(xw.match_a2)": pulse(a2_rise, 2.8e-9), "v(xw.match_b2)": pulse(a2_rise - 0.1e-9, 2.8e-9),
-            "v(xw.xps.ps_match)": pulse(1.2e-9, 2.8e-9), "v(eval)": pulse(1.4e-9, 2.7e-9)}
+            "v(xw.xps.ps_match)": pulse(1.2e-9, 2.8e-9), "v(eval)": pulse(1.4e-9, 2.7e-9),
+            "v(xw.en0)": pulse(1.3e-9, 2.7e-9) + pulse(3.8e-9, 5.0e-9),
+            "v(xw.en_b2)": pulse(1.5e-9, 2.7e-9) + pulse(4.0e-9, 5.0e-9), "v(xw.miss_b2)": pulse(4.2e-9, 5.0e-9)}
 
 
 def test_word_figures_known_answer():
@@ -36,6 +38,21 @@ def test_word_figures_known_answer():
     assert figures["search_time_ns"] == pytest.approx(0.8, abs=2e-3)
     assert figures["capture_margin_ps"] == pytest.approx(600, abs=2)
     assert figures["eval_margin_ps"] == pytest.approx(200, abs=2)
+
+
+def test_stage_delays_add_up_to_the_search_time():
+    figures, _ = post.word_figures(word_waves(), CASE, VDD)
+    assert figures["sle_to_en0_ps"] == pytest.approx(300, abs=2)
+    assert figures["segment1_ps"] == pytest.approx(200, abs=2)
+    assert figures["segment2_ps"] == pytest.approx(200, abs=2)
+    assert figures["miss_to_out_ps"] == pytest.approx(100, abs=2)
+    total = sum(figures[k] for k in ("sle_to_en0_ps", "segment1_ps", "segment2_ps", "miss_to_out_ps"))
+    assert total == pytest.approx(figures["search_time_ns"] * 1e3, abs=1)
+    # a segment that never decides within SLE high: the stages after it have no figure
+    waves = word_waves(out_falls_at=7.9e-9)
+    waves["v(xw.miss_b2)"] = 0 * T
+    figures, _ = post.word_figures(waves, CASE, VDD)
+    assert "segment2_ps" not in figures and "miss_to_out_ps" not in figures and "segment1_ps" in figures
 
 
 def test_word_out_dip_on_a_match_is_an_error():
@@ -88,3 +105,46 @@ def test_energy_needs_a_settled_precharge():
     s = pulse(0.2e-9, 0.6e-9) + pulse(1e-9, 2.5e-9) + pulse(3e-9, 3.5e-9) + pulse(5e-9, 5.5e-9)
     with pytest.raises(MeasureError):
         post.energy_figures({"time": T, "v(sle)": s, "i(vddml)": 0 * T}, case, VDD)
+
+
+GLITCH = {"glitch_search": "miss", "searches": [{"name": "hit", "match": True}, {"name": "miss", "match": False}]}
+
+
+def glitch_waves(miss_fires=True, match_peak=0.1):
+    # searches at 1 ns and 3.5 ns (SLE high 1.6 ns); EN 0.3 ns and SAE 0.6 ns after each SLE rise
+    en = pulse(1.3e-9, 2.6e-9) + pulse(3.8e-9, 5.1e-9)
+    sae = pulse(1.6e-9, 2.6e-9) + pulse(4.1e-9, 5.1e-9)
+    mlb = np.where(T < 3e-9, 0.45, 0.20)
+    match = pulse(1.8e-9, 2.6e-9) + match_peak / VDD * pulse(4.0e-9, 4.2e-9)
+    miss = pulse(4.3e-9, 5.1e-9) if miss_fires else 0 * T
+    return {"time": T, "v(sle)": sle(), "v(en)": en, "v(sae)": sae, "v(match)": match, "v(miss)": miss,
+            "v(mlb)": mlb, "v(xs.vrefh)": 0.32 + 0 * T}
+
+
+def test_glitch_known_answer():
+    figures, misses = post.glitch_figures(glitch_waves(), GLITCH, VDD)
+    assert figures["enable_glitch_vdd"] == pytest.approx(0.1 / VDD, rel=0.02)
+    assert figures["separation_mv"] == pytest.approx(250, abs=1)
+    assert figures["decision_margin_mv"] == pytest.approx(120, abs=1)   # the miss: 0.32 - 0.20 V
+    assert figures["decision_errors"] == 0 and misses == []
+
+
+def test_glitch_counts_a_latch_that_never_decides():
+    with pytest.raises(MeasureError):   # no MISS at all on the judged search: no glitch figure
+        post.glitch_figures(glitch_waves(miss_fires=False), GLITCH, VDD)
+    waves = glitch_waves()
+    waves["v(mlb)"] = np.where(T < 3e-9, 0.30, 0.20)   # the match level below the held reference
+    waves["v(match)"] = pulse(4.0e-9, 4.2e-9) * 0.1 / VDD
+    waves["v(miss)"] = pulse(1.8e-9, 2.6e-9) + pulse(4.3e-9, 5.1e-9)
+    figures, misses = post.glitch_figures(waves, GLITCH, VDD)
+    assert figures["decision_errors"] == 1 and "hit" in misses[0]
+    assert figures["decision_margin_mv"] == pytest.approx(-20, abs=1)
+
+
+def test_power_up_edges_are_not_clocks():
+    waves = word_waves()
+    ramp = np.clip(T / 0.1e-9, 0, 1) * VDD
+    waves["v(vd)"] = ramp
+    waves["v(sle)"] = waves["v(sle)"] + pulse(0.02e-9, 0.05e-9, rise=10e-12)   # a pulse while the supply ramps
+    figures, misses = post.word_figures(waves, CASE, VDD)
+    assert figures["search_errors"] == 0 and figures["search_time_ns"] == pytest.approx(0.8, abs=2e-3)

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Crossed corners, outside CI (the specification's corner rule): each block's shortest bench once
+at ss 1.08 V 85 C, ff 1.08 V 85 C, and with the resistor and capacitor corners crossed against the
+transistors' (ss with bcs, ff with wcs). Writes doc/crossings.md (`make crossings`).
+
+Temperature and supply go through `signoff sim --at` on a locked corner. signoff sets the
+resistor and capacitor corner with the process (it refuses --at on the kit's sheet parameters,
+which no deck uses), so the two R/C crossings rerun the deck that signoff wrote for ss_cold or
+ff_hot with its cornerRES and cornerCAP sections swapped, and nothing else changed."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/unit/units.toml"
+OUT = ROOT / "build" / "crossings"
+
+# bench: (what it holds, the figures that say whether the block still does its job)
+BENCHES = {
+    "segment_tb": ("one segment: searches, levels at SAE, kick, reset",
+                   ["decisions_ok", "t_sense_ps", "sae_to_out_ps", "en_to_out_ps", "separation_vdd",
+                    "v0_match_vdd", "kick_mv", "headroom_mv"]),
+    "latch_tb": ("the word latch alone: offset and delay against input",
+                 ["offset_mv", "delay_20mv_ps", "delay_50mv_ps"]),
+    "preselect_tb": ("pre-select, key drivers and search timing",
+                     ["search_ok", "meas_ok", "t_sle_to_en0_ps", "sl_margin_ps", "eval_margin_ps"]),
+    "ref4_tb": ("ref4 into the bank's hold caps", ["string_ua", "lsb_mv", "tau_ns"]),
+}
+# name: (corner, --at settings, R/C sections put in place of the corner's)
+CROSSINGS = {
+    "ss 1.08 V 85 C": ("ss_cold", "temp=85", None),
+    "ff 1.08 V 85 C": ("ff_hot", "vdd=1.08", None),
+    "ss, R and C bcs": ("ss_cold", None, "bcs"),
+    "ff, R and C wcs": ("ff_hot", None, "wcs"),
+}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        mt = FIGURE.match(line)
+        if mt:
+            found[mt.group(1)] = float(mt.group(2))
+    return found
+
+
+def run_signoff(bench, corner, at, out):
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    if at:
+        cmd += ["--at", at]
+    res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    runs = sorted((out / "spec" / bench).glob(f"{corner}*/run.log"))
+    if not runs:
+        raise RuntimeError(f"{' '.join(cmd)}: no run log\n{res.stdout}{res.stderr}")
+    return runs[0]
+
+
+def rerun_crossed(log, rc, out):
+    """The deck signoff wrote, with cornerRES and cornerCAP set to `rc`; run where it was run."""
+    src = log.parent
+    dst = out / "spec" / f"{src.name}_rc_{rc}"
+    shutil.rmtree(dst, ignore_errors=True)
+    shutil.copytree(src, dst)
+    deck = (dst / "run.sp").read_text()
+    deck, n_res = re.subn(r"^(\.lib \S+cornerRES\.lib) res_\w+", rf"\1 res_{rc}", deck, flags=re.M)
+    deck, n_cap = re.subn(r"^(\.lib \S+cornerCAP\.lib) cap_\w+", rf"\1 cap_{rc}", deck, flags=re.M)
+    if n_res != 1 or n_cap != 1:
+        raise RuntimeError(f"{src / 'run.sp'}: expected one cornerRES and one cornerCAP line")
+    (dst / "run.sp").write_text(deck)
+    env = {"SPICE_USERINIT_DIR": str(out / "spice"), "PDK": "ihp-sg13g2"}
+    res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=dst, capture_output=True, text=True,
+                         env={**os.environ, **env})
+    (dst / "run.log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {dst}")
+    return dst / "run.log"
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "blocks", "benches"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    lines = ["# Crossed corners", "",
+             "Each block's shortest bench once outside the five locked corners (the specification's corner",
+             "rule), on the schematic; made by `make crossings` (tools/crossings.py) at commit "
+             f"{commit}{' with uncommitted changes' if dirty else ''}.",
+             "Reference: the same bench at its locked corner (ss_cold or ff_hot). A figure that is",
+             "missing means the bench did not print it there.", ""]
+    failed = []
+    for bench, (what, keys) in BENCHES.items():
+        cols, values = [], {}
+        try:
+            for corner in ("ss_cold", "ff_hot"):
+                log = run_signoff(bench, corner, None, OUT / f"{bench}-{corner}")
+                cols.append(corner)
+                values[corner] = figures(log.read_text(errors="replace"))
+            for name, (corner, at, rc) in CROSSINGS.items():
+                out = OUT / f"{bench}-{corner}{'-' + at if at else ''}"
+                log = run_signoff(bench, corner, at, out) if at else \
+                    rerun_crossed(run_signoff(bench, corner, None, out), rc, out)
+                cols.append(name)
+                values[name] = figures(log.read_text(errors="replace"))
+        except RuntimeError as error:
+            failed.append(f"{bench}: {error}")
+            lines += [f"## {bench}", "", f"Did not run: {error}", ""]
+            continue
+        lines += [f"## {bench}: {what}", "", "| figure | " + " | ".join(cols) + " |",
+                  "|---|" + "---|" * len(cols)]
+        for key in keys:
+            row = [f"{values[c][key]:.4g}" if key in values[c] else "-" for c in cols]
+            lines.append(f"| {key} | " + " | ".join(row) + " |")
+        lines.append("")
+    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
+    for line in failed:
+        print(line, file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

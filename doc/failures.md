@@ -3,13 +3,13 @@
 Each failure met while building decml, with its cause and fix. Figures are from the schematic
 (first-cut transistors, estimated wire loads) at the corner named, from the run named.
 
-## Issue 4: the whole search path at first-cut transistors
+## The whole search path at first-cut transistors
 
 - **Segment unpowered in long instance lines.** A bench node named `vdd` (the name of the supply
   .param) past about the 98th node of an instance line became a new, unpowered node: ngspice 45
   reads such a token as a parameter there. It hit the segment (106 nodes), pre-select (102),
-  replica (105) and word lines. Found by helper h2 in its segment bench, reproduced by the lead in
-  /tmp decks of 100 to 150 nodes (a node at position 95 is read right, at 99 wrongly). Fix: the
+  replica (105) and word lines. Found in the segment unit bench, reproduced in small decks of 100
+  to 150 nodes (a node at position 95 is read right, at 99 wrongly). Fix: the
   benches' supply node is `vd`, the swap net is `swp`, and the word names its core supply port
   `VDDC`, so no node past that position is named like a parameter.
 - **Flipped StrongARM latch too slow** (~250 ps SAE to output, tt): the 1 x 0.3 um PMOS pair gives
@@ -23,7 +23,7 @@ Each failure met while building decml, with its cause and fix. Figures are from 
   only has the time after the share to pull ML_b down. Fix: the share starts at EN.
 - **Slow EN buffer** (75-90 ps over two inverters): MP1, MN3, the first t_sense stage and the hold
   gate now take EN_IN directly.
-- **Undersized SAE buffer** (helper h2b): the first three-inverter buffer took ~40 ps a stage off
+- **Undersized SAE buffer** (segment unit bench): the first three-inverter buffer took ~40 ps a stage off
   the slow stack ramp, so SAE came 110 ps after the chain. Fix: tapered sizes.
 - **MATCH glitch of 0.30 VDD at ss_cold** (segment unit bench): an output inverter with a 1.5 um
   pull-up and a 0.4 um pull-down tripped high and passed the losing side's dip. Fix: a 1 um
@@ -34,7 +34,7 @@ Each failure met while building decml, with its cause and fix. Figures are from 
   to pass |Vtp|. Dropped in favour of the double-tail latch.
 - **A 96 ps SAE edge from a single inverter** let the latch's tail come on late. Fix: the tapered
   SAE buffer above.
-- **Key flop too slow** (helper h1, pre-select unit bench): the shared dffp's clock buffers, weak
+- **Key flop too slow** (pre-select unit bench): the shared dffp's clock buffers, weak
   slave gate and Q -> QB -> SL chain took 350 ps from SLE to SL at tt. Fix: sl_driver has its own
   flop, a master latch and one slave per polarity, each driving its search line through a taper.
 - **Timing replica never reset** (fs_cold): its slave returned only through a 0.15 um keeper and
@@ -47,9 +47,9 @@ Each failure met while building decml, with its cause and fix. Figures are from 
 - **Search over 1.6 ns at tt with the pre-select in the search path**: SLE -> EVAL was 672 ps at tt
   and 1073 ps at ss_cold (pre-select unit bench), because the key, the AOI22 and the AND tree all
   sat between the SLE rise and EVAL. The specification has the pre-select resolve during
-  precharge. Fix: see the issue's closing note and the blocks table (pre-select columns latched
-  while SLE is low; EVAL follows the segment columns' search lines).
-- **Comparator decided on its own kick** (helper h3, replica unit bench): CP was a 5 fF node
+  precharge. Fix: the pre-select columns' key latches are transparent
+  while SLE is low (blocks/psl_driver.sp); EVAL follows the segment columns' search lines.
+- **Comparator decided on its own kick** (replica unit bench): CP was a 5 fF node
   behind 4 kOhm and took the comparator's kick alone (wrong decision at 28 mV). Fix: the
   comparator's inputs are the hold caps themselves, with 1 um swap switches.
 - **Held reference lifted 65 mV**: CN was joined through switches to hold caps smaller than
@@ -58,17 +58,17 @@ Each failure met while building decml, with its cause and fix. Figures are from 
 - **Comparator clock never rose**: delay stages with l = 1 um had ~12 fF of gate each. Fix:
   l = 0.4 um.
 - **Trim read before the replica decided** (ss_cold): the replica decides ~2.1 ns after the SLE
-  rise; a read at 1.5 ns (the lead's benches) or 2.15 ns (the trim bench) returned code 0. Fix:
+  rise; a read at 1.5 ns (the sense benches) or 2.15 ns (the trim bench) returned code 0. Fix:
   trim search cycles keep SLE high 3 ns and read DECIDE at 2.9 ns; the replica's levels still
   freeze at its own SAE.
-- **Replica row overwritten by the next write** (lead, glitch bench): the row select and write
+- **Replica row overwritten by the next write** (glitch bench): the row select and write
   enable left WL high ~0.15 ns past the next row's data change, so row M took row X's bit 0 and
   stored both D1 and D2, and every trim step read a miss. Fix: WE 0.1-0.55 ns into each 1 ns slot,
   data changes only with WL low.
 - **Trim search with shared drivers gave code 0 at ff_hot** (trim bench, three shared sl_drivers
   in the trim phase to save time): cause not found. Fix: 16 drivers in both phases.
 
-## Pre-select resolved in precharge (helper h1b, pre-select unit bench, schematic)
+## Pre-select resolved in precharge (pre-select unit bench, schematic)
 
 - **EVAL gate too slow for the 330 ps target** (tt): a 2 um nand3 and a 5/10 um driver put EVAL
   145 ps after the replica's search line (SLE -> EVAL 362 ps). Fix: the nand3's inputs and the RF
@@ -82,16 +82,16 @@ Each failure met while building decml, with its cause and fix. Figures are from 
   a window fixed from SLE's source, and search_ok read 0. Fix: windows start at the SLE node.
 - **SLB two stages behind SL** in the first psl_driver (input inverter, three stages to SLB):
   70 ps more key set-up at tt. Fix: no input inverter, SLB driven straight off the latch node.
-- **Word-line pulses too weak in the slice** (lead, slice bench): one write-enable buffer drove 18
+- **Word-line pulses too weak in the slice** (slice bench): one write-enable buffer drove 18
   word-line drivers' inputs, WL reached 0.59 V, and word 0 kept its power-up state (both SRAMs of
   a cell at 1: a miss on every key). Fix: a tapered WE driver in the benches.
-- **The cascade did not precharge in 0.9 ns** (lead, word bench, tt): after a search where B1
+- **The cascade did not precharge in 0.9 ns** (word bench, tt): after a search where B1
   matched and B2 missed, MISS_B2 was still high at the next SLE rise, so Word_out dipped on the
   next full match. The reset ran in series: EVAL fall 230 ps, EN0 fall 230 ps (0.5 um nand
   pull-up), each segment's SAE waiting for its t_sense chain to reset (~380 ps), the latch reset
   through 0.15 um devices (~300 ps), then the same again in B2. Fix: A2 and B2 are enabled by
   MATCH & EN0, so they reset with EN0; SAE is gated with EN inside ml_share; the latch's reset
   devices are 0.5 um (first stage) and 0.6 um (output stage); EN0's nand pull-up is 1 um.
-- **A precharge current that was recharge** (lead, energy bench): the VDDML current read late in a
+- **A precharge current that was recharge** (energy bench): the VDDML current read late in a
   0.9 ns precharge (251 uA) was the second segments still recharging ML_a, not a DC path. Fix: the
   energy bench gives the both-halves-miss key a 3 ns precharge and reads the last 1 ns of it.
