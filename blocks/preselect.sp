@@ -1,9 +1,9 @@
 * decml pre-select (plan: "Organisation"): 16 psel_cell on key bits 79..64, an AND tree into
-* PS_MATCH, and the EVAL gating: EN0 = EVAL & PS_MATCH starts segments A1 and B1; PS_MISS =
-* EVAL & !PS_MATCH marks the word. The pre-select's search lines come from psl_driver latches that
+* PS_MATCH, and the EVAL gating off the bank's active-low EVALB line: EN0 = EVAL & PS_MATCH starts
+* segments A1 and B1; PS_MISS = EVAL & !PS_MATCH marks the word. The pre-select's search lines come from psl_driver latches that
 * are transparent during precharge, so PS_MATCH resolves before SLE rises; the timing block starts
 * EVAL after the segment columns' search lines, and DR4 is a key set-up requirement: a word's
-* PS_MATCH must have settled before EVAL rises. EVAL load per word: 1.8 um NMOS, 0.9 um PMOS gate.
+* PS_MATCH must have settled before EVALB falls. EVALB load per word: 7.6 um of gate.
 * Ports grouped by kind, local bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
 .include cells/psel_cell.sp
 .include blocks/gates.sp
@@ -15,7 +15,7 @@
 + BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
 + SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
 + SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
-+ EVAL EN0 PS_MISS VDD VSS
++ EVALB EN0 PS_MISS VDD VSS
 XB0 WL BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mb0 VDD VSS psel_cell
 XB1 WL BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mb1 VDD VSS psel_cell
 XB2 WL BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mb2 VDD VSS psel_cell
@@ -45,16 +45,11 @@ XA0 nb0 ab0 VDD VSS inv wn=0.6u wp=1.2u                  ; group match; fan-out 
 XA1 nb1 ab1 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
 XA2 nb2 ab2 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
 XA3 nb3 ab3 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
-XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: feeds PS_MISS directly, one stage ahead of PS_MATCH
-XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: drives the EN0 gate and the tree wire
+XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: the EN0 gate's static input
+XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: the PS_MISS gate and the tree wire
 XCWT ps_match VSS cparasitic c=3f ; wire load (est.) tree output across 16 cells
-XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the PS_MISS gate
-XEN EVAL ps_match en0b VDD VSS nand2 wn=1.2u wp=2.0u ; EN0 = EVAL & PS_MATCH, EVAL at the output end (ps_match has
-*                                                     settled); stage effort ~4.6 on the slr-to-EN0 path (blocks/timing.sp);
-*                                                     2 um pull-ups: EN0 falls soon after EVAL, starting the precharge
-XEND en0b EN0 VDD VSS inv wn=2.4u wp=4.8u          ; PMOS-heavy for EN0 rising into two segments' EN_IN (~2 x 7 um of
-*                                                     gate) and ~10 fF of wire, ~70 fF
+XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the EN0 gate
+XEN EVALB psmb EN0 VDD VSS en_gate                  ; EN0 = EVAL & PS_MATCH in one stage off the bank's EVALB line
 XCWE EN0 VSS cparasitic c=10f                      ; wire load (est.) EN0 to segments A1 and B1
-XPM EVAL psmb psmissb VDD VSS nand2 wn=0.6u wp=0.4u ; PS_MISS = EVAL & !PS_MATCH; small, it loads EVAL
-XPMD psmissb PS_MISS VDD VSS inv wn=0.4u wp=1.6u   ; PMOS-heavy for PS_MISS rising into one NOR5 input (~8 fF)
+XPM ps_match EVALB PS_MISS VDD VSS nor2 wn=0.4u wp=1.6u ; PS_MISS = EVAL & !PS_MATCH: one NOR5 input (~8 fF); small on EVALB
 .ends preselect

@@ -53,7 +53,7 @@ def word_figures(waves, case, vdd):
     t = signal(waves, "time")
     word_out, match = signal(waves, "v(word_out)"), signal(waves, "v(match)")
     a2, b2 = signal(waves, "v(xw.match_a2)"), signal(waves, "v(xw.match_b2)")
-    ps, ev = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(eval)")
+    ps, evb = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(evalb)")
     rises, falls = search_edges(waves, vdd, len(searches))
     errors, misses, margins, eval_margins, search_time, stages = 0, [], [], [], None, {}
     for k, (s, r, f) in enumerate(zip(searches, rises, falls)):
@@ -78,7 +78,7 @@ def word_figures(waves, case, vdd):
         # the pre-select resolves during precharge: its key arrives after the previous SLE fall
         ps_up = cross(t, ps, vdd / 2, True, falls[k - 1] if k else r - 0.8e-9, f)
         if ps_up is not None:
-            eval_margins.append(must_cross(t, ev, vdd / 2, True, r, f, "EVAL") - ps_up)
+            eval_margins.append(must_cross(t, evb, vdd / 2, False, r, f, "EVALB") - ps_up)
     if not eval_margins:
         raise MeasureError("PS_MATCH never rises during a search, so the EVAL margin (DR4) is not shown")
     figures = {"search_errors": errors, "eval_margin_ps": min(eval_margins) * 1e12}

@@ -26,7 +26,7 @@ def word_waves(out_falls_at=4.3e-9, match_hi=(2.7e-9, 3.6e-9), a2_rise=2.0e-9, d
     match = pulse(*match_hi)
     return {"time": T, "v(sle)": sle(), "v(word_out)": out, "v(match)": match,
             "v(xw.match_a2)": pulse(a2_rise, 2.8e-9), "v(xw.match_b2)": pulse(a2_rise - 0.1e-9, 2.8e-9),
-            "v(xw.xps.ps_match)": pulse(1.2e-9, 2.8e-9), "v(eval)": pulse(1.4e-9, 2.7e-9),
+            "v(xw.xps.ps_match)": pulse(1.2e-9, 2.8e-9), "v(evalb)": VDD - pulse(1.4e-9, 2.7e-9),
             "v(xw.en0)": pulse(1.3e-9, 2.7e-9) + pulse(3.8e-9, 5.0e-9),
             "v(xw.en_b2)": pulse(1.5e-9, 2.7e-9) + pulse(4.0e-9, 5.0e-9), "v(xw.miss_b2)": pulse(4.2e-9, 5.0e-9)}
 

@@ -17,12 +17,14 @@ T_WRITE = 1.0e-9       # write cycle
 T_CYCLE = 2.5e-9       # search cycle (400 Msearch/s)
 T_HIGH = 1.6e-9        # SLE high: Word_out must be right within 1.6 ns (issue 3, case 3)
 T_SETUP = 0.6e-9       # key set-up before the SLE rise
+T_RAMP = 0.1e-9        # power-up: every supply ramps from 0, so the operating point is the all-off state
+T_VREF = 28e-9         # first search no sooner: VREF charges from 0 within 1 mV (7 time constants of 4 ns)
 R_SOURCE = "2k"        # bench data sources: a real source impedance into a gate input
 TRIM_STEPS = 8         # two 4-bit binary searches
-TRIM_DT = 42.5e-9      # one trim step: a search cycle and 16 cycles with SLE low for VREF to settle
-TRIM_HIGH = 3.0e-9     # SLE high in a trim step: the replica's levels freeze at its SAE, as the word's do;
-                       # the average and the comparator after it may take longer than a search allows
-TRIM_READ = 2.9e-9     # DECIDE is read this long after the step's SLE rise, before SLE falls
+TRIM_DT = 15e-9        # one trim step, 6 cycles: two back-to-back searches, then 4 cycles with SLE low
+                       # for VREF to settle after the code change (plan, trim; R9, R11)
+TRIM_HIGH = 1.6e-9     # SLE high in a trim search: the datasheet's, so the replica decides in a search's state
+TRIM_READ = 2.4e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise
 
 
 def ns(t):
@@ -84,12 +86,12 @@ def word_block():
              "XPC yb C VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
              "XI yb Y VDD VSS inv                            ; into the capture flop's D",
              ".ends word_and3", "",
-             f".subckt word WL {ports} EVAL SLE VREF WORD_OUT MATCH VDDML VDDC VSS"]
+             f".subckt word WL {ports} EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS"]
 
     def seg_cols(lo):
         return " ".join(f"{k}_{b}" for k in KINDS for b in range(lo, lo + 16))
 
-    lines += [f"XPS WL {seg_cols(64)} EVAL en0 ps_miss VDDC VSS preselect",
+    lines += [f"XPS WL {seg_cols(64)} EVALB en0 ps_miss VDDC VSS preselect",
               f"XA1 WL {seg_cols(48)} en0 VREF VSS mlb_a1 sae_a1 match_a1 miss_a1 VDDML VDDC VSS segment",
               f"XA2 WL {seg_cols(32)} en_a2 VREF VSS mlb_a2 sae_a2 match_a2 miss_a2 VDDML VDDC VSS segment",
               f"XB1 WL {seg_cols(16)} en0 VREF VSS mlb_b1 sae_b1 match_b1 miss_b1 VDDML VDDC VSS segment",
@@ -123,9 +125,9 @@ class Deck:
 def common_head(deck, includes):
     deck.add(*[f".include {name}" for name in includes])
     deck.add(".param code=8 swap=0 trim=1",
-             "VDD vd 0 {vdd}",
-             "VDDML vddml 0 {vdd}                 ; the searched segments' match-line supply (energy)",
-             "VDDR vddmlr 0 {vdd}                 ; the replica's match-line supply, kept apart",
+             f"VDD vd 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})        ; core supply, ramped from 0 (defined power-up)",
+             f"VDDML vddml 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})   ; the searched segments' match-line supply (energy)",
+             f"VDDR vddmlr 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})   ; the replica's match-line supply, kept apart",
              "* Trim code and swap from the search loop, through real gates",
              "VC3 c3s 0 dc {vdd*(floor(code/8)-2*floor(code/16))}",
              "VC2 c2s 0 dc {vdd*(floor(code/4)-2*floor(code/8))}",
@@ -135,7 +137,7 @@ def common_head(deck, includes):
              "XBC3 c3s c3 vd 0 buf", "XBC2 c2s c2 vd 0 buf", "XBC1 c1s c1 vd 0 buf", "XBC0 c0s c0 vd 0 buf",
              "XBSW sws swp vd 0 buf",
              "XREF c3 c2 c1 c0 vref vd 0 ref4",
-             "XTIM sle eval vd 0 timing",
+             "XTIM sle eval evalb vd 0 timing",
              "XREN eval vd ren vd 0 and2            ; the replica's EN gate, as a word's EN0 gate")
 
 
@@ -194,10 +196,10 @@ def sle_source(deck, rises, high=T_HIGH, dummy=True):
     for up, down in points:
         changes += [(up, 1), (down, 0)]
     deck.add(f"VSLE sles 0 {pwl(changes, 0)}",
-             "XSLE1 sles sle1 vd 0 inv wn=1u wp=2u      ; SLE clock driver, taper ~4 a stage into ~2 pF:",
-             "XSLE2 sle1 sle2 vd 0 inv wn=4u wp=8u      ; 80 key flops' and latches' clock gates, timing, capture",
-             "XSLE3 sle2 sle3 vd 0 inv wn=16u wp=32u",
-             "XSLE4 sle3 sle vd 0 inv wn=64u wp=128u")
+             "XSLE1 sles sle1 vd 0 inv wn=1u wp=2u      ; the macro's SLE buffer, taper 5 into ~2 pF: 80 key flops'",
+             "XSLE2 sle1 sle2 vd 0 inv wn=5u wp=10u     ; and latches' clock gates, timing, capture; a 64/128 um",
+             "XSLE3 sle2 sle3 vd 0 inv wn=25u wp=50u    ; last stage gave a 435 ps edge at ss_cold",
+             "XSLE4 sle3 sle vd 0 inv wn=125u wp=250u")
 
 
 def select_source(deck, name, t_on, t_off):
@@ -220,9 +222,9 @@ def trim_control(deck, t_first, saves, stop, wrdata):
     measured run of the whole bench (trim = 0) with the code found."""
     deck.add(".control",
              "set noprogress", "set wr_singlescale", "set wr_vecnames", "set trim_supply = vd",
-             f"let trim_t0 = {t_first + TRIM_READ:.4e}",
+             f"let trim_t0 = {t_first + T_CYCLE + TRIM_READ:.4e}",
              f"let trim_dt = {TRIM_DT:.4e}",
-             f"let trim_stop = {t_first + (TRIM_STEPS - 1) * TRIM_DT + TRIM_HIGH + 0.1e-9:.4e}",
+             f"let trim_stop = {t_first + (TRIM_STEPS - 1) * TRIM_DT + T_CYCLE + TRIM_READ + 0.05e-9:.4e}",
              "save v(decide) v(vd)",
              ".include benches/trim_loop.inc",
              "rusage time",
@@ -239,7 +241,8 @@ def trim_control(deck, t_first, saves, stop, wrdata):
 
 
 def trim_rises(t_first):
-    return [t_first + k * TRIM_DT for k in range(TRIM_STEPS)]
+    """SLE rises of the trim search: two back-to-back searches a step, DECIDE read on the second."""
+    return [t_first + k * TRIM_DT + j * T_CYCLE for k in range(TRIM_STEPS) for j in range(2)]
 
 
 def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=()):
@@ -254,7 +257,7 @@ def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=()):
 def word_like(case, source, title):
     stored, trim_key = case["stored"], case["trim_key"]
     keys = [s["key"] for s in case["searches"]]
-    first = 4.5e-9
+    first = max(4.5e-9, T_VREF)
     rises = search_times(len(keys), first, case.get("idle_ns_before"))
     stop = rises[-1] + T_CYCLE
     bits_all, bits_b2 = list(range(80)), list(range(16))
@@ -271,7 +274,9 @@ def word_like(case, source, title):
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits_b2)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=59   ; the bank's other hold caps on VREF (4 in the word, 1 replica)",
-             "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL to the bank's 16 other words",
+             "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB to the bank's 16 other words",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=22.4u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1 + 0.4 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u ; load: their PMOS gates (4 + 1.6 um)",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
     timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
@@ -280,7 +285,7 @@ def word_like(case, source, title):
     timed_columns(deck, bits_all, 80, rises, keys, writes, psel=range(64, 80))
     select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
-             f"XW wlw {col_nets('', bits_all)} eval sle vref word_out match vddml vd 0 word",
+             f"XW wlw {col_nets('', bits_all)} evalb sle vref word_out match vddml vd 0 word",
              "XCWOUT word_out 0 cparasitic c=10f            ; wire load (est.) Word_out to the bank's output",
              "XLOUT word_out lo1 vd 0 inv                  ; the receiving gate",
              "XCMOUT match 0 cparasitic c=10f               ; wire load (est.) MATCH to the bank's output",
@@ -291,8 +296,8 @@ def word_like(case, source, title):
 def word_bench(case):
     deck, first, stop = word_like(case, "tests/cases/word.json",
                                   "decml word bench: the 80-bit critical word, written, trimmed and searched.")
-    saves = ["v(sle)", "v(eval)", "v(word_out)", "v(match)", "v(xw.match_a2)", "v(xw.match_b2)",
-             "v(xw.xps.ps_match)", "v(xw.en0)", "v(vref)", "v(decide)", "v(vd)"]
+    saves = ["v(sle)", "v(evalb)", "v(word_out)", "v(match)", "v(xw.match_a2)", "v(xw.match_b2)",
+             "v(xw.xps.ps_match)", "v(xw.en0)", "v(xw.en_b2)", "v(xw.miss_b2)", "v(vref)", "v(decide)", "v(vd)"]
     trim_control(deck, first, saves, stop, "word.dat")
     return deck.text()
 
@@ -312,7 +317,7 @@ def slice_bench(case):
     n = len(words)
     bits = list(range(16))
     slots = [1.0e-9 + i * T_WRITE for i in range(n + 2)]
-    first = slots[-1] + 1.5e-9
+    first = max(slots[-1] + 1.5e-9, T_VREF)
     rises = search_times(len(keys), first)
     stop = rises[-1] + T_CYCLE
     m_row, x_row = trim_key, tcam.flip(trim_key, 0)
@@ -328,7 +333,7 @@ def slice_bench(case):
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              f"XBANK vref eval vd 0 bank_rest nrest={64 - n - 1}",
-             "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL across the bank",
+             "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
              "XCWSLE sle 0 cparasitic c=1500f              ; the other 64 columns' key-flop clock gates (~20 fF each) and wire (est.)",
              ".if (trim == 1)",
              "* Trim: the replica on the slice's columns, trim searches with keys[0]")
@@ -339,7 +344,7 @@ def slice_bench(case):
         select_source(deck, f"w{w}", slots[w] - 0.1e-9, slots[w] + 0.85e-9)
         deck.add(f"XWL{w} selw{w} we wl{w} vd 0 wl_driver",
                  f"XCWL{w} wl{w} 0 cparasitic c=128f          ; the word's other 64 cells on its WL: gates and wire (est.)",
-                 f"XEN{w} eval vd en{w} vd 0 and2           ; EN0 gate of word {w} (its pre-select taken as matched)",
+                 f"XEN{w} evalb 0 en{w} vd 0 en_gate        ; EN0 gate of word {w} (its pre-select taken as matched)",
                  f"XS{w} wl{w} {col_nets('', bits)} en{w} vref 0 mlb{w} sae{w} match{w} miss{w} vddml vd 0 segment",
                  f"XLM{w} match{w} lm{w} vd 0 inv wn=0.6u wp=1.2u    ; next segment's EN input (est. size)",
                  f"XCLM{w} match{w} 0 cparasitic c=5f                 ; wire load (est.) to the next segment",
@@ -356,7 +361,7 @@ def slice_bench(case):
 def glitch_bench(case):
     stored, trim_key = case["stored"], case["trim_key"]
     keys = [s["key"] for s in case["searches"]]
-    first = 4.5e-9
+    first = max(4.5e-9, T_VREF)
     rises = search_times(len(keys), first)
     stop = rises[-1] + T_CYCLE
     bits = list(range(16))
@@ -373,7 +378,9 @@ def glitch_bench(case):
     deck.add("XWLM selm we wlm vd 0 wl_driver", "XWLX selx we wlx vd 0 wl_driver",
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=61",
-             "XCWEV eval 0 cparasitic c=40f                ; wire load (est.) EVAL across the bank",
+             "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=22.4u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1 + 0.4 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u ; load: their PMOS gates (4 + 1.6 um)",
              ".if (trim == 1)")
     timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else")
@@ -381,7 +388,7 @@ def glitch_bench(case):
     select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
              "XCWLW wlw 0 cparasitic c=128f               ; the word's other 64 cells on its WL (est.)",
-             "XEN eval vd en vd 0 and2                  ; the segment's EN driver: the word's EN0 gate",
+             "XEN evalb 0 en vd 0 en_gate                ; the segment's EN driver: the word's EN0 gate",
              f"XS wlw {col_nets('', bits)} en vref 0 mlb sae match miss vddml vd 0 segment",
              "* the next segment as the load of MATCH: its EN_IN, cells idle (word line and search lines low)",
              f"XN 0 {nxt} match vref 0 mlbn saen matchn missn vddml vd 0 segment",

@@ -36,10 +36,10 @@
 
 VDD vd 0 {vdd}
 VSLES sles 0 PWL(0 0 1.50n 0 1.54n {vdd} 2.75n {vdd} 2.79n 0 4.00n 0 4.04n {vdd} 5.25n {vdd} 5.29n 0 6.50n 0 6.54n {vdd} 7.75n {vdd} 7.79n 0 9.00n 0 9.04n {vdd} 10.25n {vdd} 10.29n 0)
-XSLE1 sles sle1 vd 0 inv wn=0.5u wp=1u      ; SLE clock driver, taper ~4 a stage into ~1 pF
-XSLE2 sle1 sle2 vd 0 inv wn=2u wp=4u
-XSLE3 sle2 sle3 vd 0 inv wn=8u wp=16u
-XSLE4 sle3 sle vd 0 inv wn=32u wp=64u
+XSLE1 sles sle1 vd 0 inv wn=1u wp=2u        ; the macro's SLE buffer, taper 5 into ~1.5 pF: a 32/64 um last
+XSLE2 sle1 sle2 vd 0 inv wn=5u wp=10u       ; stage gave a 580 ps edge at ss_cold, which cost the key flops
+XSLE3 sle2 sle3 vd 0 inv wn=25u wp=50u      ; ~60 ps
+XSLE4 sle3 sle vd 0 inv wn=125u wp=250u
 XSLEN 0 sle 0 0 sg13_lv_nmos w=195u l=0.13u    ; load: 63 more sl_driver clocks, 3.1 um NMOS gate each
 XSLEP vd sle vd vd sg13_lv_pmos w=240u l=0.13u ; load: their 3.8 um PMOS gate each
 XCSLE sle 0 cparasitic c=100f ; wire load (est.) SLE across 80 columns
@@ -427,19 +427,20 @@ XPS wl
 + bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15
 + sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15
 + slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ eval en0 ps_miss vd 0 preselect
-XTM sle eval vd 0 timing
++ evalb en0 ps_miss vd 0 preselect
+XTM sle eval evalb vd 0 timing
 * loads
-XEVN 0 eval 0 0 sg13_lv_nmos w=28.8u l=0.13u         ; load: 16 more words' EN0 (1.2 um) and PS_MISS (0.6 um) nand2 NMOS gates
-XEVP vd eval vd vd sg13_lv_pmos w=14.4u l=0.13u      ; load: their PMOS gates (0.5 + 0.4 um)
-XCEV eval 0 cparasitic c=40f ; wire load (est.) EVAL over 17 rows
+XEVN 0 evalb 0 0 sg13_lv_nmos w=23u l=0.13u          ; load: 16 more words' EN0 (1.0 um) and PS_MISS (0.4 um) NMOS gates
+XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u       ; load: their PMOS gates (4 + 1.6 um)
+XCEV evalb 0 cparasitic c=40f ; wire load (est.) EVALB over 17 rows
+XEVH eval evh vd 0 inv wn=1u wp=2u                   ; EVAL's load: the bank's hold-switch drivers (est.)
 XLE1N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment A1's EN_IN, NMOS gates (MN3 2 um and logic)
 XLE1P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u        ; load: its PMOS gates (MP1 0.8 um and logic)
 XLE2N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment B1's EN_IN, as A1
 XLE2P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u
 XLPM ps_miss pml vd 0 inv wn=0.3u wp=3.0u           ; load: one NOR5 input (0.3 um NMOS, 5 x 0.6 um PMOS)
 
-.save v(vd) v(sle) v(xps.ps_match) v(eval) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3)
+.save v(vd) v(sle) v(xps.ps_match) v(eval) v(evalb) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3)
 .control
 tran 10p 11.2n 0 50p
 meas tran vdm find v(vd) at=1n
@@ -447,6 +448,7 @@ let vh = vdm / 2
 let v10 = 0.1 * vdm
 let v90 = 0.9 * vdm
 let em = 1
+let enmg = 1
 let sm = 1
 let psu = 1
 let kps = 0
@@ -469,7 +471,7 @@ foreach ts 4.0 6.5 9.0
   let tkk = -1
   meas tran tkk when v(k3)=$&vh cross=1 from=$&tk
   meas tran tsle when v(sle)=$&vh rise=1 from=$&t0
-  meas tran tev1 when v(eval)=$&vh rise=1 from=$&t0
+  meas tran tev1 when v(evalb)=$&vh fall=1 from=$&t0
   meas tran tsl when v(sls)=$&vh cross=1 from=$&t0
   meas tran tslb when v(slbs)=$&vh cross=1 from=$&t0
   meas tran tpm when v(xps.ps_match)=$&vh cross=last from=$&tk to=$&t1
@@ -491,11 +493,14 @@ foreach ts 4.0 9.0
   let tev1 = -1
   let ten1 = -1
   meas tran tsle when v(sle)=$&vh rise=1 from=$&t0
-  meas tran tev1 when v(eval)=$&vh rise=1 from=$&t0
+  meas tran tev1 when v(evalb)=$&vh fall=1 from=$&t0
   meas tran ten1 when v(en0)=$&vh rise=1 from=$&t0
-  if (tsle < 0) | (tev1 < 0) | (ten1 < 0)
+  meas tran tsl when v(sls)=$&vh cross=1 from=$&t0
+  meas tran tslb when v(slbs)=$&vh cross=1 from=$&t0
+  if (tsle < 0) | (tev1 < 0) | (ten1 < 0) | (tsl < 0) | (tslb < 0)
     let mok = 0
   end
+  let enmg = min(enmg, ten1 - max(tsl, tslb))
   meas tran pm1 max v(ps_miss) from=$&tsle to=$&t1
   meas tran en1 max v(en0) from=$&tsle to=$&t1
   let tev = max(tev, tev1 - tsle)
@@ -522,7 +527,7 @@ meas tran slr trig v(sl_3) val=$&v10 rise=1 from=6.0n targ v(sl_3) val=$&v90 ris
 meas tran tks when v(k3)=$&vh cross=1 from=6.0n
 meas tran tsk when v(sle)=$&vh rise=1 from=6.5n
 meas tran tsf when v(sle)=$&vh fall=1 from=4.5n
-meas tran tef when v(eval)=$&vh fall=1 from=4.5n
+meas tran tef when v(evalb)=$&vh rise=1 from=4.5n
 let key_setup_ps = (tsk - tks) * 1e12
 let t_sle_fall_to_eval_ps = (tef - tsf) * 1e12
 let eval_margin_ps = em * 1e12
@@ -535,6 +540,8 @@ let en0_on_miss_vdd = enm / vdm
 let sl_edge_ps = max(slf, slr) * 1e12
 echo "eval_margin_ps = $&eval_margin_ps"
 echo "sl_margin_ps = $&sl_margin_ps"
+let en0_sl_margin_ps = enmg * 1e12
+echo "en0_sl_margin_ps = $&en0_sl_margin_ps"
 echo "ps_setup_ps = $&ps_setup_ps"
 echo "t_sle_to_eval_ps = $&t_sle_to_eval_ps"
 echo "t_sle_to_en0_ps = $&t_sle_to_en0_ps"
