@@ -1,10 +1,10 @@
 # decml: build, test and sign-off entry points. `make search` and `make test` are the README's two
-# commands; longer sweeps are targets of their own whose results are recorded in docs/.
+# commands; longer sweeps are targets of their own whose results are recorded in doc/.
 PYTHON ?= python3
 CONFIG := signoff/decml.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists search test pytest signoff lock clean
+.PHONY: all deps netlists search test pytest signoff unit crossings lock clean
 
 all: test
 
@@ -36,6 +36,14 @@ signoff:
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; \
 	done; exit $$status
+
+# A unit bench by hand: make unit BENCH=segment_tb CORNER=ss_cold
+unit:
+	signoff sim benches/unit/units.toml $(BENCH) --corner $(CORNER) --out build/unit-$(BENCH)
+
+# Crossed corners outside CI, results in doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py
 
 lock:
 	signoff lock

@@ -81,10 +81,11 @@ XI2 n Y VDD VSS inv wn={wn} wp={wp}
 
 * A word's segment enable: EN = !EVALB & !MB, one stage after the bank's EVALB line. MB (the
 * pre-select's miss, held since precharge) sits at the supply end of the PMOS stack, EVALB, which
-* arrives last, at the output. Sized for EN rising into two segments' EN_IN and wire (~30 fF).
+* arrives last, at the output. Sized for EN rising into two segments' EN_IN and wire (~40 fF).
 .subckt en_gate EVALB MB EN VDD VSS
-XMP1 n1 MB VDD VDD sg13_lv_pmos w=8u l=0.13u        ; static input, wide: most of the stack's drive at no cost to EVALB
-XMP2 EN EVALB n1 VDD sg13_lv_pmos w=4u l=0.13u      ; EVALB's gate: 5 um of load a word on the bank's line
-XMNA EN EVALB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; EN falls with EVALB's rise: the precharge
+XMP1 n1 MB VDD VDD sg13_lv_pmos w=16u l=0.13u       ; static input, wide: most of the stack's drive at no cost to EVALB
+XMP2 EN EVALB n1 VDD sg13_lv_pmos w=8u l=0.13u      ; EVALB's gate: ~10 um of load a word on the bank's line; EN's
+*                                                   edge into 2 x ~10 um of EN_IN: 4 um took 270 ps 10-90 (ss_cold)
+XMNA EN EVALB VSS VSS sg13_lv_nmos w=1.5u l=0.13u   ; EN falls with EVALB's rise: the precharge
 XMNB EN MB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; a pre-select miss holds EN low
 .ends en_gate

@@ -29,13 +29,13 @@ XT4 ka sa ckb SLE VDD VSS tg                           ; as XT4A
 XRS sa SLE VDD VDD sg13_lv_pmos w=0.8u l=0.13u         ; reset high while SLE is low, against the keeper's 0.15 um NMOS:
 *                                                        0.3 um took > 0.6 ns (ss_cold); off at the SLE rise, a brief
 *                                                        fight that only delays RF
-XFA sa slfb VDD VSS inv wn=1.0u wp=4.0u               ; RF's done flag: sa inverted, rising into the nand3 (the SL
+XFA sa slfb VDD VSS inv wn=1.5u wp=6.0u               ; RF's done flag: sa inverted, rising into the nand3 (the SL
 *                                                        driver's stages are left out: the EN0 gate stands in for them)
 * ---- RR: SL rising (slave node sb rises through the TG's PMOS once ckb falls)
 XJ1 VSS q2 VDD VSS inv wn=0.9u wp=1.8u                 ; as sl_driver XI1B, output held 1
 XJ1B q2 q4 VDD VSS inv wn=0.9u wp=1.8u                 ; load: as XI1B's own input load on m4
 XJ2 q2 q3 VDD VSS inv wn=0.15u wp=0.15u                ; load: keeper-sized
-XU3 q2 sb SLE ckb VDD VSS tg wn=3.6u wp=7.2u           ; 4x XT3B: sb drives the nand3 (14 um), 4x XOB's gate
+XU3 q2 sb SLE ckb VDD VSS tg wn=5.4u wp=10.8u          ; 6x XT3B: sb drives the nand3 (22 um), 6x XOB's gate
 XU4 VSS sb VSS VDD VDD VSS tg                          ; load: XT4B's diffusion (no keeper: XRT holds sb low)
 XRT sb ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; reset low while SLE is low; off as ckb falls, when the TG's
 *                                                        PMOS opens: a fight that only delays RR
@@ -47,8 +47,8 @@ XRT sb ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; reset low while SLE is 
 XG1 EVALB sb VDD VDD sg13_lv_pmos w=2.0u l=0.13u      ; nand3 pull-ups on the replica flags: EVALB's rise is the
 XG2 EVALB slfb VDD VDD sg13_lv_pmos w=2.0u l=0.13u     ;   precharge, which SLE's pull-up starts anyway
 XG3 EVALB SLE VDD VDD sg13_lv_pmos w=8.0u l=0.13u      ; EVALB rises with SLE's fall: EN0 low before a new pre-select key
-XG4 EVALB sb g1 VSS sg13_lv_nmos w=12.0u l=0.13u      ; 3-stack pull-down into ~250 fF (17 words' EN0 and PS_MISS
-XG5 g1 slfb g2 VSS sg13_lv_nmos w=12.0u l=0.13u        ;   gates, wire); the replicas, last to arrive, at the output
-XG6 g2 SLE VSS VSS sg13_lv_nmos w=12.0u l=0.13u        ;   end; their gates are part of the replica columns' load
+XG4 EVALB sb g1 VSS sg13_lv_nmos w=20.0u l=0.13u      ; 3-stack pull-down into ~300 fF (17 words' EN0 and PS_MISS
+XG5 g1 slfb g2 VSS sg13_lv_nmos w=20.0u l=0.13u        ;   gates, wire); the replicas, last to arrive, at the output
+XG6 g2 SLE VSS VSS sg13_lv_nmos w=20.0u l=0.13u        ;   end; their gates are part of the replica columns' load
 XED EVALB EVAL VDD VSS inv wn=1.0u wp=2.0u             ; EVAL for the bank's hold switches: off the search path
 .ends timing

@@ -259,7 +259,7 @@ def word_like(case, source, title):
     keys = [s["key"] for s in case["searches"]]
     first = max(4.5e-9, T_VREF)
     rises = search_times(len(keys), first, case.get("idle_ns_before"))
-    stop = rises[-1] + T_CYCLE
+    stop = rises[-1] + T_CYCLE + 1e-9   # the SLE buffer takes up to ~0.6 ns at ss_cold
     bits_all, bits_b2 = list(range(80)), list(range(16))
     m_row = trim_key[-16:]
     x_row = tcam.flip(m_row, 0)
@@ -275,8 +275,8 @@ def word_like(case, source, title):
              f"XREP wlm wlx {col_nets('', bits_b2)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=59   ; the bank's other hold caps on VREF (4 in the word, 1 replica)",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB to the bank's 16 other words",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=22.4u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1 + 0.4 um)",
-             "XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u ; load: their PMOS gates (4 + 1.6 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=30u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1.5 + 0.4 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
     timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
@@ -319,7 +319,7 @@ def slice_bench(case):
     slots = [1.0e-9 + i * T_WRITE for i in range(n + 2)]
     first = max(slots[-1] + 1.5e-9, T_VREF)
     rises = search_times(len(keys), first)
-    stop = rises[-1] + T_CYCLE
+    stop = rises[-1] + T_CYCLE + 1e-9   # the SLE buffer takes up to ~0.6 ns at ss_cold
     m_row, x_row = trim_key, tcam.flip(trim_key, 0)
     writes = [(slots[i] - 0.1e-9, words[i], 0) for i in range(n)]
     writes += [(slots[n] - 0.1e-9, m_row, 0), (slots[n + 1] - 0.1e-9, x_row, 0)]
@@ -363,7 +363,7 @@ def glitch_bench(case):
     keys = [s["key"] for s in case["searches"]]
     first = max(4.5e-9, T_VREF)
     rises = search_times(len(keys), first)
-    stop = rises[-1] + T_CYCLE
+    stop = rises[-1] + T_CYCLE + 1e-9   # the SLE buffer takes up to ~0.6 ns at ss_cold
     bits = list(range(16))
     m_row, x_row = trim_key, tcam.flip(trim_key, 0)
     writes = [(0.9e-9, stored, 0), (1.9e-9, m_row, 0), (2.9e-9, x_row, 0)]
@@ -379,8 +379,8 @@ def glitch_bench(case):
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=61",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=22.4u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1 + 0.4 um)",
-             "XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u ; load: their PMOS gates (4 + 1.6 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=30u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1.5 + 0.4 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)")
     timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
     deck.add(".else")

@@ -430,14 +430,14 @@ XPS wl
 + evalb en0 ps_miss vd 0 preselect
 XTM sle eval evalb vd 0 timing
 * loads
-XEVN 0 evalb 0 0 sg13_lv_nmos w=23u l=0.13u          ; load: 16 more words' EN0 (1.0 um) and PS_MISS (0.4 um) NMOS gates
-XEVP vd evalb vd vd sg13_lv_pmos w=90u l=0.13u       ; load: their PMOS gates (4 + 1.6 um)
+XEVN 0 evalb 0 0 sg13_lv_nmos w=30u l=0.13u          ; load: 16 more words' EN0 (1.5 um) and PS_MISS (0.4 um) NMOS gates
+XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u      ; load: their PMOS gates (8 + 1.6 um)
 XCEV evalb 0 cparasitic c=40f ; wire load (est.) EVALB over 17 rows
 XEVH eval evh vd 0 inv wn=1u wp=2u                   ; EVAL's load: the bank's hold-switch drivers (est.)
-XLE1N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment A1's EN_IN, NMOS gates (MN3 2 um and logic)
-XLE1P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u        ; load: its PMOS gates (MP1 0.8 um and logic)
-XLE2N 0 en0 0 0 sg13_lv_nmos w=4u l=0.13u           ; load: segment B1's EN_IN, as A1
-XLE2P vd en0 vd vd sg13_lv_pmos w=3u l=0.13u
+XLE1N 0 en0 0 0 sg13_lv_nmos w=6u l=0.13u           ; load: segment A1's EN_IN, NMOS gates (MN3 2 um and logic)
+XLE1P vd en0 vd vd sg13_lv_pmos w=4.5u l=0.13u        ; load: its PMOS gates (MP1 0.8 um and logic)
+XLE2N 0 en0 0 0 sg13_lv_nmos w=6u l=0.13u           ; load: segment B1's EN_IN, as A1
+XLE2P vd en0 vd vd sg13_lv_pmos w=4.5u l=0.13u
 XLPM ps_miss pml vd 0 inv wn=0.3u wp=3.0u           ; load: one NOR5 input (0.3 um NMOS, 5 x 0.6 um PMOS)
 
 .save v(vd) v(sle) v(xps.ps_match) v(eval) v(evalb) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3)
