@@ -46,7 +46,8 @@ XRT sb ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; reset low while SLE is 
 * the margin after the far-end search line.
 XG1 EVALB sb VDD VDD sg13_lv_pmos w=2.0u l=0.13u      ; nand3 pull-ups on the replica flags: EVALB's rise is the
 XG2 EVALB slfb VDD VDD sg13_lv_pmos w=2.0u l=0.13u     ;   precharge, which SLE's pull-up starts anyway
-XG3 EVALB SLE VDD VDD sg13_lv_pmos w=8.0u l=0.13u      ; EVALB rises with SLE's fall: EN0 low before a new pre-select key
+XG3 EVALB SLE VDD VDD sg13_lv_pmos w=24.0u l=0.13u     ; EVALB rises with SLE's fall and starts the precharge: 8 um
+*                                                        took 0.6 ns to full swing at ss_cold, past the 0.9 ns reset
 XG4 EVALB sb g1 VSS sg13_lv_nmos w=20.0u l=0.13u      ; 3-stack pull-down into ~300 fF (17 words' EN0 and PS_MISS
 XG5 g1 slfb g2 VSS sg13_lv_nmos w=20.0u l=0.13u        ;   gates, wire); the replicas, last to arrive, at the output
 XG6 g2 SLE VSS VSS sg13_lv_nmos w=20.0u l=0.13u        ;   end; their gates are part of the replica columns' load

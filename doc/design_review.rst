@@ -1,41 +1,167 @@
-Design review: cases of the second review
-=========================================
+decml design review table
+=========================
 
-The second review of the plan (issue 3) raised three cases by reading the plan and the
-specification. Each is entered here in the project's words, with the run that shows it and what
-was done. Figures name their run and come from the schematic (first-cut transistors with
-estimated wire loads).
+One line for each finding of the three reviews: the plan's design review (DR1 to DR12), the
+second review of the plan (cases 1 to 3) and the review of the first circuit (R1 to R11). Each
+line gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Figures name their run (bench, corner, commit) and come from the schematic unless
+marked extracted; "sign-off run" is ``signoff run signoff/decml.toml`` of the commit named in
+README.md, "unit bench" a deck of benches/unit/ run with ``make unit``.
 
-Case 1: a DC path through a shared DML in precharge
----------------------------------------------------
+Severity: high, a wrong search result or a locked row missed; medium, a budget of the plan missed
+with the locked row still met; low, cost or documentation.
 
-With one mismatched cell on ML_a and one on ML_b, a virtual ground shared by both halves would join
-VDDML, MP1, ML_a, the two stacks, ML_b and MN2 while the key is held through precharge. The plan of
-record had already answered this with its finding DR2, and the blocks are built that way: only the
-six ML_a cells end on the footed DML, the ten ML_b cells end on VSS (blocks/segment.sp). Status:
-already handled. Shown by the energy bench, which holds a key that misses both halves of every
-segment through a precharge and prints the VDDML current late in that precharge
-(``energy.precharge_current_ua``), kept as the project's own row ``dr2_precharge_current``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
 
-Case 2: reference taps that reach neither level
------------------------------------------------
-
-A search run separately on the match and on the miss level against taps that lie between them
-saturates both searches, so the code would be fixed whatever the levels. The plan of record answers
-this with DR1: the replica freezes a matching and a one-bit-miss row at their sense instant and
-averages them, and one comparator compares the average with VREF, so a single search finds the
-midpoint and the taps only need to span the midpoint with spare codes. Status: already handled.
-Shown by the trim bench, which prints both searches' codes and the code chosen; the project's own
-row ``dr1_code_in_range`` holds the code two codes away from either end at every corner and seed.
-
-Case 3: function rows that score only WORD_OUT
-----------------------------------------------
-
-WORD_OUT starts high and falls only on a detected miss, so a word whose match never arrives in time
-would read as a match on WORD_OUT alone. Status: fixed in the word bench. ``word.search_errors``
-counts a WORD_OUT dip below VDD/2 on a match, a WORD_OUT that stays high on a miss, and a captured
-MATCH bit (taken by the word's capture flop at the real SLE fall, 1.6 ns after the SLE rise) that
-differs from the expected match (decml/post.py). The bench also prints
-``word.capture_margin_ps``, the time from the later of MATCH_A2 and MATCH_B2 to the SLE fall on
-every matching search, kept as the project's own row ``dr5_capture_margin``. A unit test
-(tests/test_post.py) shows that a late MATCH counts as an error.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows
+   * - DR1
+     - Taps 0.10-0.30 VDD miss both levels; both searches saturate and CODE lands at 7 or 8
+       whatever the levels.
+     - high
+     - Replica of a full-match and a one-bit-miss row frozen at their sense instant and averaged;
+       one comparator; 16 taps with an LSB of 0.01 VDD spanning the midpoint.
+     - Trim bench prints ``code``, ``code_swap0``, ``code_swap1`` at 5 corners x 5 seeds; own row
+       ``dr1_code_in_range`` (2 to 13). @DR1@
+   * - DR2
+     - A key missing both halves joins VDDML to VSS through a shared DML during precharge.
+     - high
+     - Only the ML_a stacks end on the footed DML; the ML_b stacks end on VSS.
+     - Energy bench holds that key through a 3 ns precharge; own row ``dr2_precharge_current``
+       (5 uA). @DR2@
+   * - DR3
+     - The latch's kick shifts ML_b but not a stiff VREF.
+     - high
+     - Per-latch hold cap, cut from VREF while the segment evaluates, matched to what the kick
+       sees on ML_b.
+     - Segment unit bench prints the kick residue; glitch bench prints ML_b and the held
+       reference at SAE. @DR3@
+   * - DR4
+     - The pre-select settles after EVAL at skewed corners and pulses EN0 on a matching word.
+     - high
+     - The pre-select resolves in precharge (key latches transparent while SLE is low); EVALB
+       follows the segment columns' launch.
+     - Word bench: pre-select miss then full match, then last-bit miss; own row
+       ``dr4_eval_margin`` (EVALB fall after PS_MATCH, >= 60 ps). @DR4@
+   * - DR5
+     - WORD_OUT alone cannot show a late or missing match.
+     - high
+     - The word bench scores WORD_OUT and the captured MATCH at the real SLE fall and counts a
+       WORD_OUT dip on a match.
+     - tests/test_post.py plants a late MATCH and a dip; own row ``dr5_capture_margin``. @DR5@
+   * - DR6
+     - Benches judged at a guessed code.
+     - high
+     - Every bench that judges a sense decision trims on its own replica first.
+     - Word, slice, glitch and energy benches print the code they chose.
+   * - DR7
+     - A fault that misses what is signed off.
+     - medium
+     - Faults patch a copy of schematic and layout script alike, sized from a run.
+     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. @DR7@
+   * - DR8
+     - A large latch pair pulls V0 down; a small one raises the offset.
+     - high
+     - Word latch input counted in C(ML_b); the trim searches twice with the comparator swapped.
+     - Latch unit bench, 30 seeded samples at tt and ss_cold. @DR8@
+   * - DR9
+     - The one-bit ML_a miss is too slow for t_sense at slow corners.
+     - high
+     - Compare NMOS 0.6 um, footer 2 um; t_sense from stages that fall through 2-NMOS stacks.
+     - Segment unit bench and glitch bench print both ML_b levels at SAE. @DR9@
+   * - DR10
+     - Share headroom: V0 near VDD - Vt(MN1) follows Vt.
+     - medium
+     - V0 0.30-0.36 VDD, MN1 >= 1 um.
+     - Segment unit bench prints V0 and the headroom. @DR10@
+   * - DR11
+     - VREF decap, string current and settling.
+     - medium
+     - Kick kept off VREF by the hold caps; string and mux resistance set VREF's time constant.
+     - ref4 unit bench; trim bench steps the code. @DR11@
+   * - DR12
+     - The slice bench's cost.
+     - low
+     - Every bench prints ``cpu_s``; README sums them.
+     - README, CPU table. @DR12@
+   * - Case 1
+     - A DC path through a shared DML in precharge.
+     - high
+     - Already handled by DR2.
+     - As DR2.
+   * - Case 2
+     - Reference taps that reach neither level.
+     - high
+     - Already handled by DR1.
+     - As DR1.
+   * - Case 3
+     - Function rows that score only WORD_OUT.
+     - high
+     - Fixed in the word bench (as DR5).
+     - As DR5.
+   * - R1
+     - The match level follows the stored data: 560 mV with ML_b don't-cares against the
+       replica's 433 mV (trim bench, tt, first circuit).
+     - high
+     - Search-line device on the match line, data device at the foot (cells/tcam16t.sp); one
+       mid-node joins ML whatever the cell stores.
+     - Trim bench judges the segment with ML_a half don't-care, ML_b half don't-care and the
+       replica's pattern. @R1@
+   * - R2
+     - The search misses 1.6 ns at every slow corner (2.38 ns at ss_cold, first circuit).
+     - high
+     - Stage budgets at ss_cold; SLE buffer, EVALB and EN0 in fewer stages; segment resized.
+     - Word bench prints ``sle_to_en0_ps``, ``segment1_ps``, ``segment2_ps``, ``miss_to_out_ps``
+       at every corner. @R2@
+   * - R3
+     - The replica's miss row freezes 53 mV above the segment's.
+     - high
+     - Each replica row sees a word segment's EN gate, ML_b load and SAE timing.
+     - Trim bench prints both replica levels beside the segment's. @R3@
+   * - R4
+     - The word does not reset within the cycle after a miss at the slow corners.
+     - high
+     - Faster precharge and latch reset.
+     - Word bench: full match after a both-halves miss, at every corner. @R4@
+   * - R5
+     - CI does not fit a 2-core machine.
+     - medium
+     - KLU, reltol 1e-3 on the sign-off decks, 4-cycle trim steps (R11).
+     - README, CPU table. @R5@
+   * - R6
+     - No glitch figure at ss_cold: the operating point fails.
+     - high
+     - Every generated deck starts from a supply ramped from 0 (the operating point is the
+       all-off state), latches reset by their own clocks; searches wait for VREF.
+     - Glitch bench at every corner. @R6@
+   * - R7
+     - The word latches' offset is in no figure.
+     - high
+     - Offset sigma from seeded samples; the glitch bench runs 5 samples at every corner.
+     - Own row ``r7_decision_errors`` (glitch, 5 samples, every corner); latch unit bench. @R7@
+   * - R8
+     - The documents speak of the work.
+     - low
+     - One doc/ folder; runs named by bench, corner and commit.
+     - This table; doc/failures.md.
+   * - R9
+     - The ML_a match level depends on search history.
+     - high
+     - The replica decides on the second of two back-to-back searches; mid-nodes are shared
+       diffusion with no contact.
+     - Trim bench: back-to-back and after a long idle. @R9@
+   * - R10
+     - The t_sense rule left the latch no input.
+     - high
+     - One rule: separation = 2 x (trim error + kick residue + 4 sigma offset + V_res).
+     - Latch unit bench; glitch bench prints the separation and the margin at SAE. @R10@
+   * - R11
+     - The CI budget did not hold the benches it listed.
+     - medium
+     - VREF's time constant <= 4 ns; 4 cycles a trim step.
+     - ref4 unit bench; README, CPU table. @R11@
