@@ -2,8 +2,9 @@
 * Local bits 0..5 sit on ML_a (mla) with their compare stacks footed on DML; bits 6..15 sit on
 * ML_b (MLB) with their stacks ending on VSS (cell DML port tied to VSS), so no stack bridges
 * ML_a and ML_b (DR2). The latch compares ML_b (INP) with VREFH, the per-latch copy of VREF held
-* on a cmim matched to what the kick sees on the other input, C(ML_a) + C(ML_b) joined by the
-* conducting MN1 (~39 fF, not C(ML_b) alone), so the latch's kickback is common mode (DR3).
+* on a cmim sized so that the latch's kick, taken while it is still undecided, moves VREFH as
+* much as ML_b (ML_b's side is C(ML_b) plus part of C(ML_a) through MN1, which is nearly off at
+* V0), so the kickback is common mode (DR3): residue within 7 mV at every corner.
 * Ports are grouped by kind, local bit index 0..15 in each group. MLB and SAE are ports so that
 * the replica and the benches reach them; FRZ is tied to VSS by the word, driven from SAE by the
 * replica. The cells carry their own ML wire load (1 fF a pitch); the rest here are estimates.
@@ -43,7 +44,7 @@ X15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 MLB VSS VDD VSS tcam16t
 XSH EN_IN mla MLB dml SAE VREF vrefh FRZ VDDML VDD VSS ml_share
 * sense latch: ML_b against the held reference
 XSA MLB vrefh SAE MATCH MISS VDD VSS sense_latch
-XCH vrefh VSS cap_cmim w=5.1u l=5.1u                       ; hold cap ~39 fF: matched to C(ML_a)+C(ML_b) with 0.6 um compare drains, joined by MN1 at SAE (DR3)
+XCH vrefh VSS cap_cmim w=5.9u l=5.9u                       ; hold cap ~52 fF: the latch's kick at balance lands alike on ML_b and here (DR3; 39 fF left +9 mV at ss_cold)
 XCWD dml VSS cparasitic c=3f ; wire load (est.) DML, runs beside ML_a over 6 cells
 XCWS mla VSS cparasitic c=1f ; wire load (est.) ML_a from the last cell to ml_share
 XCWH vrefh VSS cparasitic c=0.5f ; wire load (est.) hold node, local to the latch

@@ -2,8 +2,10 @@
 * double-tail latch. A PMOS input stage with its own tail charges two small nodes da/db from 0;
 * an NMOS-regenerating output stage decides. Its pull-down paths are NMOS stacks gated by da/db
 * (MNA/MNB) under the cross-coupled pair, so the output stage starts when the winner's node
-* passes Vtn (~0.45 V), not VDD - |Vtp| as PMOS holders gated by da/db would need (first cut,
-* 255 ps SAE to output for 50 mV at 0.30 V; this one ~205 ps there, 170-200 ps in the segment, tt).
+* passes Vtn (~0.5 V), not VDD - |Vtp| as PMOS holders gated by da/db would need.
+* At ss_cold (latch_tb: ML_b-like and VREFH-like inputs, the word's loads) it resolves 20 mV in
+* ~350 ps (first cut 456 ps), offset sigma ~5 mV (first cut 6.8 mV), input 3.8 fF with SAE low.
+* SAE to output is about 2.3 FO4 there (an FO4 inverter stage takes ~150 ps at ss_cold).
 * SAE low: input tail off, da = db = 0 (MNA/MNB off), oa = ob = VDD, MATCH = MISS = 0.
 * SAE high: the input device with the lower gate charges its node first; its MNA/MNB pulls its
 * output down and the cross-coupled pair latches: MATCH rises if INP > INN, MISS if INP < INN.
@@ -15,25 +17,25 @@
 
 .subckt sense_latch INP INN SAE MATCH MISS VDD VSS
 * local phase: saeb starts the input stage (falling edge matters)
-XISB SAE saeb VDD VSS inv wn=1.5u wp=1.5u                  ; tail on ~18 ps after SAE rises; 1.5 um PMOS: saeb rises (reset, tail off) ~30 ps after SAE falls
+XISB SAE saeb VDD VSS inv wn=4u wp=3u                      ; drives the 8 um tail: saeb falls ~40 ps after SAE (ss_cold); 3 um PMOS: reset within the precharge
 * input stage
-XMT1 tail saeb VDD VDD sg13_lv_pmos w=3u l=0.13u           ; input tail: 1.5x the pair width, stays in triode
-XM1 da INN tail VDD sg13_lv_pmos w=2u l=0.2u               ; input pair 2 x 0.2 um: 3x the current of 1 x 0.3, larger area (offset)
-XM2 db INP tail VDD sg13_lv_pmos w=2u l=0.2u               ; matched to XM1, one by one; gate ~3.5 fF (est.), DR8 allows 4 fF
-XMR1 da saeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; reset da/db to 0 within ~60 ps of the SAE fall: the winner's MNA must let go so oa/ob can reset (0.15 um took ~300 ps)
-XMR2 db saeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; as XMR1
+XMT1 tail saeb VDD VDD sg13_lv_pmos w=8u l=0.13u           ; input tail: 2x the pair width, stays in triode (tail ~VDD - 40 mV)
+XM1 da INN tail VDD sg13_lv_pmos w=4u l=0.13u              ; input pair 4 x 0.13 um: 2x the current of 2 x 0.2 at ss_cold; gate ~3.8 fF with the latch reset (DR8: 4 fF)
+XM2 db INP tail VDD sg13_lv_pmos w=4u l=0.13u              ; matched to XM1, one by one
+XMR1 da saeb VSS VSS sg13_lv_nmos w=0.8u l=0.13u           ; reset da/db to 0 soon after the SAE fall: the winner's MNA must let go so oa/ob can reset (0.5 um: MISS still at 0.1 VDD at the next EN, ss_cold)
+XMR2 db saeb VSS VSS sg13_lv_nmos w=0.8u l=0.13u           ; as XMR1
 * output stage: oa/ob reset high; fall through the da/db-gated NMOS under the cross-coupled pair
-XMNA xa da VSS VSS sg13_lv_nmos w=1u l=0.13u               ; da-gated pull-down: gm for ~5 fF, ~1.3 fF on da
-XMNB xb db VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMN3 oa ob xa VSS sg13_lv_nmos w=1.5u l=0.13u              ; cross-coupled NMOS: regeneration gm
-XMN4 ob oa xb VSS sg13_lv_nmos w=1.5u l=0.13u
+XMNA xa da VSS VSS sg13_lv_nmos w=3u l=0.13u               ; da-gated pull-down: 3 um, its mismatch /3 the 1 um one's input-referred (sigma 6.8 -> 4.9 mV)
+XMNB xb db VSS VSS sg13_lv_nmos w=3u l=0.13u               ; as XMNA
+XMN3 oa ob xa VSS sg13_lv_nmos w=3u l=0.13u                ; cross-coupled NMOS: regeneration gm, matched like XMNA
+XMN4 ob oa xb VSS sg13_lv_nmos w=3u l=0.13u                ; as XMN3
 XMP3 oa ob VDD VDD sg13_lv_pmos w=0.3u l=0.13u             ; cross-coupled PMOS: holds the loser high; small, little fight
 XMP4 ob oa VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMP5 oa SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u            ; reset oa/ob high while SAE is low: the cascade resets stage by stage within 0.9 ns of precharge
-XMP6 ob SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u            ; as XMP5
+XMP5 oa SAE VDD VDD sg13_lv_pmos w=1u l=0.13u              ; reset oa/ob high while SAE is low: the cascade resets within 0.9 ns of precharge (ss_cold)
+XMP6 ob SAE VDD VDD sg13_lv_pmos w=1u l=0.13u              ; as XMP5
 * output drivers: oa falls for MATCH, ob for MISS; each drives the next EN_IN (~8 fF) plus wire
-XMOP1 MATCH oa VDD VDD sg13_lv_pmos w=1.5u l=0.13u          ; pull-up for ~16 fF in ~50 ps
-XMON1 MATCH oa VSS VSS sg13_lv_nmos w=1u l=0.13u            ; pull-down 1 um against 1.5 um: trip ~0.45 VDD, so the loser's dip is no glitch
-XMOP2 MISS ob VDD VDD sg13_lv_pmos w=1.5u l=0.13u           ; same on the MISS side: balanced output loads
-XMON2 MISS ob VSS VSS sg13_lv_nmos w=1u l=0.13u            ; as XMON1
+XMOP1 MATCH oa VDD VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up: word's enable nand2 and wire (~12 fF), NOR5 input and wire (~16 fF)
+XMON1 MATCH oa VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; pull-down 1.5 um against 4 um: trip ~0.5 VDD, below the loser's dip (~0.7 VDD)
+XMOP2 MISS ob VDD VDD sg13_lv_pmos w=4u l=0.13u            ; same on the MISS side: balanced output loads
+XMON2 MISS ob VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; as XMON1
 .ends sense_latch
