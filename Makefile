@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decml.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists search test pytest signoff unit crossings lock clean
+.PHONY: all deps netlists search test pytest layout signoff unit crossings lock clean
 
 all: test
 
@@ -27,7 +27,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the unit tests, then the whole sign-off of every configuration.
-test: pytest signoff
+test: pytest layout signoff
 
 signoff:
 	mkdir -p build
@@ -36,6 +36,15 @@ signoff:
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; \
 	done; exit $$status
+
+# Layout: the segment and ref4 drawn by one klayout.db script into build/gds/ (never committed),
+# and the LVS copy of the segment's schematic: the schematic less its estimated wire loads
+# (cparasitic lines), which only the schematic simulations use; the layout brings its own.
+layout:
+	$(PYTHON) layout/segment.py
+	mkdir -p build/lvs
+	grep -v cparasitic cells/tcam16t.sp > build/lvs/tcam16t.sp
+	grep -v cparasitic blocks/segment.sp | sed 's#^\.include cells/tcam16t\.sp#.include build/lvs/tcam16t.sp#' > build/lvs/segment.sp
 
 # A unit bench by hand: make unit BENCH=segment_tb CORNER=ss_cold
 unit:

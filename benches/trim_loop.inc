@@ -1,14 +1,16 @@
 * decml trim search, the plan's "Operation and modes", trim: included in a deck's .control block as
 * the stand-in for the trim FSM until that is in the loop through d_cosim. It runs the FSM's
-* sequence in ONE transient: the deck's SLE gives a trim search cycle every trim_dt seconds; at
-* each decision instant the loop reads DECIDE, sets the next code (ngspice alter on the code and
-* swap sources, which reach ref4 through the bench's gates) and resumes, so VREF has the rest of the
-* step (16 cycles with SLE low in the plan) to settle, as it would on chip. Two 4-bit binary
+* sequence in ONE transient: the deck's SLE gives a trim step every trim_dt seconds, two
+* back-to-back searches at the datasheet's cycle (R9); after the second the loop reads DECIDE
+* (held by the replica's latch), sets the next code (ngspice alter on the code and swap sources,
+* which reach ref4 through the bench's gates) and resumes, so VREF has the step's 4 cycles with SLE
+* low and the first search to settle, as it would on chip (R11). Two 4-bit binary
 * searches, the second with the replica comparator's inputs swapped (SWAP); then
 * CODE = the mean of the two results, rounded half up, which cancels the comparator's offset.
 * The deck provides: sources vc3 vc2 vc1 vc0 vswap (dc, set from .param code=8 swap=0 for the
 * first step); node decide (high when the averaged match/miss ML_b level is above the held VREF);
-* variable trim_supply, the name of the supply node (set trim_supply = vd); vectors trim_t0 (first decision instant, s), trim_dt (step period, s), trim_stop (s).
+* variable trim_supply, the name of the supply node (set trim_supply = vd); vectors trim_t0 (first
+* decision instant, after the first step's second search, s), trim_dt (step period, s), trim_stop (s).
 * After the include, vector code holds the result and the sources are set to it.
 let trim_c = vector(2)
 let trim_code = 0
@@ -17,7 +19,7 @@ let trim_k = 0
 let trim_at = trim_t0
 stop when time = $&trim_at
 tran 10p $&trim_stop 0 200p
-let trim_vdd = v($trim_supply)[0]
+let trim_vdd = vecmax(v($trim_supply))
 while trim_k < 8
   let trim_n = length(v(decide))
   let trim_dec = v(decide)[trim_n - 1]

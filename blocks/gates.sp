@@ -86,6 +86,6 @@ XI2 n Y VDD VSS inv wn={wn} wp={wp}
 XMP1 n1 MB VDD VDD sg13_lv_pmos w=16u l=0.13u       ; static input, wide: most of the stack's drive at no cost to EVALB
 XMP2 EN EVALB n1 VDD sg13_lv_pmos w=8u l=0.13u      ; EVALB's gate: ~10 um of load a word on the bank's line; EN's
 *                                                   edge into 2 x ~10 um of EN_IN: 4 um took 270 ps 10-90 (ss_cold)
-XMNA EN EVALB VSS VSS sg13_lv_nmos w=1.5u l=0.13u   ; EN falls with EVALB's rise: the precharge
+XMNA EN EVALB VSS VSS sg13_lv_nmos w=3u l=0.13u     ; EN falls with EVALB's rise: the precharge (1.5 um: 145 ps, tt)
 XMNB EN MB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; a pre-select miss holds EN low
 .ends en_gate

@@ -1,22 +1,21 @@
 * decml replica: the trim's two-row replica word, averaging switch and swapped comparator (DR1, DR8).
-* .subckt replica WLM WLX BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB_0..15
-*                 EN_IN SWAP VREF DECIDE VDDML VDD VSS
 * Two rows on the critical segment's 16 columns (same key): row M holds the full-match pattern,
 * row X the same with one ML_a bit flipped. Each row is wired as the segment is (bits 0..5 on
-* ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with its own ml_share whose FRZ is its own
-* SAE, so its share device opens (levels freeze) at the same sense instant as the word's, and a
-* dummy word latch on ML_b (SAE low) so that C(ML_b) is the word's.
-* Each row has its own EN buffer (two rows on one EN wire would slow its edge). After both SAEs
-* (AVG = SAE_M & SAE_X) two small switches join ML_b of M and X onto CP, the comparator's average
-* node, preset to VREF until EN rose, so the join gives V_avg + k (V_ref - V_avg), k ~ 0.1: the sign
-* of V_avg - V_ref, all the comparator reads, is kept. CN, the held reference, is both rows' ml_share
-* hold switches on two copies of the segment's hold cap and the dummy latches' INN: the segment's
-* VREFH twice over (same hold-switch charge per cap; C(CN) ~ C(CP) for a common-mode kick); a dummy
-* switch gives CN the joins' turn-on charge. A swap pair (SWAP) exchanges the comparator's inputs,
-* so its offset enters the two trim searches with opposite sign; CLK = AVG & AVG delayed ~0.2 ns.
-* DECIDE = SWAP ? MISS : MATCH, i.e. high when the average is above the held VREF in both SWAP
-* states; low while the comparator is reset.
-* Local gate: replica_dly (long-channel inverter, a delay stage). Wire loads are estimates.
+* ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with the segment's own wire loads, its own
+* ml_share whose FRZ is its own SAE, so its share device opens (levels freeze) at the same sense
+* instant as the word's, and a dummy word latch on ML_b (SAE low) so that C(ML_b) is the word's.
+* Both rows hang on one copy of the word's EN0 gate and wire, as segments A1 and B1 do (R3).
+* After both SAEs (AVG = SAE_M & SAE_X) two small switches join ML_b of M and X onto CP, the
+* comparator's average node, preset to VREF until EN rose, so the join gives V_avg + k (V_ref - V_avg),
+* k ~ 0.1: the sign of V_avg - V_ref, all the comparator reads, is kept. CN, the held reference, is
+* both rows' ml_share hold switches on two copies of the segment's hold cap and the dummy latches'
+* INN: the segment's VREFH twice over (same hold-switch charge per cap; C(CN) ~ C(CP) for a
+* common-mode kick); a dummy switch gives CN the joins' turn-on charge. A swap pair (SWAP) exchanges
+* the comparator's inputs, so its offset enters the two trim searches with opposite sign;
+* CLK = AVG & AVG delayed two gates. DECIDE is high when the average is above the held VREF in both
+* SWAP states; an SR latch holds it from the comparator's decision to the next one, so the trim
+* logic reads it at leisure while the comparator resets with EN.
+* Wire loads are estimates.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
 * and ng (0.34 um diffusion end). Matched devices are instantiated one by one, never with m.
 .include blocks/gates.sp
@@ -24,11 +23,6 @@
 .include blocks/ml_share.sp
 .include blocks/sense_latch.sp
 
-* Delay stage: longer channels make each inverter ~0.1 ns on its neighbour's gate (tt).
-.subckt replica_dly A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.4u   ; 3x unit length: ~1/3 the drive, 3x the gate load
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.4u   ; 2x NMOS for hole mobility
-.ends replica_dly
 
 .subckt replica WLM WLX
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
@@ -38,6 +32,12 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.4u   ; 2x NMOS for hole mobility
 + SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
 + SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
 + EN_IN SWAP VREF DECIDE VDDML VDD VSS
+
+* EN for both rows: a copy of the word's EN0 gate and driver (blocks/preselect.sp XEN, XEND) into
+* two segments' EN_IN and EN0's wire, so each row sees a word segment's EN edge (R3).
+XENG EN_IN VDD enrb VDD VSS nand2 wn=1.2u wp=2.0u   ; as XEN: EN_IN (EVAL) at the output end, PS_MATCH held high
+XEND enrb enr VDD VSS inv wn=2.4u wp=4.8u            ; as XEND: two segments' EN_IN, as A1 and B1
+XCWE enr VSS cparasitic c=10f ; wire load (est.) as EN0's to A1 and B1
 
 * Row M: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
 XM0 WLM BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 0
@@ -56,14 +56,11 @@ XM12 WLM BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_m VSS VDD VSS tcam16t   
 XM13 WLM BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 13
 XM14 WLM BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 14
 XM15 WLM BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 15
-XEBM EN_IN enbm VDD VSS inv wn=0.6u wp=1.2u   ; row M's own EN drive: two rows do not slow one EN edge
-XETM enbm en_m VDD VSS inv wn=0.6u wp=1.2u   ; as a latch output (0.6/1.2) drives a segment's EN
-XSHM en_m mla_m mlb_m dml_m sae_m VREF cn sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSHM enr mla_m mlb_m dml_m sae_m VREF cn sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
 XSDM mlb_m cn VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
 XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
-XCWAM mla_m VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
-XCWBM mlb_m VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
-XCWDM dml_m VSS cparasitic c=6f ; wire load (est.) DML, runs beside ML_a
+XCWDM dml_m VSS cparasitic c=3f ; wire load (est.) DML over 6 cells, as the segment's (the cells carry ML's)
+XCWSM mla_m VSS cparasitic c=1f ; wire load (est.) ML_a to ml_share, as the segment's
 
 * Row X: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
 XX0 WLX BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 0
@@ -82,14 +79,11 @@ XX12 WLX BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_x VSS VDD VSS tcam16t   
 XX13 WLX BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 13
 XX14 WLX BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 14
 XX15 WLX BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 15
-XEBX EN_IN enbx VDD VSS inv wn=0.6u wp=1.2u   ; row X's own EN drive
-XETX enbx en_x VDD VSS inv wn=0.6u wp=1.2u   ; as XETM
-XSHX en_x mla_x mlb_x dml_x sae_x VREF cn sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSHX enr mla_x mlb_x dml_x sae_x VREF cn sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
 XSDX mlb_x cn VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
 XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
-XCWAX mla_x VSS cparasitic c=6f ; wire load (est.) ML_a, 6 cell pitches
-XCWBX mlb_x VSS cparasitic c=10f ; wire load (est.) ML_b, 10 cell pitches
-XCWDX dml_x VSS cparasitic c=6f ; wire load (est.) DML, runs beside ML_a
+XCWDX dml_x VSS cparasitic c=3f ; wire load (est.) as XCWDM
+XCWSX mla_x VSS cparasitic c=1f ; wire load (est.) as XCWSM
 * Averaging: after both rows froze, ML_b of M and X join on CP. CN is the held reference: both
 * rows' ml_share hold switches, two copies of the segment's hold cap and the two dummy latches'
 * INN on one node, i.e. two copies of the segment's VREFH in parallel (the same hold-switch charge
@@ -100,17 +94,19 @@ XAVX mlb_x avg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; matched to XAVM, one by on
 XAVD cn avg cn VSS sg13_lv_nmos w=0.3u l=0.13u      ; dummy: gives CN the joins' turn-on charge per cap
 XCWP cp VSS cparasitic c=1f ; wire load (est.) CP, between the rows and the comparator
 
-* Comparator clock: AVG and AVG delayed by two slow stages (~0.2 ns: CP within a few mV of the
-* average); falls with AVG, so the comparator resets with EN.
-XD1 avg d1 VDD VSS replica_dly                   ; delay stage 1
-XD2 d1 d2 VDD VSS replica_dly                    ; delay stage 2
+* Comparator clock: AVG and AVG delayed by two unit gates (~60 ps at tt, ~100 ps at ss_cold: CP
+* settles to the average within a few of its ~25 ps time constants behind the 0.3 um joins); falls
+* with AVG, so the comparator resets with EN. (Two long-channel stages, ~0.2 ns at tt and ~0.38 ns
+* at ss_cold, put the decision past the 2.5 ns cycle at ss_cold.)
+XD1 avg d1 VDD VSS inv                           ; delay stage 1
+XD2 d1 d2 VDD VSS inv                            ; delay stage 2
 XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives the latch SAE
 
 * Held reference CN (hold switches in the rows' ml_share) and the CP preset, closed while
 * EN and CLK are both low (after the comparator reset).
 XNH EN_IN clk ghr VDD VSS nor2                   ; preset gate, as ml_share's hold gate
-XCH1 cn VSS cap_cmim w=5.1u l=5.1u               ; copy of the segment's hold cap (~39 fF)
-XCH2 cn VSS cap_cmim w=5.1u l=5.1u               ; copy, one by one: 2x the segment's
+XCH1 cn VSS cap_cmim w=5.9u l=5.9u               ; copy of the segment's hold cap (~52 fF)
+XCH2 cn VSS cap_cmim w=5.9u l=5.9u               ; copy, one by one: 2x the segment's
 XCWH1 cn VSS cparasitic c=1f ; wire load (est.) two hold nodes' worth
 XMPP VREF ghr cp VSS sg13_lv_nmos w=0.3u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref
 
@@ -125,8 +121,15 @@ XSW4 cn sw inp VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 * Comparator: a copy of the word latch.
 XSC inp inn clk cmat cmis VDD VSS sense_latch    ; MATCH if INP > INN
 
-* DECIDE = SWAP ? MISS : MATCH (high: average above the held VREF).
+* up = SWAP ? MISS : MATCH (average above the held VREF), dn the other; both low while reset.
 XND1 swb cmat dn1 VDD VSS nand2                  ; SWAP low: MATCH
 XND2 sw cmis dn2 VDD VSS nand2                   ; SWAP high: MISS
-XND3 dn1 dn2 DECIDE VDD VSS nand2                ; OR of the two
+XND3 dn1 dn2 up VDD VSS nand2                    ; OR of the two
+XNE1 sw cmat de1 VDD VSS nand2                   ; SWAP high: MATCH
+XNE2 swb cmis de2 VDD VSS nand2                  ; SWAP low: MISS
+XNE3 de1 de2 dn VDD VSS nand2                    ; OR of the two
+* DECIDE hold: NOR SR latch, set by up, cleared by dn, holds while the comparator resets.
+XSR1 dn qb q VDD VSS nor2                        ; q = DECIDE
+XSR2 up q qb VDD VSS nor2
+XDO qb DECIDE VDD VSS inv wn=0.6u wp=1.2u        ; output: DECIDE's wire to the trim logic
 .ends replica

@@ -159,7 +159,7 @@ def glitch_figures(waves, case, vdd):
     en_up = must_cross(t, signal(waves, "v(en)"), vdd / 2, True, r, f, "the segment's EN")
     if at(t, signal(waves, "v(match)"), en_up) > vdd / 2:
         raise MeasureError("MATCH is still high from the previous search when EN rises")
-    must_cross(t, signal(waves, "v(miss)"), vdd / 2, True, en_up, f, "MISS on the one-bit ML_a miss")
+    # a latch that decides the miss wrong is a decision error below, and its MATCH is the glitch
     peak = float(np.max(window(t, signal(waves, "v(match)"), en_up, f)))
     figures = {"enable_glitch_vdd": peak / vdd}
     sae = signal(waves, "v(sae)")

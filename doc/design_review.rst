@@ -165,3 +165,72 @@ with the locked row still met; low, cost or documentation.
      - medium
      - VREF's time constant <= 4 ns; 4 cycles a trim step.
      - ref4 unit bench; README, CPU table. @R11@
+
+Review of a proposed change: speculative share in the second segments
+----------------------------------------------------------------------
+
+The segment's sense path, resized at every corner, still takes 738 ps from EN_IN to its output at
+ss_cold (segment unit bench, schematic) against the plan's 400 ps, so two changes were proposed and
+reviewed before any was built, by one reviewer who read only the specification and the plan:
+
+- A: the second segments (A2, B2) release precharge, share and run their t_sense chain from EN0
+  with the first segments; only their latch clock waits for the first segment's MATCH.
+- B: a one-stage second-segment enable, NOR of the first latch's internal node and EN0's
+  complement, in place of the nand2 and inverter.
+
+A is a change of the architecture (the match line no longer cascades; only the decision does); B
+is a circuit change that adds a latch port. Findings, with the failing case as reported:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix asked for
+   * - A1
+     - The second segment's sense instant lands about 300 ps after the replica's freeze (MATCH_1
+       plus its gate): with MN1 still open the miss level keeps falling, so at ss_cold, B1
+       matching and bit 0 missing, the midpoint at B2's latch sits tens of mV below the trimmed
+       VREF and ref_centre (30 mV) fails on the critical segment.
+     - high
+     - Freeze each second segment at its own chain's SAE, with a hold cap resized to C(ML_b), or
+       delay the replica's freeze by a first segment.
+   * - A2
+     - Not enough alone: the schematic estimate of 1.54 ns at ss_cold scaled by the plan's
+       extraction allowance is about 1.8 ns, past 1.6 ns; a full match after a pre-select miss
+       is captured as a miss.
+     - high
+     - Meet the 400 ps segment budget first; A then serves the 1.2 ns stretch row.
+   * - A3
+     - The enable-glitch row loses its object: a glitch on MATCH_1 passes straight into the second
+       latch's clock once its chain has fired (still safe: MISS_1 marks the word).
+     - medium
+     - Measure the glitch at the second latch's clock gate with the latch as load.
+   * - A4
+     - Every pre-select match recharges four ML_a lines: twice the VDDML peak at the SLE fall.
+     - low
+     - Check the 300 ps precharge at ss_cold with VDDML wire resistance.
+   * - A5
+     - Under an LFSR stream a speculative second segment nearly always misses and dumps
+       Ca VDD^2 (~16 fJ): ~0.5 fJ/bit, the whole LFSR budget; the full-match bench also gains
+       ~0.5 fJ/bit of recharge.
+     - medium
+     - Recount on transistors; refit the model.
+   * - B1
+     - The tapped latch node's polarity is not named: a node that resets low rises with the common
+       mode before the split, and a NOR on it pulses the next enable on a one-bit miss.
+     - high
+     - Tap a node that resets high and falls only on a match; show the glitch within 0.35 VDD.
+   * - B2
+     - A NOR load on one latch node unbalances every word latch: an offset the trim cannot see.
+     - medium
+     - A matched dummy load on the other node, the same in the replica's comparator.
+   * - B3
+     - A NOR2 rises through series PMOS into the EN load; the saving is unproven.
+     - low
+     - Show at least 50 ps by simulation before building.
+
+Outcome: neither is built. A waits for the 400 ps segment budget and the customer's agreement on
+the words "cascaded match line"; B is built only with B1 and B2 answered and its saving shown.

@@ -130,8 +130,12 @@ def test_glitch_known_answer():
 
 
 def test_glitch_counts_a_latch_that_never_decides():
-    with pytest.raises(MeasureError):   # no MISS at all on the judged search: no glitch figure
-        post.glitch_figures(glitch_waves(miss_fires=False), GLITCH, VDD)
+    figures, misses = post.glitch_figures(glitch_waves(miss_fires=False), GLITCH, VDD)
+    assert figures["decision_errors"] == 1 and "miss" in misses[0]   # no MISS on the judged search
+    # the latch fires MATCH on the one-bit miss: that is the glitch, at full swing
+    waves = glitch_waves(miss_fires=False, match_peak=VDD)
+    figures, _ = post.glitch_figures(waves, GLITCH, VDD)
+    assert figures["enable_glitch_vdd"] == pytest.approx(1.0, rel=0.02) and figures["decision_errors"] == 1
     waves = glitch_waves()
     waves["v(mlb)"] = np.where(T < 3e-9, 0.30, 0.20)   # the match level below the held reference
     waves["v(match)"] = pulse(4.0e-9, 4.2e-9) * 0.1 / VDD

@@ -15,7 +15,7 @@ KINDS = ("BL1", "BL1B", "BL2", "BL2B", "SL", "SLB")
 EDGE = 50e-12          # bench source edges
 T_WRITE = 1.0e-9       # write cycle
 T_CYCLE = 2.5e-9       # search cycle (400 Msearch/s)
-T_HIGH = 1.6e-9        # SLE high: Word_out must be right within 1.6 ns (issue 3, case 3)
+T_HIGH = 1.6e-9        # SLE high: Word_out must be right within 1.6 ns (review table, case 3)
 T_SETUP = 0.6e-9       # key set-up before the SLE rise
 T_RAMP = 0.1e-9        # power-up: every supply ramps from 0, so the operating point is the all-off state
 T_VREF = 28e-9         # first search no sooner: VREF charges from 0 within 1 mV (7 time constants of 4 ns)
@@ -24,7 +24,8 @@ TRIM_STEPS = 8         # two 4-bit binary searches
 TRIM_DT = 15e-9        # one trim step, 6 cycles: two back-to-back searches, then 4 cycles with SLE low
                        # for VREF to settle after the code change (plan, trim; R9, R11)
 TRIM_HIGH = 1.6e-9     # SLE high in a trim search: the datasheet's, so the replica decides in a search's state
-TRIM_READ = 2.4e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise
+TRIM_READ = 3.4e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise:
+                       # the replica decides up to ~2.9 ns after it at ss_cold
 
 
 def ns(t):
@@ -71,11 +72,11 @@ def word_block():
              "XNC Y C VSS VSS sg13_lv_nmos w=1.0u l=0.13u",
              "XND Y D VSS VSS sg13_lv_nmos w=1.0u l=0.13u",
              "XNE Y E VSS VSS sg13_lv_nmos w=1.0u l=0.13u",
-             "XP1 p1 A VDD VDD sg13_lv_pmos w=4u l=0.13u    ; 5-stack, 4 um: Word_out back up within ~250 ps of the last MISS reset",
-             "XP2 p2 B p1 VDD sg13_lv_pmos w=4u l=0.13u",
-             "XP3 p3 C p2 VDD sg13_lv_pmos w=4u l=0.13u",
-             "XP4 p4 D p3 VDD sg13_lv_pmos w=4u l=0.13u",
-             "XP5 Y E p4 VDD sg13_lv_pmos w=4u l=0.13u",
+             "XP1 p1 A VDD VDD sg13_lv_pmos w=6u l=0.13u    ; 5-stack, 6 um: Word_out back up within the 0.9 ns precharge (4 um: late at tt)",
+             "XP2 p2 B p1 VDD sg13_lv_pmos w=6u l=0.13u",
+             "XP3 p3 C p2 VDD sg13_lv_pmos w=6u l=0.13u",
+             "XP4 p4 D p3 VDD sg13_lv_pmos w=6u l=0.13u",
+             "XP5 Y E p4 VDD sg13_lv_pmos w=6u l=0.13u",
              ".ends word_nor5", "",
              ".subckt word_and3 A B C Y VDD VSS",
              "XN1 yb A n1 VSS sg13_lv_nmos w=0.9u l=0.13u   ; 3-stack: 3x unit",
@@ -275,7 +276,7 @@ def word_like(case, source, title):
              f"XREP wlm wlx {col_nets('', bits_b2)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=59   ; the bank's other hold caps on VREF (4 in the word, 1 replica)",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB to the bank's 16 other words",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=30u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1.5 + 0.4 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)",
              "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
@@ -379,7 +380,7 @@ def glitch_bench(case):
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=61",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=30u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (1.5 + 0.4 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)",
              "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)")
     timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)

@@ -4,7 +4,8 @@
 * key's 0 on bit 0 misses through its SLB-D2 stack). The key is row M's word.
 * VREF from a source through a 4 kOhm rppd (ref4's output impedance) and the bank wire.
 * Searches (EN_IN rises 4, 8, 12, 16 ns, high 1.6 ns; VREF and SWAP change 2.5 ns after): VREF = 0.15, 0.32, 0.15, 0.32 VDD;
-* SWAP = 0, 0, 1, 1. DECIDE must read 1, 0, 1, 0.
+* SWAP = 0, 0, 1, 1. DECIDE (held by the replica until its next decision) must read 1, 0, 1, 0,
+* read 3 ns after each EN_IN rise.
 * Prints: v_match, v_miss (ML_b of M and X at their SAE 50% rise), v_avg_calc, v_cp (comparator
 * average node at CLK rise), v_cn, v_held (CN at SAE: the held VREF), t_sae_ps, t_clk_ps (from EN_IN 50%), decide_k, decide_errors.
 .include blocks/gates.sp
@@ -80,9 +81,9 @@ while k <= 4
   meas tran vcp find v(xr.cp) at=$&tck
   meas tran vcn find v(xr.cn) at=$&tck
   meas tran vh1 find v(xr.cn) at=$&tsm
-  let tend = ten + 1.75n
-  meas tran dmax max v(decide) from=$&ten to=$&tend
-  let d = dmax gt half
+  let tend = ten + 3n
+  meas tran dv find v(decide) at=$&tend
+  let d = dv gt half
   let va = (vm + vx)/2
   let tsae = 1e12*(tsm - ten)
   let tclk = 1e12*(tck - ten)

@@ -95,3 +95,53 @@ Each failure met while building decml, with its cause and fix. Figures are from 
 - **A precharge current that was recharge** (energy bench): the VDDML current read late in a
   0.9 ns precharge (251 uA) was the second segments still recharging ML_a, not a DC path. Fix: the
   energy bench gives the both-halves-miss key a 3 ns precharge and reads the last 1 ns of it.
+
+## Corners and mismatch (schematic)
+
+- **Operating point fails at ss_cold** (glitch bench, the searched run after the trim: "transient op
+  failed, timestep too small"). Fix: every generated deck ramps its supplies from 0 in 0.1 ns, so
+  the operating point is the all-off state, and the latches reset from their own clocks; the
+  first search waits 28 ns for VREF to charge (7 time constants of 4 ns). The glitch bench then
+  prints at ss_cold (enable_glitch 0.0027 VDD there).
+- **The power-up counted as a clock**: the SLE buffer's output pulses once while the supply ramps,
+  and the post script counted five SLE pulses for three searches. Fix: edges before the supply
+  reaches 95% are not clocks (decml/post.py; a unit test plants such a pulse).
+- **SLE to EN0 at ss_cold, budget 420 ps** (pre-select unit bench, schematic). Three attempts:
+  1. EVALB straight from the replica's nand3 onto the bank's line, and a one-stage EN0 gate
+     (NOR2 of EVALB and the pre-select's miss) in place of the EVAL driver and the nand2 and
+     inverter: 824 -> 739 ps. Cause of what remains: the nand3 drives ~300 fF of 17 words' gates.
+  2. The replica tapped at the key flops' slave nodes, the EN0 gate standing in for the search-line
+     driver (its margin over the far-end search line stayed 135-315 ps over the corners): 739 ps.
+  3. The macro's SLE buffer with a taper of 5 to a 125/250 um last stage: a 32/64 um last stage
+     gave a 580 ps edge at ss_cold into the 80 key flops: 630 ps; 660 ps once the EN0 gate was
+     sized for the real EN_IN load (a 4 um stacked PMOS gave a 270 ps EN0 edge and slowed the
+     segment behind it). Word bench at ss_cold (schematic): 614 ps, from 792.
+  The budget stays unmet: SLE to the far-end search line is three stages of ~100-150 ps at ss_cold
+  (the flop's slave, its inverter, the column driver), and the EN0 gate must follow with margin.
+- **Word_out still low at the next SLE rise** (word bench, ss_cold, full match after a pre-select
+  miss): EVALB's 8 um precharge pull-up took 0.6 ns to full swing into the bank's line, so PS_MISS
+  and the segments reset late. Fix: 24 um.
+
+## The segment and ref4 drawn
+
+- **A shared constant name** in the layout script broke the cell's DRC and LVS silently. Fix:
+  renamed.
+- **A size read from the wrong device**: instance names repeat across subcircuits, so the script
+  read ml_share_stk's 0.6 um XMN1 for the 2 um share device. Fix: the size reader takes the
+  subcircuit.
+- **Gate pads too close** (Gat.b): neighbouring compare gates 0.31 um apart cannot both have a pad
+  on one side. Fix: pads staggered above and below the strip.
+- **Cross-couple spacing**: contact to a cross-coupled gate needs 0.39 um (M1.b and the endcap),
+  not 0.255.
+- **Estimated wire loads refused by LVS** (cparasitic is an ideal element to the check). Fix: LVS
+  compares the layout with the schematic less its estimated wire loads (`make layout` writes it).
+- **A MIM under 1.14 um** (the t_sense trim cap) made the PCell draw nothing; the cap is gone.
+- **Caps far from their nets**: the t_sense node s1 had 69 um of wire in the first periphery,
+  t_sense 593 ps against 266 ps (tt, extracted). Fix: caps beside their nets, bands reordered,
+  gates joined in poly and drains in Metal1 across the channel: s1 4 fF.
+- **Latch offset from its dummies**: dummies tied to da loaded one side and the first search
+  decided wrong. Fix: ABBA + BAAB input pair, mirrored half-latch, shielded input tracks (VREFH had
+  7 fF to da).
+- **The cell is 27.5 um2** against the plan's 16: the cross-couple Metal1 spacing, the jogs for
+  the 0.2 and 0.15 um devices and the Metal2 pitch of six columns set its width. Not fixed: a
+  thin-cell 6T with the word line in horizontal poly is the way to the budget.
