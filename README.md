@@ -10,15 +10,12 @@ midpoint of the match and one-bit-mismatch levels at the sense instant. That tri
 decml apart: the sense threshold is placed between the two levels by measurement, on chip, at
 every corner, instead of a fixed guess plus margin.
 
-This is the first cut (issue 4): the whole search path in hand-written SPICE at first-cut
-transistor sizes, working at the typical corner, with the replica trim in the loop. Nothing is
-drawn yet; corners, mismatch and layout are the next issues.
-
 ```
  KEY[79:0] -> key latches (79..64, transparent while SLE low) and key flops (63..0, on SLE rise)
               -> SL/SLB (80 columns, 18 rows each: 16 words + replica M and X)
- SLE -> timing: EVAL = SLE + replica of the segment columns' SL launch + margin
- pre-select (16 psel cells + AND tree) -PS_MATCH-> EN0 = EVAL & PS_MATCH;  PS_MISS = EVAL & !PS_MATCH
+ SLE -> timing: EVALB falls = SLE + replica of the key flops' launch (a nand3 on the bank's line)
+ pre-select (16 psel cells + AND tree) -!PS_MATCH-> EN0 = !EVALB & PS_MATCH (one NOR2 a word)
+                                                    PS_MISS = !EVALB & !PS_MATCH
  EN0 -> [seg A1] -MATCH_A1-> [seg A2] -MATCH_A2-+    MISS_A1, MISS_A2, MISS_B1, MISS_B2, PS_MISS
  EN0 -> [seg B1] -MATCH_B1-> [seg B2] -MATCH_B2-+        -> NOR5 -> WORD_OUT (falls on a miss)
  capture flop at SLE fall: MATCH = WORD_OUT & MATCH_A2 & MATCH_B2
@@ -29,57 +26,54 @@ drawn yet; corners, mismatch and layout are the next issues.
 
 ## Results
 
-Every locked row and the project's own rows, worst value at each corner (mismatch rows: worst of 5
-fixed-seed samples), all from the **schematic** (first-cut transistors, estimated wire loads), from
-the sign-off run of issue 4 (`signoff run signoff/decml.toml` on a clean clone, the run CI repeats),
-except the slice row, from `signoff sim signoff/decml.toml slice` of the same commit (the whole run
-had the slice time out at 30 minutes under 8 parallel jobs; its limit is now 100 minutes).
-"pending" rows stand in signoff/pending with their reason; "not built" rows have no bench yet.
+Figures from `signoff sim signoff/decml.toml BENCH --corner C` runs of the blocks of the commit
+that adds this table (schematic, estimated wire loads), and from signoff/segment.toml (extracted
+segment); the CI's `signoff run` on every configuration repeats them. "pending" rows stand in
+signoff/pending with their reason; a blank cell was not run by hand (the sign-off run has it).
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical | 0 errors | 0 | | | | | met |
-| function: word searches, every corner | 0 errors | 0 | 7 | 0 | 7 | 7 | pending |
-| slice_match: 16 x 16 slice match vector | 0 bits | not finished | 256 | not finished | not finished | not finished | pending |
-| search_time: SLE to Word_out fall (extracted in the spec; schematic here) | 1.6 ns | 1.46 | none | 1.04 | none | none | pending |
-| search_time_stretch | 1.2 ns | 1.46 | none | 1.04 | none | none | stretch, unmet |
-| enable_glitch (extracted in the spec; schematic here) | 0.35 VDD | 0.0028 | no figure | 0.0042 | 0.0030 | 0.0029 | pending |
-| ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 23.2 | 34.2 | 15.8 | 34.4 | 23.9 | pending |
-| ml_energy: full-match search | 6 fJ/bit | 1.57 | | | | | met |
-| lfsr_energy_stretch (model) | 1.2 fJ/bit | | | | | | not built (stretch) |
-| model_agreement | 10 % | | | | | | not built, pending |
-| trim_rtl_bench, trim_rtl_reset | 0 | | | | | | not built, pending |
-| trim_flow_violations, _slack_slow, _slack_fast | 0, >= 0 ns | | | | | | not built, pending |
-| dr4_eval_margin (own row) | >= 60 ps | 644 | 609 | 631 | 631 | 616 | met |
-| dr5_capture_margin (own row) | >= 0 ps | 168 | none | 589 | none | none | pending |
-| dr2_precharge_current (own row) | 5 uA | 1.03 | | | | | met |
-| dr1_code_in_range (own row), codes seen | 2 to 13 | 7-8 | 5-7 | 9-10 | 8-9 | 5-6 | met |
+| function: word searches, every corner | 0 errors | 0 | 7 | | | | pending |
+| search_time (schematic here; extracted in the specification) | 1.6 ns | 1.39 | none | | | | pending |
+| stages of the last-bit miss: SLE to EN0 / EN0 to B2's enable / B2 / to Word_out, ps | budget 420 / 400 / 400 / 60 at ss_cold | 414 / 511 / 394 / 76 | 614 / 840 / - / - | | | | pending (segment_speed) |
+| slice_match: 16 x 16 slice match vector | 0 bits | | 0 | | | | ss_cold met |
+| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | | 0.003 | | | | pending (extracted) |
+| r7_decision_errors (own row): glitch bench, 5 seeded samples | 0 | | 0 | | | | |
+| ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 34.7 | 51.3 | 35.8 | 42.6 | 38.9 | pending |
+| dr1_code_in_range (own row), codes seen | 2 to 13 | 8 | 5-7 | 9-10 | 8-9 | 6-7 | met |
+| ml_energy: full-match search | 6 fJ/bit | 1.46 | | | | | met |
+| dr2_precharge_current (own row) | 5 uA | 0.82 | | | | | met |
+| dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 236 | | | | met |
+| dr5_capture_margin (own row) | >= 0 ps | 296 | none | | | | pending |
+| segment_separation (segment.toml, extracted) | >= 0.14 VDD | 0.137 | 0.016 | | | | pending |
+| vref_step_settle (ref4.toml, extracted) | 1 mV | 0.08-0.32 over the corners | | | | | met |
+| model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
 
-"none": the search did not finish inside the 1.6 ns SLE-high window, so no figure was printed.
-The trim codes in every bench sit mid-range (5 to 11 over all corners), so the 16 taps (0.20 to
-0.35 VDD, 0.01 VDD a step) span the midpoint with spare codes both sides. The slow corners miss
-because two cascaded segments take 0.5 to 0.7 ns each there after EN0; that, the latch offset
-(DR8), the kick residue (DR3) and the replica's timing against the word's (ref_centre) are the
-next issue's work with the layout.
-
+Decision margin at SAE in the glitch bench at ss_cold (trimmed, code 4, nominal and 5 samples): 109 mV
+or more, no decision error. Segment unit bench at ss_cold: t_sense 440 ps,
+SAE to MATCH 258 ps, EN_IN to output 738 ps; the separation rule (R10) is met at every corner with
+6 to 56 mV to spare at a latch offset sigma of 8.8 mV (latch_tb, 30 samples at sf_hot).
 
 ## Tools
 
 - `signoff` (installed on the machine, `signoff help`) is the project's sign-off; the project
-  needs it and does not change it. Only a last line of `SIGNOFF PASS` is signed off; today the run
-  ends `SIGNOFF OPEN`, with every unmet row in signoff/pending.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP 103 models through OSDI).
-- Python 3 with numpy and pytest.
+  needs it and does not change it. Only a last line of `SIGNOFF PASS` is signed off; today
+  `signoff run signoff/decml.toml` ends `SIGNOFF OPEN`, with every unmet row in signoff/pending.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP 103 models through OSDI);
+  KLayout's Python module (klayout.db) for the layout, Magic and netgen through signoff.
+- Python 3 with numpy and pytest (`make test` installs them from PyPI where they are missing).
 
 ## Two commands
 
-On a fresh clone (the machine has ngspice, signoff and the kit):
+On a fresh clone (the machine has ngspice, signoff, KLayout's Python module and the kit):
 
     make search    # the critical 80-bit word, written, trimmed on its replica and searched at tt:
-                   # prints the code, search_errors, search_time_ns and the margins
-    make test      # pytest, then `signoff run` on every configuration in signoff/
+                   # prints the code, search_errors, search_time_ns, each stage's delay, margins
+    make test      # pytest, the layout (build/gds/), then `signoff run` on every configuration
 
-`.ci/run` installs the Python packages, runs `make test` and prints signoff/pending.
+`.ci/run` runs `make test` and prints signoff/pending. Hand runs: `make unit BENCH=segment_tb
+CORNER=ss_cold` (benches/unit/units.toml, outside CI), `make crossings` (doc/crossings.md).
 
 ## Blocks (ports as built)
 
@@ -94,51 +88,70 @@ bit 0..15 in each group: `BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB
 | blocks/psl_driver.sp | pre-select column: key latch transparent while SLE is low, SL/SLB and bit-line drivers | KEY SLE W1 W2 SL SLB BL1 BL1B BL2 BL2B VDD VSS | new block: the pre-select resolves during precharge, as the specification says |
 | blocks/wl_driver.sp | word-line driver | SEL WE WL VDD VSS | - |
 | blocks/ml_share.sp | MP1, MN1, MN2, footer MN3, EN buffer, t_sense chain, VREF hold switch | EN MLA MLB DML SAE VREF VREFH FRZ VDDML VDD VSS | FRZ added: the replica turns its share device off at its own SAE (freeze); the word ties it to VSS |
-| blocks/sense_latch.sp | PMOS-input double-tail latch, outputs reset low | INP INN SAE MATCH MISS VDD VSS | double-tail rather than StrongARM (docs/failures.md) |
-| blocks/ref4.sp | 100 rppd units (taps 0.20-0.35 VDD, LSB 0.01 VDD), 4-level NMOS tree mux | CODE3 CODE2 CODE1 CODE0 VREF VDD VSS | - |
-| blocks/preselect.sp | 16 psel_cell, AND tree, EN0 and PS_MISS gating | WL COLS EVAL EN0 PS_MISS VDD VSS | - |
-| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~39 fF hold cap | WL COLS EN_IN VREF FRZ MLB SAE MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE brought out (replica, probes) |
+| blocks/sense_latch.sp | PMOS-input double-tail latch, outputs reset low; 4 x 0.13 um input pair, 8 um tail | INP INN SAE MATCH MISS VDD VSS | double-tail rather than StrongARM (doc/failures.md) |
+| blocks/ref4.sp | 100 rppd units of 4.5 x 1 um (taps 0.18-0.33 VDD, LSB 0.01 VDD), one NMOS switch a tap | CODE3 CODE2 CODE1 CODE0 VREF VDD VSS | - |
+| blocks/preselect.sp | 16 psel_cell, AND tree, EN0 and PS_MISS gates (one NOR2 each off EVALB) | WL COLS EVALB EN0 PS_MISS VDD VSS | EVALB (active low) in place of EVAL: EN0 one stage after the bank's line |
+| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~52 fF hold cap | WL COLS EN_IN VREF FRZ MLB SAE MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE brought out (replica, probes) |
 | blocks/replica.sp | rows M and X, freeze, averaging switches, swap pair, comparator | WLM WLX COLS EN_IN SWAP VREF DECIDE VDDML VDD VSS | - |
-| blocks/word.sp | pre-select, segments A1 A2 B1 B2, NOR5, capture flop | WL, 480 column ports (as COLS over bits 0..79), EVAL SLE VREF WORD_OUT MATCH VDDML VDDC VSS | core supply named VDDC (an ngspice trap, docs/failures.md); generated |
-| blocks/timing.sp | EVAL = SLE + replica of a segment column's SL launch + margin | SLE EVAL VDD VSS | follows the search lines, not PS_MATCH, since the pre-select resolves in precharge |
-| blocks/gates.sp | static gates shared by the periphery | - | - |
+| blocks/word.sp | pre-select, segments A1 A2 B1 B2, NOR5, capture flop | WL, 480 column ports (as COLS over bits 0..79), EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS | core supply named VDDC (an ngspice trap, doc/failures.md); generated |
+| blocks/timing.sp | EVALB = SLE + replica of the key flops' launch, a nand3 onto the bank's line; EVAL for the hold switches | SLE EVAL EVALB VDD VSS | follows the key flops, not PS_MATCH, since the pre-select resolves in precharge; the EN0 gate stands in for the search-line driver's stage |
+| blocks/gates.sp | static gates shared by the periphery, the word's EN0 gate (en_gate) | - | - |
+| layout/segment.py | klayout.db script: tcam16t, the 16-cell array, sense_latch, t_sense chain, the rest of ml_share as a row pair, hold cap; ref4 | build/gds/*.gds | cell 27.5 um2 (plan 16) |
+
 
 
 ## Benches
 
-Every bench that judges a sense decision trims first on its own replica (DR6): the trim search of
-benches/trim_loop.inc runs as one transient of eight trim steps (two 4-bit binary searches, the
-second with the comparator's inputs swapped; 42.5 ns a step, so VREF settles for 16 cycles), then
-the bench's own run uses the code found. Each bench prints `cpu_s`, ngspice's own count.
+Every bench that judges a sense decision trims first on its own replica (DR6): benches/trim_loop.inc
+runs the trim FSM's sequence as one transient of eight steps (two 4-bit binary searches, the second
+with the comparator's inputs swapped), each step two back-to-back searches at the datasheet's cycle
+(2.5 ns, SLE high 1.6 ns) with DECIDE read on the second (R9), then 4 cycles with SLE low for VREF
+(15 ns a step). Every generated deck starts from supplies ramped from 0 (R6) and waits 28 ns for
+VREF before its first search. The sign-off decks run with `method=gear reltol=1e-3 klu`: against
+1e-4 the glitch bench at tt took 192 s of CPU instead of 427 s, with ML_b levels within 7 mV and the
+same code and decisions (hand runs of the glitch deck at tt).
 
-| bench | what it holds and does | prints | CPU a run at tt (schematic, hand runs of this issue) | plan budget |
-|---|---|---|---|---|
-| word | the 80-bit critical word with its 80 column drivers (16 key latches, 64 key flops), word-line driver, timing, replica, ref4 and the bank's other hold caps on VREF; writes the word and the replica through the drivers, trims (one transient of 8 trim steps on the trim circuit), then 10 searches: full match, don't-care match, last-bit miss after matches, pre-select miss then full match, pre-select miss then last-bit miss, ML_b miss, both-halves miss, full match after it | search_errors, search_time_ns, capture_margin_ps, eval_margin_ps, code, cpu_s | ~400 s | 5 min |
-| slice | 16 words x segment A1 with the rest of each word line and the other columns' clock load as estimated loads, the replica on the same columns, ref4; writes a 16-word pattern with don't cares (tests/cases/slice.json), trims, 16 searches; the expected vector is computed by decml/tcam.py | match_errors, code, cpu_s | ~860 s | 15 min |
-| glitch | one segment, its EN gate, the next segment as the load of MATCH, replica, ref4; trims; full match, one-bit ML_a miss at bit 0, full match | enable_glitch_vdd, ML_b and the held reference at SAE, code, cpu_s | ~160 s | 1 min |
-| energy | the word bench's circuit; a key missing both halves of every segment held through a 3 ns precharge, then a full match | ml_energy_fj_per_bit, precharge_current_ua, code, cpu_s | ~250 s | 2 min |
-| trim | command (benches/trim.py): ref4 with the bank's hold caps, replica, the critical segment B2; trims, then searches the full match and the bit-0 miss | ref_error_mv, code, code_swap0/1, both ML_b levels, held reference | ~210 s | 2 min |
+| bench | what it holds and does | prints | plan cap |
+|---|---|---|---|
+| word | the 80-bit critical word with its 80 column drivers, word-line driver, timing, replica, ref4, the bank's other hold caps on VREF and the other words' EVALB load; writes, trims, 10 searches (full match, don't-care match, last-bit miss after matches, pre-select misses, ML_b miss, both-halves miss, full match after it) | search_errors, search_time_ns, sle_to_en0_ps, segment1_ps, segment2_ps, miss_to_out_ps, capture_margin_ps, eval_margin_ps, code | 7 min |
+| slice | 16 words x segment A1, the rest of each word line as loads, the replica on the same columns, ref4; writes a 16-word pattern with don't cares (tests/cases/slice.json), trims, 16 searches; the expected vector from decml/tcam.py | match_errors, code | 7 min |
+| glitch | one segment, its EN0 gate, the next segment as the load of MATCH, replica, ref4; trims; full match, one-bit ML_a miss at bit 0, full match; nominal and 5 seeded samples at every corner | enable_glitch_vdd, separation_mv, decision_margin_mv, decision_errors, levels at SAE, code | 1.5 min |
+| energy | the word bench's circuit; a key missing both halves held through a 3 ns precharge, then a full match | ml_energy_fj_per_bit, precharge_current_ua, code | 3 min |
+| trim | command (benches/trim.py): ref4 with the bank's hold caps, replica, the critical segment B2 at its worst stored patterns (ML_a half don't-care, ML_b half don't-care, the replica's), back-to-back and after a long idle | ref_error_mv (worst) and each case's, code, replica and segment levels | 1.5 min |
+| segment_tb (signoff/segment.toml) | the extracted segment alone: 8 searches, levels at SAE, kick residue, reset | decisions_ok, sep_vdd, each stage | - |
+| ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, one-code settling | err_12to11_mv, tau | - |
 
-The plan's CPU budgets hold for the slice; the word bench takes about 1.4 times its 5 minutes,
-glitch about 2.7 times its 1 minute, energy about 2 times and trim about 1.8 times their 2
-minutes (hand runs above; under a whole sign-off run on 8 cores each takes 1.5 to 2.5 times as
-long). The trim search's eight steps are most of it; the trim FSM in d_cosim is the planned cure.
-The whole CI run of this issue took 48 minutes on 8 cores with the slice timing out at 30 minutes;
-with its 100-minute limit expect 60 to 80 minutes, over the 30-minute aim and inside CI's 120.
+CPU a run (ngspice's own count, `cpu_s`), hand runs of `signoff sim` on this commit's blocks with
+the other runs of the machine beside them: word 545 s at tt, 412 s at ss_cold; slice 728 s at
+ss_cold; glitch 192 s at tt, 343 s at ss_cold; energy 290 s at tt; trim 175-273 s over the corners
+(reltol 1e-4: at 1e-3 one ss_cold sample trimmed two codes off). With 5 word, 5 slice, 30 glitch
+(5 nominal and 25 mismatch samples), 1 energy and 25 trim runs, and 5 glitch reruns for fault F1,
+the whole CI is about 360 CPU-minutes: over the plan's 160, so it needs 8 cores to finish within
+CI's 120 minutes (pending, cpu_budget).
 
+## Layout
+
+`make layout` runs layout/segment.py (one klayout.db script) into build/gds/ and writes the LVS copy
+of the segment's schematic (the schematic less its estimated wire loads, which only the schematic
+simulations use). signoff/segment.toml and signoff/ref4.toml (kind analog) check DRC in KLayout,
+LVS in netgen, Magic extraction, and one row on the block alone. signoff/decml.toml does not yet
+give the segment its layout key: extracted, the segment's one-bit miss does not separate in time at
+ss_cold (see pending), so the word, slice and glitch benches still hold the schematic segment, and
+search_time and enable_glitch stand pending on the extracted netlist.
+doc/segment_layout.png and doc/ref4_layout.png come from `python3 layout/segment.py --png`.
 
 ## Files
 
-- cells/, blocks/: one block a file, hand-written SPICE with the reason for each size beside
-  the device. blocks/word.sp is generated by tools/gen_benches.py (its 480 column ports).
-- benches/: the sign-off decks (word, slice, glitch, energy: generated by tools/gen_benches.py
-  from tests/cases/), the trim command bench (benches/trim.py, benches/trim.cir), the trim search
-  included by every deck (benches/trim_loop.inc), the post script (benches/post.py) and, in
-  benches/unit/, the block benches run by hand (`tools/sim DECK CORNER RUNDIR`).
-- decml/: the Python side: match semantics (tcam.py), waveform measurements (wave.py) and the
-  benches' figures (post.py); tests/ holds their tests and tests/cases/ the search patterns
-  (written by tools/make_cases.py).
-- signoff/: decml.limits.toml (a copy of the locked limits, never edited), decml.toml (the
-  configuration), pending (the one list of unmet rows and unbuilt parts).
-- docs/review.md: the design-review table (DR1 to DR12); docs/failures.md: each design failure
-  with its cause and fix; doc/design_review.rst: the second review's cases.
+- cells/, blocks/: one block a file, hand-written SPICE with the reason for each size beside the
+  device. blocks/word.sp is generated by tools/gen_benches.py (its 480 column ports).
+- benches/: the sign-off decks (word, slice, glitch, energy: generated by tools/gen_benches.py from
+  tests/cases/), the trim command bench (benches/trim.py, benches/trim.cir), the trim search
+  included by every deck (benches/trim_loop.inc), the post script (benches/post.py), and in
+  benches/unit/ the block benches with their hand-run configuration units.toml.
+- decml/: match semantics (tcam.py), waveform measurements (wave.py), the benches' figures
+  (post.py); tests/ holds their tests, tests/cases/ the search patterns (tools/make_cases.py) and
+  tests/faults/ the planted faults.
+- layout/: segment.py and its scratch configurations (cell, array, latch), run by hand.
+- signoff/: decml.limits.toml (a copy of the locked limits, never edited), decml.toml, segment.toml,
+  ref4.toml, pending (the one list of unmet rows and unbuilt parts).
+- doc/: design_review.rst (the review table), failures.md, crossings.md (when made), layout PNGs.
