@@ -27,33 +27,33 @@ with the locked row still met; low, cost or documentation.
      - Replica of a full-match and a one-bit-miss row frozen at their sense instant and averaged;
        one comparator; 16 taps with an LSB of 0.01 VDD spanning the midpoint.
      - Trim bench prints ``code``, ``code_swap0``, ``code_swap1`` at 5 corners x 5 seeds; own row
-       ``dr1_code_in_range`` (2 to 13). @DR1@
+       ``dr1_code_in_range`` (2 to 13). Codes 5 to 10 over 25 runs, never at an end (trim bench, 5 corners x 5 seeds).
    * - DR2
      - A key missing both halves joins VDDML to VSS through a shared DML during precharge.
      - high
      - Only the ML_a stacks end on the footed DML; the ML_b stacks end on VSS.
      - Energy bench holds that key through a 3 ns precharge; own row ``dr2_precharge_current``
-       (5 uA). @DR2@
+       (5 uA). 0.82 uA at tt (energy bench).
    * - DR3
      - The latch's kick shifts ML_b but not a stiff VREF.
      - high
      - Per-latch hold cap, cut from VREF while the segment evaluates, matched to what the kick
        sees on ML_b.
      - Segment unit bench prints the kick residue; glitch bench prints ML_b and the held
-       reference at SAE. @DR3@
+       reference at SAE. Hold cap 52 fF: residue -1.5 mV at ss_cold, 2.4 at tt, 7.4 at ff_hot, 7.1 at fs_cold (segment unit bench); open at ff_hot and fs_cold.
    * - DR4
      - The pre-select settles after EVAL at skewed corners and pulses EN0 on a matching word.
      - high
      - The pre-select resolves in precharge (key latches transparent while SLE is low); EVALB
        follows the segment columns' launch.
      - Word bench: pre-select miss then full match, then last-bit miss; own row
-       ``dr4_eval_margin`` (EVALB fall after PS_MATCH, >= 60 ps). @DR4@
+       ``dr4_eval_margin`` (EVALB fall after PS_MATCH, >= 60 ps). 519 ps at tt, 236 ps at ss_cold (word bench).
    * - DR5
      - WORD_OUT alone cannot show a late or missing match.
      - high
      - The word bench scores WORD_OUT and the captured MATCH at the real SLE fall and counts a
        WORD_OUT dip on a match.
-     - tests/test_post.py plants a late MATCH and a dip; own row ``dr5_capture_margin``. @DR5@
+     - tests/test_post.py plants a late MATCH and a dip; own row ``dr5_capture_margin``. 296 ps at tt; no figure at the slow corners, where the search is too slow (pending).
    * - DR6
      - Benches judged at a guessed code.
      - high
@@ -63,32 +63,32 @@ with the locked row still met; low, cost or documentation.
      - A fault that misses what is signed off.
      - medium
      - Faults patch a copy of schematic and layout script alike, sized from a run.
-     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. @DR7@
+     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. F1 (the t_sense chain left out) is entered against enable_glitch; at tt and ff_hot the segment still decided right with it (glitch bench on a patched copy), so it may not be caught; F2 to F4 are not built.
    * - DR8
      - A large latch pair pulls V0 down; a small one raises the offset.
      - high
      - Word latch input counted in C(ML_b); the trim searches twice with the comparator swapped.
-     - Latch unit bench, 30 seeded samples at tt and ss_cold. @DR8@
+     - Latch unit bench, 30 seeded samples at tt and ss_cold. Input 3.8 fF; sigma 4.4 mV at ss_cold, 8.4 at tt, 8.8 at sf_hot (budget 6); open.
    * - DR9
      - The one-bit ML_a miss is too slow for t_sense at slow corners.
      - high
      - Compare NMOS 0.6 um, footer 2 um; t_sense from stages that fall through 2-NMOS stacks.
-     - Segment unit bench and glitch bench print both ML_b levels at SAE. @DR9@
+     - Segment unit bench and glitch bench print both ML_b levels at SAE. Separation at SAE 204 mV at ss_cold, 180 at sf_hot (segment unit bench); 187 mV at ss_cold in the glitch bench.
    * - DR10
      - Share headroom: V0 near VDD - Vt(MN1) follows Vt.
      - medium
      - V0 0.30-0.36 VDD, MN1 >= 1 um.
-     - Segment unit bench prints V0 and the headroom. @DR10@
+     - Segment unit bench prints V0 and the headroom. V0 0.343-0.359 VDD; headroom 158 mV at ss_cold (segment unit bench).
    * - DR11
      - VREF decap, string current and settling.
      - medium
      - Kick kept off VREF by the hold caps; string and mux resistance set VREF's time constant.
-     - ref4 unit bench; trim bench steps the code. @DR11@
+     - ref4 unit bench; trim bench steps the code. String 137-197 uA; one-code step within 0.34 mV; tau 5.2-7.2 ns (ref4 unit bench); open.
    * - DR12
      - The slice bench's cost.
      - low
      - Every bench prints ``cpu_s``; README sums them.
-     - README, CPU table. @DR12@
+     - README, CPU table. Slice 728 s of CPU at ss_cold (cap 420).
    * - Case 1
      - A DC path through a shared DML in precharge.
      - high
@@ -111,39 +111,39 @@ with the locked row still met; low, cost or documentation.
      - Search-line device on the match line, data device at the foot (cells/tcam16t.sp); one
        mid-node joins ML whatever the cell stores.
      - Trim bench judges the segment with ML_a half don't-care, ML_b half don't-care and the
-       replica's pattern. @R1@
+       replica's pattern. Pattern dependence within 8 mV of the three patterns (trim bench); the idle state, not the pattern, sets the worst error.
    * - R2
      - The search misses 1.6 ns at every slow corner (2.38 ns at ss_cold, first circuit).
      - high
      - Stage budgets at ss_cold; SLE buffer, EVALB and EN0 in fewer stages; segment resized.
      - Word bench prints ``sle_to_en0_ps``, ``segment1_ps``, ``segment2_ps``, ``miss_to_out_ps``
-       at every corner. @R2@
+       at every corner. Word bench at ss_cold: 614 ps to EN0 (budget 420), 840 ps EN0 to B2 enable; segment 738 ps (budget 400). Pending; the proposed speculative share is reviewed below and not built.
    * - R3
      - The replica's miss row freezes 53 mV above the segment's.
      - high
      - Each replica row sees a word segment's EN gate, ML_b load and SAE timing.
-     - Trim bench prints both replica levels beside the segment's. @R3@
+     - Trim bench prints both replica levels beside the segment's. Match row within 7 mV, miss row 46-62 mV low (trim bench): the freeze acts ~125 ps late. A gated freeze with a common-mode comparator input, tried in a copy, gave 11 mV or less; not yet in the product. Open.
    * - R4
      - The word does not reset within the cycle after a miss at the slow corners.
      - high
      - Faster precharge and latch reset.
-     - Word bench: full match after a both-halves miss, at every corner. @R4@
+     - Word bench: full match after a both-halves miss, at every corner. No dip at tt after the both-halves miss (word bench, tt); segment reset within the cycle at every corner (segment unit bench).
    * - R5
      - CI does not fit a 2-core machine.
      - medium
      - KLU, reltol 1e-3 on the sign-off decks, 4-cycle trim steps (R11).
-     - README, CPU table. @R5@
+     - README, CPU table. About 360 CPU-minutes for the whole CI; open (pending cpu_budget).
    * - R6
      - No glitch figure at ss_cold: the operating point fails.
      - high
      - Every generated deck starts from a supply ramped from 0 (the operating point is the
        all-off state), latches reset by their own clocks; searches wait for VREF.
-     - Glitch bench at every corner. @R6@
+     - Glitch bench at every corner. Glitch bench prints at ss_cold: 0.003 VDD.
    * - R7
      - The word latches' offset is in no figure.
      - high
      - Offset sigma from seeded samples; the glitch bench runs 5 samples at every corner.
-     - Own row ``r7_decision_errors`` (glitch, 5 samples, every corner); latch unit bench. @R7@
+     - Own row ``r7_decision_errors`` (glitch, 5 samples, every corner); latch unit bench. 0 errors at ss_cold, nominal and 5 samples; the sign-off run covers every corner.
    * - R8
      - The documents speak of the work.
      - low
@@ -154,17 +154,17 @@ with the locked row still met; low, cost or documentation.
      - high
      - The replica decides on the second of two back-to-back searches; mid-nodes are shared
        diffusion with no contact.
-     - Trim bench: back-to-back and after a long idle. @R9@
+     - Trim bench: back-to-back and after a long idle. After a long idle the midpoint sits 25-35 mV above the back-to-back one; ref_centre 51.3 mV worst. Open.
    * - R10
      - The t_sense rule left the latch no input.
      - high
      - One rule: separation = 2 x (trim error + kick residue + 4 sigma offset + V_res).
-     - Latch unit bench; glitch bench prints the separation and the margin at SAE. @R10@
+     - Latch unit bench; glitch bench prints the separation and the margin at SAE. The rule holds at every corner with 6 to 56 mV to spare at sigma 8.8 mV (segment unit bench).
    * - R11
      - The CI budget did not hold the benches it listed.
      - medium
      - VREF's time constant <= 4 ns; 4 cycles a trim step.
-     - ref4 unit bench; README, CPU table. @R11@
+     - ref4 unit bench; README, CPU table. Trim steps of 6 cycles (two searches, 4 settling); tau 5.2-7.2 ns. Open.
 
 Review of a proposed change: speculative share in the second segments
 ----------------------------------------------------------------------
