@@ -26,29 +26,34 @@ every corner, instead of a fixed guess plus margin.
 
 ## Results
 
-Figures from `signoff sim signoff/decml.toml BENCH --corner C` runs of the blocks of the commit
-that adds this table (schematic, estimated wire loads), and from signoff/segment.toml (extracted
-segment); the CI's `signoff run` on every configuration repeats them. "pending" rows stand in
-signoff/pending with their reason; a blank cell was not run by hand (the sign-off run has it).
+Figures from the sign-off run of this commit's circuit (`signoff run signoff/decml.toml` on a clean
+clone, the run CI repeats; schematic with estimated wire loads unless marked extracted), and for the
+extracted segment from signoff/segment.toml's bench. "pending" rows stand in signoff/pending with
+their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical | 0 errors | 0 | | | | | met |
-| function: word searches, every corner | 0 errors | 0 | 7 | | | | pending |
-| search_time (schematic here; extracted in the specification) | 1.6 ns | 1.39 | none | | | | pending |
-| stages of the last-bit miss: SLE to EN0 / EN0 to B2's enable / B2 / to Word_out, ps | budget 420 / 400 / 400 / 60 at ss_cold | 414 / 511 / 394 / 76 | 614 / 840 / - / - | | | | pending (segment_speed) |
-| slice_match: 16 x 16 slice match vector | 0 bits | | 0 | | | | ss_cold met |
-| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | | 0.003 | | | | pending (extracted) |
-| r7_decision_errors (own row): glitch bench, 5 seeded samples | 0 | | 0 | | | | |
+| function: word searches, every corner | 0 errors | 0 | 7 | 0 | 7 | 7 | pending |
+| search_time (schematic here; extracted in the specification) | 1.6 ns | 1.39 | none | 0.99 | none | none | pending |
+| stages: SLE to EN0 / EN0 to B2's enable, ps | budget 420 / 400 (+ gate) at ss_cold | 414 / 511 | 648 / 818 | 293 / 361 | 498 / 645 | 557 / 669 | pending (segment_speed) |
+| slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
+| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | pending (extracted) |
+| r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met nominal; 5 samples a corner in the sign-off run |
 | ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 34.7 | 51.3 | 35.8 | 42.6 | 38.9 | pending |
 | dr1_code_in_range (own row), codes seen | 2 to 13 | 8 | 5-7 | 9-10 | 8-9 | 6-7 | met |
 | ml_energy: full-match search | 6 fJ/bit | 1.46 | | | | | met |
 | dr2_precharge_current (own row) | 5 uA | 0.82 | | | | | met |
-| dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 236 | | | | met |
-| dr5_capture_margin (own row) | >= 0 ps | 296 | none | | | | pending |
+| dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 261 | 590 | 454 | 405 | met |
+| dr5_capture_margin (own row) | >= 0 ps | 296 | none | 670 | none | none | pending |
 | segment_separation (segment.toml, extracted) | >= 0.14 VDD | 0.137 | 0.016 | | | | pending |
 | vref_step_settle (ref4.toml, extracted) | 1 mV | 0.08-0.32 over the corners | | | | | met |
 | model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
+
+The ref_centre, dr1, ml_energy and dr2 figures come from `signoff sim` runs of the same circuit
+(trim bench with 5 samples a corner; energy bench at tt), segment_separation and vref_step_settle
+from the benches of signoff/segment.toml and signoff/ref4.toml on the extracted blocks; the sign-off
+run of CI repeats all of them.
 
 Decision margin at SAE in the glitch bench at ss_cold (trimmed, code 4, nominal and 5 samples): 109 mV
 or more, no decision error. Segment unit bench at ss_cold: t_sense 440 ps,
@@ -121,13 +126,13 @@ same code and decisions (hand runs of the glitch deck at tt).
 | segment_tb (signoff/segment.toml) | the extracted segment alone: 8 searches, levels at SAE, kick residue, reset | decisions_ok, sep_vdd, each stage | - |
 | ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, one-code settling | err_12to11_mv, tau | - |
 
-CPU a run (ngspice's own count, `cpu_s`), hand runs of `signoff sim` on this commit's blocks with
-the other runs of the machine beside them: word 545 s at tt, 412 s at ss_cold; slice 728 s at
-ss_cold; glitch 192 s at tt, 343 s at ss_cold; energy 290 s at tt; trim 175-273 s over the corners
-(reltol 1e-4: at 1e-3 one ss_cold sample trimmed two codes off). With 5 word, 5 slice, 30 glitch
-(5 nominal and 25 mismatch samples), 1 energy and 25 trim runs, and 5 glitch reruns for fault F1,
-the whole CI is about 360 CPU-minutes: over the plan's 160, so it needs 8 cores to finish within
-CI's 120 minutes (pending, cpu_budget).
+CPU a run (ngspice's own count, `cpu_s`) in the sign-off run of this commit on 8 cores, tt /
+ss_cold / ff_hot / sf_hot / fs_cold: word 534 / 425 / 588 / 443 / 473 s (cap 420); slice 1084 / 844 /
+1134 / 908 / 941 s (cap 420); glitch 213 / 184 / 239 / 228 / 229 s (cap 90); energy 290 s at tt
+(cap 180, hand run); trim 175-273 s (cap 90, hand runs). With 5 word, 5 slice, 30 glitch (5 nominal,
+25 mismatch samples), 1 energy and 25 trim runs and 5 glitch reruns for fault F1, the whole CI is
+about 370 CPU-minutes: over the plan's 160, so it needs 8 cores to finish within CI's 120 minutes
+(pending, cpu_budget).
 
 ## Layout
 
