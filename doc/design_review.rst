@@ -63,7 +63,7 @@ with the locked row still met; low, cost or documentation.
      - A fault that misses what is signed off.
      - medium
      - Faults patch a copy of schematic and layout script alike, sized from a run.
-     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. F1 (the t_sense chain left out) is entered against enable_glitch; at tt and ff_hot the segment still decided right with it (glitch bench on a patched copy), so it may not be caught; F2 to F4 are not built.
+     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. F1 (the t_sense chain left out) is entered against enable_glitch; at tt and ff_hot the segment still decided right with it (glitch bench on a patched copy), so it is a listed miss; F3 (the array's ML_b line left out of the layout) is caught by the segment's LVS; F2 and F4 are not built.
    * - DR8
      - A large latch pair pulls V0 down; a small one raises the offset.
      - high
