@@ -27,7 +27,7 @@ with the locked row still met; low, cost or documentation.
      - Replica of a full-match and a one-bit-miss row frozen at their sense instant and averaged;
        one comparator; 16 taps with an LSB of 0.01 VDD spanning the midpoint.
      - Trim bench prints ``code``, ``code_swap0``, ``code_swap1`` at 5 corners x 5 seeds; own row
-       ``dr1_code_in_range`` (2 to 13). Codes 5 to 10 over 25 runs, never at an end (trim bench, 5 corners x 5 seeds).
+       ``dr1_code_in_range`` (2 to 13). Codes 5 to 9 over 25 runs, never at an end (trim bench, 5 corners x 5 seeds, sign-off run).
    * - DR2
      - A key missing both halves joins VDDML to VSS through a shared DML during precharge.
      - high
@@ -154,7 +154,7 @@ with the locked row still met; low, cost or documentation.
      - high
      - The replica decides on the second of two back-to-back searches; mid-nodes are shared
        diffusion with no contact.
-     - Trim bench: back-to-back and after a long idle. After a long idle the midpoint sits 25-35 mV above the back-to-back one; ref_centre 51.3 mV worst. Open.
+     - Trim bench: back-to-back and after a long idle. After a long idle the midpoint sits 25-35 mV above the back-to-back one; ref_centre 42.6 mV worst (sign-off run). Open.
    * - R10
      - The t_sense rule left the latch no input.
      - high

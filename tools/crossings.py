@@ -22,13 +22,13 @@ OUT = ROOT / "build" / "crossings"
 # bench: (what it holds, the figures that say whether the block still does its job)
 BENCHES = {
     "segment_tb": ("one segment: searches, levels at SAE, kick, reset",
-                   ["decisions_ok", "t_sense_ps", "sae_to_out_ps", "en_to_out_ps", "separation_vdd",
-                    "v0_match_vdd", "kick_mv", "headroom_mv"]),
+                   ["decisions_ok", "t_sense_ps", "t_en_to_out_ps", "sep_vdd", "sep_over_rule_mv",
+                    "v0_match_vdd", "kick_residue_mv", "headroom_mv", "reset_ok"]),
     "latch_tb": ("the word latch alone: offset and delay against input",
-                 ["offset_mv", "delay_20mv_ps", "delay_50mv_ps"]),
+                 ["latch_offset_mv", "t_latch_20mv_ps", "t_latch_50mv_ps", "latch_cin_ff"]),
     "preselect_tb": ("pre-select, key drivers and search timing",
-                     ["search_ok", "meas_ok", "t_sle_to_en0_ps", "sl_margin_ps", "eval_margin_ps"]),
-    "ref4_tb": ("ref4 into the bank's hold caps", ["string_ua", "lsb_mv", "tau_ns"]),
+                     ["search_ok", "meas_ok", "t_sle_to_en0_ps", "en0_sl_margin_ps", "eval_margin_ps"]),
+    "ref4_tb": ("ref4 into the bank's hold caps", ["i_string_ua", "lsb_mv", "tau_ns", "err_12to11_mv"]),
 }
 # name: (corner, --at settings, R/C sections put in place of the corner's)
 CROSSINGS = {

@@ -40,8 +40,8 @@ their reason.
 | slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
 | enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | pending (extracted) |
 | r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met nominal; 5 samples a corner in the sign-off run |
-| ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 34.7 | 51.3 | 35.8 | 42.6 | 38.9 | pending |
-| dr1_code_in_range (own row), codes seen | 2 to 13 | 8 | 5-7 | 9-10 | 8-9 | 6-7 | met |
+| ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 36.2 | 42.6 | 39.1 | 33.8 | 37.7 | pending |
+| dr1_code_in_range (own row), codes seen | 2 to 13 | 7 | 5-6 | 8-9 | 8 | 5-6 | met |
 | ml_energy: full-match search | 6 fJ/bit | 1.46 | | | | | met |
 | dr2_precharge_current (own row) | 5 uA | 0.82 | | | | | met |
 | dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 261 | 590 | 454 | 405 | met |
@@ -50,8 +50,7 @@ their reason.
 | vref_step_settle (ref4.toml, extracted) | 1 mV | 0.08-0.32 over the corners | | | | | met |
 | model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
 
-The ref_centre, dr1, ml_energy and dr2 figures come from `signoff sim` runs of the same circuit
-(trim bench with 5 samples a corner; energy bench at tt), segment_separation and vref_step_settle
+The ml_energy and dr2 figures come from a `signoff sim` run of the same circuit (energy bench at tt), segment_separation and vref_step_settle
 from the benches of signoff/segment.toml and signoff/ref4.toml on the extracted blocks; the sign-off
 run of CI repeats all of them.
 
