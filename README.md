@@ -38,7 +38,7 @@ their reason.
 | search_time (schematic here; extracted in the specification) | 1.6 ns | 1.39 | none | 0.99 | none | none | pending |
 | stages: SLE to EN0 / EN0 to B2's enable, ps | budget 420 / 400 (+ gate) at ss_cold | 414 / 511 | 648 / 818 | 293 / 361 | 498 / 645 | 557 / 669 | pending (segment_speed) |
 | slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
-| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | pending (extracted) |
+| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | met on the schematic; extracted: segment_extracted |
 | r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met nominal; 5 samples a corner in the sign-off run |
 | ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 36.2 | 42.6 | 39.1 | 33.8 | 37.7 | pending |
 | dr1_code_in_range (own row), codes seen | 2 to 13 | 7 | 5-6 | 8-9 | 8 | 5-6 | met |
