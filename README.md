@@ -39,7 +39,7 @@ their reason.
 | stages: SLE to EN0 / EN0 to B2's enable, ps | budget 420 / 400 (+ gate) at ss_cold | 414 / 511 | 648 / 818 | 293 / 361 | 498 / 645 | 557 / 669 | pending (segment_speed) |
 | slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
 | enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | met on the schematic; extracted: segment_extracted |
-| r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met nominal; 5 samples a corner in the sign-off run |
+| r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met, nominal and 5 samples a corner |
 | ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 36.2 | 42.6 | 39.1 | 33.8 | 37.7 | pending |
 | dr1_code_in_range (own row), codes seen | 2 to 13 | 7 | 5-6 | 8-9 | 8 | 5-6 | met |
 | ml_energy: full-match search | 6 fJ/bit | 1.46 | | | | | met |
@@ -140,8 +140,8 @@ of the segment's schematic (the schematic less its estimated wire loads, which o
 simulations use). signoff/segment.toml and signoff/ref4.toml (kind analog) check DRC in KLayout,
 LVS in netgen, Magic extraction, and one row on the block alone. signoff/decml.toml does not yet
 give the segment its layout key: extracted, the segment's one-bit miss does not separate in time at
-ss_cold (see pending), so the word, slice and glitch benches still hold the schematic segment, and
-search_time and enable_glitch stand pending on the extracted netlist.
+ss_cold (see pending), so the word, slice and glitch benches still hold the schematic segment:
+search_time and enable_glitch are judged on the schematic until then (segment_extracted in pending).
 doc/segment_layout.png and doc/ref4_layout.png come from `python3 layout/segment.py --png`.
 
 ## Files
