@@ -46,7 +46,7 @@ their reason.
 | dr2_precharge_current (own row) | 5 uA | 0.82 | | | | | met |
 | dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 261 | 590 | 454 | 405 | met |
 | dr5_capture_margin (own row) | >= 0 ps | 296 | none | 670 | none | none | pending |
-| segment_separation (segment.toml, extracted) | >= 0.14 VDD | 0.137 | 0.016 | | | | pending |
+| segment_separation (segment.toml, extracted; hand runs without the bench's MN1 probe, which voids the sign-off runs) | >= 0.14 VDD | 0.137 | 0.016 | | | | pending |
 | vref_step_settle (ref4.toml, extracted) | 1 mV | 0.08-0.32 over the corners | | | | | met |
 | model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
 
