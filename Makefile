@@ -38,13 +38,17 @@ signoff:
 	done; exit $$status
 
 # Layout: the segment and ref4 drawn by one klayout.db script into build/gds/ (never committed),
-# and the LVS copy of the segment's schematic: the schematic less its estimated wire loads
+# and the LVS copies of the schematics (build/lvs/): each less its estimated wire loads
 # (cparasitic lines), which only the schematic simulations use; the layout brings its own.
 layout:
 	$(PYTHON) layout/segment.py
 	mkdir -p build/lvs
 	grep -v cparasitic cells/tcam16t.sp > build/lvs/tcam16t.sp
-	grep -v cparasitic blocks/segment.sp | sed 's#^\.include cells/tcam16t\.sp#.include build/lvs/tcam16t.sp#' > build/lvs/segment.sp
+	grep -v cparasitic blocks/ml_share.sp > build/lvs/ml_share.sp
+	grep -v cparasitic blocks/sense_latch.sp > build/lvs/sense_latch.sp
+	grep -v cparasitic blocks/ref4.sp > build/lvs/ref4.sp
+	grep -v cparasitic blocks/segment.sp | sed -e 's#^\.include cells/tcam16t\.sp#.include build/lvs/tcam16t.sp#' \
+	  -e 's#^\.include blocks/\(ml_share\|sense_latch\)\.sp#.include build/lvs/\1.sp#' > build/lvs/segment.sp
 
 # A unit bench by hand: make unit BENCH=segment_tb CORNER=ss_cold
 unit:

@@ -387,7 +387,7 @@ set noprogress
 let tt0 = 2.5e-9
 let tcy = 2.5e-9
 let tdt = 15e-9
-let trim_t0 = tt0 + tcy + 3.4e-9
+let trim_t0 = tt0 + tcy + 3.9e-9
 let trim_dt = tdt
 let trim_stop = trim_t0 + 7*tdt + 1e-9
 set trim_supply = vdds

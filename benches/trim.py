@@ -45,6 +45,9 @@ def main():
     body = re.sub(r"^(\s*\.include\s+)(\S+)",
                   lambda mt: mt.group(1) + str((ROOT / mt.group(2)).resolve()),
                   body, flags=re.M | re.I)
+    if re.search(r"^\.subckt segment .*\n(?:(?!\.ends).*\n)*?.*\bx0_d1\b", netlist.read_text(), flags=re.M):
+        # the extracted segment names its cells' nodes flat (x0_d1, not x0.d1)
+        body = re.sub(r"v\((xs\w+)\.(x\d+)\.(d[12]b?)\)", r"v(\1.\2_\3)", body)
     deck = rundir / "trim.sp"
     deck.write_text(f"* decml trim bench at {corner}\n.include {header}\n.include {netlist}\n"
                     f"{body}\n.end\n")

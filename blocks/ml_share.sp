@@ -1,13 +1,13 @@
 * decml ml_share: segment precharge, charge share and sense timing.
 * EN low: MP1 holds ML_a (MLA) at VDDML, MN2 holds ML_b (MLB) at 0, footer MN3 and share MN1
 * off, VREFH joined to VREF. EN high: MP1 lets go, footer MN3 grounds the footed DML of the ML_a
-* cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~75 ps at tt,
-* 130 ps at ss_cold, once MP1 is off) MN1 shares ML_a onto ML_b (unless FRZ is high: the replica
-* freezes its levels at its own SAE). The early share gives the ML_b miss stack its Vds sooner:
+* cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~0.1 ns at tt,
+* ~0.2 ns at ss_cold on the drawn wire loads, most of it EN_IN's own edge) MN1 shares ML_a onto ML_b (with FRZ high, the replica's
+* rows, MN1 turns off again just before SAE: their levels freeze at the sense instant). The early share gives the ML_b miss stack its Vds sooner:
 * the ML_b miss, not the ML_a miss, sets t_sense (it must sit below the trimmed midpoint of match
 * and ML_a miss by the separation rule, R10). SAE rises after two stages that fall through 2-NMOS
 * stacks sized like the cells' compare stacks (DR9), so t_sense follows the one-bit-miss
-* discharge over process (~270 ps at tt, ~440 ps at ss_cold, ~350 ps at sf_hot, the corner that
+* discharge over process (on the drawn wire loads ~540 ps at ss_cold, ~420 ps at sf_hot, the corner that
 * binds the rule); a tapered three-stage buffer turns the slow stack ramp into a sharp SAE for the
 * latch's 7 um clock input.
 * (A first cut delayed the share until ML_a had discharged alone; that helps an ML_a miss but
@@ -20,11 +20,11 @@
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
 
-* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.6 um), rises
+* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.8 um against 0.6), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.054p ps=1.38u   ; = cell's SL device (top), mid-node as the cell's
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.054p pd=1.38u as=0.204p ps=1.88u  ; = cell's data device (foot)
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.072p ps=1.78u   ; the cell's SL device at 0.8 um: t_sense to the rule at sf_hot; mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.072p pd=1.78u as=0.272p ps=2.28u  ; the cell's data device (foot), as XMN1
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 
@@ -35,14 +35,20 @@ XMN3 DML EN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; footer >= 2 um: one
 XMN1 MLA gsh MLB VSS sg13_lv_nmos w=2u l=0.13u             ; share: 2 um, settles ~60 ps near V0 where Vgs-Vt is small (DR10)
 XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.8u l=0.13u          ; ML_b reset; its junction puts V0 under 0.36 VDD at ff_hot (0.3 um: 0.369)
 XNR EN gsh grst VDD VSS nor2 wn=0.15u wp=0.6u              ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
-XIEB EN enb VDD VSS inv wn=1.2u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise
-XNSH FRZ enb gsh VDD VSS nor2 wn=0.3u wp=4u                ; share gate = EN & !FRZ; 4 um stack PMOS: MN1's gate at VDD/2 ~75 ps after EN (tt), 130 ps (ss_cold)
+XIEB EN enb VDD VSS inv wn=2.4u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
+* share gate = EN & !(FRZ & sa1): the word (FRZ low) shares for the whole evaluation; the replica
+* (FRZ high) turns MN1 off as sa1 rises, two gates before SAE, so its rows freeze at the sense instant
+XNSP1 gsh enb nsp VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up, EN phase: 4 um, MN1's gate at VDD/2 ~75 ps after EN (tt), 130 ps (ss_cold)
+XNSP2 nsp FRZ VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ low (word): always on
+XNSP3 nsp sa1 VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ high (replica): on until sa1 rises
+XNSN1 gsh enb VSS VSS sg13_lv_nmos w=0.6u l=0.13u          ; share off with EN; 0.6 um: gsh's 8 fF of wire, ML_b reset to 0 before the next EN (ss_cold)
+XNSN2 gsh FRZ nsf VSS sg13_lv_nmos w=1.2u l=0.13u          ; replica freeze: MN1 off about as SAE rises
+XNSN3 nsf sa1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; as XNSN2
 * t_sense: two stack-limited falls with fast rises between, then a tapered buffer
-XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1
-XMC1 VSS s1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u             ; NMOS gate cap on the stack node (~1 fF): sets t_sense to the rule at sf_hot, the binding corner
+XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1 (s1's drawn wire, 2 fF, is its only added load)
 XI2 s1 s2 VDD VSS inv wn=0.3u wp=1.2u                      ; 2x PMOS: fast rise into the second stack stage
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
-XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=1.2u                   ; stack stage 2's load (with its own drains); 2x unit
+XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=2.4u                   ; 2.4 um PMOS: sa1 drives the freeze gates, XISA2 and 5 fF of wire
 XISA2 sa1 EN sa2 VDD VSS nand2 wn=2.4u wp=1.2u             ; sa2 = !(sa1 & EN): falling edge (SAE rise) through a 2.4 um stack,
 *                                                            as fast as the inverter it replaces; EN low forces SAE low two gates
 *                                                            after EN falls, so the latch resets at once and the cascade's
@@ -50,4 +56,12 @@ XISA2 sa1 EN sa2 VDD VSS nand2 wn=2.4u wp=1.2u             ; sa2 = !(sa1 & EN): 
 XISA sa2 SAE VDD VSS inv wn=2u wp=6u                       ; SAE into the latch's clock inverter (7 um), reset PMOS, hold NOR (~12 fF)
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection 1-5 mV, alike in the replica's rows, trimmed out
+* wire loads (est.) from the drawn segment
+XCW1 s1 VSS cparasitic c=2.0f ; wire load (est.) from the drawn segment
+XCW2 s2 VSS cparasitic c=1.55f ; wire load (est.) from the drawn segment
+XCW3 s3 VSS cparasitic c=1.4f ; wire load (est.) from the drawn segment
+XCW4 sa1 VSS cparasitic c=5.1f ; wire load (est.) from the drawn segment
+XCW5 sa2 VSS cparasitic c=1.7f ; wire load (est.) from the drawn segment
+XCW6 gsh VSS cparasitic c=8.2f ; wire load (est.) from the drawn segment
+XCW7 enb VSS cparasitic c=3.3f ; wire load (est.) from the drawn segment
 .ends ml_share

@@ -6,9 +6,10 @@
 * Unit w=4.5u l=1u: ~73 ohm at tt (57 sheet + 2 x 7.8 contact), 7.3 kOhm in all: string 164 uA
 * at tt, 197 uA at ff_hot (bcs, hot: the most), 137 uA at ss_cold; <= 200 uA at every corner.
 * VREF's time constant (R11): a tap at ~0.3 VDD sees 0.21 x 7.3k = 1.5 kOhm of string (1.65k at
-* ss_cold) plus one mux switch (~0.15-0.25 kOhm), into the bank's 64 hold caps and the VREF wire:
-* 5.0 ns at tt, 4.3 at ff_hot, 6.3 at ss_cold (benches/unit/ref4.sp). At <= 200 uA the string's
-* share is fixed by power, f(1-f) VDD / I_string: below 4 ns only with less hold capacitance.
+* ss_cold) plus one mux switch (~0.15-0.25 kOhm), into the bank's 64 hold caps (~60 fF, 5 fF of wire
+* each) and the VREF wire, ~4.5 pF: 6.9 ns at tt, 6.0 at ff_hot, 7.9 at ss_cold (benches/unit/ref4.sp).
+* At <= 200 uA the string's share is fixed by power, f(1-f) VDD / I_string: 4 ns needs <= ~2.3 pF on
+* VREF (~30 fF a latch with its wire) or ~2x the string current.
 * Mux: one NMOS switch per tap onto VREF (one switch in series, not a 4-deep tree), selected by
 * a one-hot decoder: CODE1..0 and CODE3..2 predecoded to four lines each (nor2 of the phases),
 * then a nand2 and an inverter per tap driving its switch. NMOS alone: every tap is below

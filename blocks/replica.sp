@@ -2,16 +2,21 @@
 * Two rows on the critical segment's 16 columns (same key): row M holds the full-match pattern,
 * row X the same with one ML_a bit flipped. Each row is wired as the segment is (bits 0..5 on
 * ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with the segment's own wire loads, its own
-* ml_share whose FRZ is its own SAE, so its share device opens (levels freeze) at the same sense
-* instant as the word's, and a dummy word latch on ML_b (SAE low) so that C(ML_b) is the word's.
-* Both rows hang on one copy of the word's EN0 gate and wire, as segments A1 and B1 do (R3).
-* After both SAEs (AVG = SAE_M & SAE_X) two small switches join ML_b of M and X onto CP, the
-* comparator's average node, preset to VREF until EN rose, so the join gives V_avg + k (V_ref - V_avg),
-* k ~ 0.1: the sign of V_avg - V_ref, all the comparator reads, is kept. CN, the held reference, is
+* ml_share with FRZ high, so its share device turns off as its own sa1 rises, two gates before its
+* SAE (levels freeze at the word's sense instant, R3), and a dummy word latch on ML_b (SAE low) so
+* that C(ML_b) is the word's. Both rows hang on one copy of the word's EN0 gate and wire, as
+* segments A1 and B1 do (R3).
+* After both SAEs (AVG = SAE_M & SAE_X) a direct switch joins ML_b of M and X, and two small
+* switches join both onto CP, the comparator's average node, preset to VREF until the rows' SAE, so
+* the join gives V_avg + k (V_ref - V_avg), k ~ 0.1: the sign of V_avg - V_ref, all the comparator
+* reads, is kept. The joins open two gates after EN_IN falls, before the rows reset. CN, the held reference, is
 * both rows' ml_share hold switches on two copies of the segment's hold cap and the dummy latches'
-* INN: the segment's VREFH twice over (same hold-switch charge per cap; C(CN) ~ C(CP) for a
-* common-mode kick); a dummy switch gives CN the joins' turn-on charge. A swap pair (SWAP) exchanges
-* the comparator's inputs, so its offset enters the two trim searches with opposite sign;
+* INN: the segment's VREFH twice over (same hold-switch charge per cap). CN reaches the comparator
+* as the rows do: two switches matched to the joins onto CQ, a node preset like CP, so both
+* comparator inputs are alike small nodes (same turn-on charge, same kick). CN steps down
+* ~0.018 VDD as the rows' SAE rises, so the trim lands between the back-to-back and long-idle
+* levels (R9). A swap pair (SWAP)
+* exchanges the comparator's inputs, so its offset enters the two trim searches with opposite sign;
 * CLK = AVG & AVG delayed two gates. DECIDE is high when the average is above the held VREF in both
 * SWAP states; an SR latch holds it from the comparator's decision to the next one, so the trim
 * logic reads it at leisure while the comparator resets with EN.
@@ -38,6 +43,8 @@
 XENG EN_IN VDD enrb VDD VSS nand2 wn=1.2u wp=2.0u   ; as XEN: EN_IN (EVAL) at the output end, PS_MATCH held high
 XEND enrb enr VDD VSS inv wn=2.4u wp=4.8u            ; as XEND: two segments' EN_IN, as A1 and B1
 XCWE enr VSS cparasitic c=10f ; wire load (est.) as EN0's to A1 and B1
+XCWEM enr VSS cparasitic c=13.7f ; wire load (est.) row M's EN_IN inside the row, as the segment's XCWE
+XCWEX enr VSS cparasitic c=13.7f ; wire load (est.) row X's, as XCWEM
 
 * Row M: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
 XM0 WLM BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 0
@@ -56,11 +63,13 @@ XM12 WLM BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_m VSS VDD VSS tcam16t   
 XM13 WLM BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 13
 XM14 WLM BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 14
 XM15 WLM BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHM enr mla_m mlb_m dml_m sae_m VREF cn sae_m VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSHM enr mla_m mlb_m dml_m sae_m VREF cn VDD VDDML VDD VSS ml_share   ; FRZ high: MN1 off as its own sa1 rises, levels freeze at SAE
 XSDM mlb_m cn VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
-XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
-XCWDM dml_m VSS cparasitic c=3f ; wire load (est.) DML over 6 cells, as the segment's (the cells carry ML's)
-XCWSM mla_m VSS cparasitic c=1f ; wire load (est.) ML_a to ml_share, as the segment's
+XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=1.3u l=0.13u   ; freeze: gives back the charge MN1's gate takes off ML_b as it falls (1.3 um: rows within 10 mV, R3)
+XCWDM dml_m VSS cparasitic c=17.4f ; wire load (est.) DML, as the segment's (from the drawn segment)
+XCWSM mla_m VSS cparasitic c=4.6f ; wire load (est.) ML_a beyond the cells' own, as the segment's
+XCWBM mlb_m VSS cparasitic c=8.4f ; wire load (est.) ML_b beyond the cells' own, as the segment's
+XCWAM sae_m VSS cparasitic c=7.5f ; wire load (est.) SAE, as the segment's
 
 * Row X: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
 XX0 WLX BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 0
@@ -79,44 +88,67 @@ XX12 WLX BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_x VSS VDD VSS tcam16t   
 XX13 WLX BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 13
 XX14 WLX BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 14
 XX15 WLX BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHX enr mla_x mlb_x dml_x sae_x VREF cn sae_x VDDML VDD VSS ml_share   ; FRZ = own SAE: levels freeze at the sense instant
+XSHX enr mla_x mlb_x dml_x sae_x VREF cn VDD VDDML VDD VSS ml_share   ; FRZ high: as XSHM
 XSDX mlb_x cn VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
-XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; freeze: gives back the charge MN1 takes off ML_b as it opens
-XCWDX dml_x VSS cparasitic c=3f ; wire load (est.) as XCWDM
-XCWSX mla_x VSS cparasitic c=1f ; wire load (est.) as XCWSM
-* Averaging: after both rows froze, ML_b of M and X join on CP. CN is the held reference: both
-* rows' ml_share hold switches, two copies of the segment's hold cap and the two dummy latches'
-* INN on one node, i.e. two copies of the segment's VREFH in parallel (the same hold-switch charge
-* per cap, 2x the segment's hold cap, as C(CP) ~ 2 C(ML_b)).
-XAND1 sae_m sae_x avg VDD VSS and2               ; AVG only once both share devices are off
-XAVM mlb_m avg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; join: small, ~0.2 fF on ML_b; ~4 kOhm, tau ~0.1 ns
-XAVX mlb_x avg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; matched to XAVM, one by one
-XAVD cn avg cn VSS sg13_lv_nmos w=0.3u l=0.13u      ; dummy: gives CN the joins' turn-on charge per cap
+XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=1.3u l=0.13u   ; matched to XKM
+XCWDX dml_x VSS cparasitic c=17.4f ; wire load (est.) as XCWDM
+XCWSX mla_x VSS cparasitic c=4.6f ; wire load (est.) as XCWSM
+XCWBX mlb_x VSS cparasitic c=8.4f ; wire load (est.) as XCWBM
+XCWAX sae_x VSS cparasitic c=7.5f ; wire load (est.) as XCWAM
+* Averaging: after both rows froze, ML_b of M and X join each other and CP. CN is the held
+* reference: both rows' ml_share hold switches, two copies of the segment's hold cap and the two
+* dummy latches' INN on one node, i.e. two copies of the segment's VREFH in parallel (the same
+* hold-switch charge per cap). (Joined only through CP, the rows took ~0.5 ns at ss_cold to meet,
+* and CP sat nearer the miss level, whose switch conducts more: the trim landed 10-20 mV low.)
+XAND1 sae_m sae_x avg VDD VSS and2               ; AVG only once both share devices are off: the comparator clock's start
+* join gate JG = SAE_M & SAE_X & EN_IN: on with AVG, off two gates after EN_IN falls, before the rows'
+* ML_b reset (three gates after it), so CP holds the average on its own while the comparator decides
+XJG1 jgb sae_m jg1 VSS sg13_lv_nmos w=0.9u l=0.13u   ; nand3, 3-stack: 3x unit
+XJG2 jg1 sae_x jg2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XJG3 jg2 EN_IN VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XJGP1 jgb sae_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XJGP2 jgb sae_x VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XJGP3 jgb EN_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XJGI jgb jg VDD VSS inv wn=0.6u wp=1.2u            ; JG into five join gates (~2 um)
+XAVM mlb_m jg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; join: small, ~0.2 fF on ML_b; ~4 kOhm, tau ~0.1 ns
+XAVX mlb_x jg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; matched to XAVM, one by one
+XAJ mlb_m jg mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; direct join: M and X meet at their mean in ~70 ps at ss_cold, so CP reads it
+XAQM cn jg cq VSS sg13_lv_nmos w=0.3u l=0.13u      ; CN joins CQ as the rows join CP: the same turn-on charge
+XAQX cn jg cq VSS sg13_lv_nmos w=0.3u l=0.13u      ; and, at the comparator, a node as small as CP (matched to XAVM)
 XCWP cp VSS cparasitic c=1f ; wire load (est.) CP, between the rows and the comparator
+XCWQ cq VSS cparasitic c=1f ; wire load (est.) CQ, as CP
 
-* Comparator clock: AVG and AVG delayed by two unit gates (~60 ps at tt, ~100 ps at ss_cold: CP
-* settles to the average within a few of its ~25 ps time constants behind the 0.3 um joins); falls
-* with AVG, so the comparator resets with EN. (Two long-channel stages, ~0.2 ns at tt and ~0.38 ns
-* at ss_cold, put the decision past the 2.5 ns cycle at ss_cold.)
+* Comparator clock: AVG and AVG delayed by two unit gates (~0.28 ns at ss_cold with the and2s);
+* falls with AVG, after EN. (Two long-channel stages, ~0.2 ns at tt and ~0.38 ns at ss_cold, put
+* the decision past the 2.5 ns cycle at ss_cold.)
 XD1 avg d1 VDD VSS inv                           ; delay stage 1
 XD2 d1 d2 VDD VSS inv                            ; delay stage 2
 XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives the latch SAE
 
-* Held reference CN (hold switches in the rows' ml_share) and the CP preset, closed while
-* EN and CLK are both low (after the comparator reset).
-XNH EN_IN clk ghr VDD VSS nor2                   ; preset gate, as ml_share's hold gate
-XCH1 cn VSS cap_cmim w=5.9u l=5.9u               ; copy of the segment's hold cap (~52 fF)
-XCH2 cn VSS cap_cmim w=5.9u l=5.9u               ; copy, one by one: 2x the segment's
-XCWH1 cn VSS cparasitic c=1f ; wire load (est.) two hold nodes' worth
-XMPP VREF ghr cp VSS sg13_lv_nmos w=0.3u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref
+* Held reference CN (hold switches in the rows' ml_share) and the CP and CQ presets, closed while
+* SAE and CLK are both low (after the comparator reset, until the next search's SAE).
+XNH sae_m clk ghr VDD VSS nor2                   ; preset gate: from the comparator's reset (and its kick) to the next SAE, through
+*                                                  the next search's start: the ~0.5 ns of EVAL low between back-to-back searches is too short
+XCH1 cn VSS cap_cmim w=6.3u l=6.3u               ; copy of the segment's hold cap (~60 fF)
+XCH2 cn VSS cap_cmim w=6.3u l=6.3u               ; copy, one by one: 2x the segment's
+XCWH1 cn VSS cparasitic c=10.5f ; wire load (est.) two hold nodes' worth (the segment's 5.25 fF each)
+* Trim target (R9): the segment's midpoint sits 24-31 mV higher after a long idle than back to
+* back, where the replica decides, and the search leaves VREF 0-1 LSB below its threshold; CN
+* steps down ~0.018 VDD (2.5 fF of MIM on ~137 fF, ~(idle shift + 1 LSB)/2) as the rows' SAE rises,
+* after the hold switches opened, so the trim lands VREF between the two states.
+XKCI sae_m saek VDD VSS inv                      ; falls as SAE rises; rises in precharge, while the hold switches close
+XKC saek cn cap_cmim w=1.24u l=1.24u             ; 2.5 fF, near the smallest MIM: Delta = 2.5 fF x VDD / C(CN)
+XMPP VREF ghr cp VSS sg13_lv_nmos w=0.6u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref; 0.6 um: back
+*                                                      from the comparator reset's kick within the ~0.4 ns between back-to-back searches
+XMPQ VREF ghr cq VSS sg13_lv_nmos w=0.6u l=0.13u    ; CQ preset alike (matched to XMPP)
 
-* Swap pair: SWAP low: INP = CP, INN = CN; SWAP high: exchanged. Static during a search.
+* Swap pair: SWAP low: INP = CP, INN = CQ; SWAP high: exchanged. Static during a search.
 XISB SWAP swb VDD VSS inv                        ; SWAP complement, unit: 2 gates
 XIST swb sw VDD VSS inv                          ; SWAP true, unit: 2 gates
 XSW1 cp swb inp VSS sg13_lv_nmos w=1u l=0.13u    ; ~1.3 kOhm: latch input follows CP within ~5 ps
-XSW2 cn swb inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
+XSW2 cq swb inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 XSW3 cp sw inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
-XSW4 cn sw inp VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
+XSW4 cq sw inp VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 
 * Comparator: a copy of the word latch.
 XSC inp inn clk cmat cmis VDD VSS sense_latch    ; MATCH if INP > INN

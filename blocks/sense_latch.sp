@@ -3,9 +3,10 @@
 * an NMOS-regenerating output stage decides. Its pull-down paths are NMOS stacks gated by da/db
 * (MNA/MNB) under the cross-coupled pair, so the output stage starts when the winner's node
 * passes Vtn (~0.5 V), not VDD - |Vtp| as PMOS holders gated by da/db would need.
-* At ss_cold (latch_tb: ML_b-like and VREFH-like inputs, the word's loads) it resolves 20 mV in
-* ~350 ps (first cut 456 ps), offset sigma ~5 mV (first cut 6.8 mV), input 3.8 fF with SAE low.
-* SAE to output is about 2.3 FO4 there (an FO4 inverter stage takes ~150 ps at ss_cold).
+* At ss_cold (latch_tb: ML_b-like and VREFH-like inputs, the word's loads, the drawn da/db wire)
+* it resolves 20 mV in 371-389 ps and 100 mV in 357-377 ps (30 samples), offset sigma 4.5 mV
+* (8.4 mV at tt: budget 6), input 3.8 fF with SAE low.
+* SAE to output is about 2.2 FO4 there (an FO4 inverter stage takes ~175 ps at ss_cold, ~100 ps at tt).
 * SAE low: input tail off, da = db = 0 (MNA/MNB off), oa = ob = VDD, MATCH = MISS = 0.
 * SAE high: the input device with the lower gate charges its node first; its MNA/MNB pulls its
 * output down and the cross-coupled pair latches: MATCH rises if INP > INN, MISS if INP < INN.
@@ -38,4 +39,7 @@ XMOP1 MATCH oa VDD VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up: word's ena
 XMON1 MATCH oa VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; pull-down 1.5 um against 4 um: trip ~0.5 VDD, below the loser's dip (~0.7 VDD)
 XMOP2 MISS ob VDD VDD sg13_lv_pmos w=4u l=0.13u            ; same on the MISS side: balanced output loads
 XMON2 MISS ob VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; as XMON1
+* wire loads (est.) from the drawn segment
+XCWA da VSS cparasitic c=3.4f ; wire load (est.) from the drawn segment
+XCWB db VSS cparasitic c=2.9f ; wire load (est.) from the drawn segment
 .ends sense_latch

@@ -234,3 +234,83 @@ is a circuit change that adds a latch port. Findings, with the failing case as r
 
 Outcome: neither is built. A waits for the 400 ps segment budget and the customer's agreement on
 the words "cascaded match line"; B is built only with B1 and B2 answered and its saving shown.
+
+Review of a proposed change: second segments frozen at their own sense instant
+-------------------------------------------------------------------------------
+
+With the drawn segment's wire loads the segment takes 872 ps from EN_IN to its output at ss_cold
+on the schematic and 711 ps extracted (segment unit bench), against the plan's 400 ps; seven
+options were tried (doc/failures.md). A change answering finding A1 above was proposed and
+reviewed before anything was built, by one reviewer who read only the specification and the
+plan, by hand estimates:
+
+- P1: A2 and B2 release precharge, share and run their t_sense chain from EN0 with FRZ high, so
+  their levels freeze at their own sense instant as the replica's rows do; their latch clock is
+  their own SAE and the first segment's MATCH.
+- P2 (a resize): compare stacks 0.6 -> 1.2 um. P3 (a resize): a stronger EN0 driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix asked for
+   * - P1.1
+     - A full match is captured as a miss: MATCH_A2/B2 arrive about 1.92 ns after the SLE rise at
+       ss_cold on the schematic, past the at most 1.9 ns of SLE high in a 2.5 ns cycle; about
+       0-50 ps to spare with P2 and P3.
+     - high
+     - P2, P3 and SLE to EN0 within its 420 ps budget first; show capture_margin_ps at ss_cold.
+   * - P1.2
+     - The clock gate adds about 430 ps only to keep a cascade in name: a second segment's MISS is
+       valid without MATCH_1, and the captured MATCH already needs all four segments.
+     - low
+     - None within P1's aim; a fully parallel word (about 1.55 ns schematic) departs further from
+       the specification's words, so only the customer can choose it.
+   * - P1.3
+     - EN0 drives four EN buffers instead of two: +30-60 ps on a path already 194 ps over budget.
+     - medium
+     - An EN0 driver a branch, and the delay in the estimate.
+   * - P1.4
+     - The second latch fires with MN1 off, so its kick sees about 20 fF of ML_b against a hold cap
+       matched to about 31 fF: about 16 mV of residue against 5 mV, and the R10 separation grows
+       by about 22 mV.
+     - medium
+     - FRZ high on all four segments and one hold cap matched to C(ML_b) plus the latch input.
+   * - P1.5
+     - One trim code would serve segments deciding on unfrozen (A1, B1) and frozen (A2, B2)
+       levels, and the trim bench measures at the word's SAE, not at SAE and MATCH_1.
+     - medium
+     - As P1.4 (one sampling mode), and the trim bench at the real clock instant.
+   * - P1.6
+     - A frozen level droops while the second latch waits: about 1 mV at ff_hot, up to about
+       5 mV behind a slow first latch.
+     - low
+     - Book it in the trim's freeze term; check at ff_hot with the longest wait.
+   * - P1.7
+     - The enable-glitch row read on A2's EN_IN (now EN0) would read about 0 and mean nothing; at
+       a skewed corner a glitch within 0.35 VDD can still send a runt clock to latch 2 (safe:
+       MISS_1 still fires).
+     - medium
+     - Measure the glitch on MATCH_1 at the clock gate, loaded by it.
+   * - P1.8
+     - LFSR energy about 1.0 fJ/bit, about 1.3 with P2 (stretch row 1.2); full match about
+       2.6 fJ/bit (limit 6). P2 adds about 1 fF a cell on ML, the cell grows by about 1.5 um2
+       and the R9 mid-node charge grows.
+     - medium
+     - Recount on transistors.
+
+The reviewer's estimate with P1, P2 and P3 on extracted segments is about 1.66 ns (1.58 to 1.75)
+at ss_cold, with no margin for corners or seeds; the plan's cascade with P2, P3 and SLE to EN0 at
+its 420 ps budget about 1.62 ns, which bringing C(ML) back toward its 31 fF budget (45-50 fF
+measured) and a shorter latch output stage would close while keeping the specification's words.
+P1 does not meet "two parallel branches of two cascaded 16-bit segments" (the match lines no
+longer cascade, only the decisions), and it moves the glitch that the specification names away
+from the next stage's enable.
+
+Outcome: P1 is not built. In order: SLE to EN0 within 420 ps, P2 and P3, C(ML) toward its budget
+and a shorter latch output stage, then the cascade re-measured on extracted segments; only if it
+still misses 1.6 ns do P1 and the fully parallel word go to the customer as a written deviation
+request, with P1.1 to P1.7 answered.

@@ -18,7 +18,7 @@ OUT = os.path.join(ROOT, "build", "gds")
 ACT, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 V3, M4, V4, M5 = (49, 0), (50, 0), (66, 0), (67, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2)}
 
 LY = db.Layout()
 LY.dbu = 0.001
@@ -86,7 +86,8 @@ def stack12(c, x, y, tall=False):
 # tcam16t: one band, VSS rail and p-tap at the bottom, NMOS row, cross-couple gap, PMOS row,
 # VDD rail and n-tap at the top. Left to right: SRAM 1 (mirrored, so that D1 faces the compare
 # strip), the compare strip, SRAM 2. Metal2 columns run down the cell (BL1 BL1B BL2 BL2B SL SLB),
-# Metal3 lines along it (WL, ML, DML).
+# Metal3 lines along it (WL, DML) and ML on Metal4. The ML_b cells (tcam16t_b) have no DML
+# line: their stacks' feet go straight down to the VSS rail, and their ML sees no line under it.
 # ---------------------------------------------------------------------------------------------
 Y_VSS = 0.20                      # VSS rail / p-tap centre (rail 0.30: M1.e applies above 0.30)
 Y_PAD = 0.66                      # gate pads under the NMOS row: rail top 0.35 + M1.b 0.18 + 0.13
@@ -95,7 +96,8 @@ Y1, Y2 = NT + 0.22, 2.04          # cross-couple levels: Cnt.e 0.14 off Activ, M
 PB, PT = 2.26, 2.56               # PMOS contact regions; gates 0.15 wide at the row's bottom
 Y_VDD = 2.92                      # VDD rail / n-tap centre: PMOS top + Act.b 0.21 + 0.15
 NW_BOT, CELL_H = 1.87, 3.31       # NWell: NW.d 0.31 off the NMOS row, NW.e 0.24 past the n-tap
-Y_WL, Y_ML, Y_DML = 0.25, 1.55, 2.90    # Metal3 lines, ~1.3 apart: little coupling into ML
+Y_WL, Y_ML, Y_DML = 0.25, 1.55, 0.90    # WL, DML on Metal3; ML on Metal4, clear of both
+# (DML just under the compare strip: short Metal2 pads beside the SL and BL columns)
 
 # SRAM strip, local x: contacts c0..c4, gates g0..g3 (g0, g3 pass gates on WL). Contact to a
 # narrowed gate 0.285 (Gat.d 0.07 from the 0.30 contact region); contact to a cross-coupled gate
@@ -160,8 +162,10 @@ def sram(c, x0, mirror):
     return X(C[0]), X(C[4]), X(C[1]), X(C[3])
 
 
-def tcam16t():
-    c = LY.create_cell("tcam16t")
+def tcam16t(name="tcam16t", foot_vss=False):
+    """The cell; foot_vss: an ML_b cell, its compare stacks' feet down to the VSS rail on Metal2
+    (no DML line under its ML)."""
+    c = LY.create_cell(name)
     x1 = 0.255                          # SRAM 1 origin (mirrored): active from 0.105
     e0 = x1 + 3.00                      # compare strip: BL1 column + 0.41, Act.b 0.21
     x2 = e0 + 2.15                      # SRAM 2: compare active + 0.21
@@ -196,9 +200,16 @@ def tcam16t():
     box(c, M1, e0 + pads[3][0] - 0.13, Y_PAD - 0.08, d2 + 0.08, Y_PAD + 0.08)
     # Metal2 pads up to the ML and DML lines
     for e, yv in ((E[0], Y_DML), (E[1], Y_ML), (E[2], Y_DML)):
+        if foot_vss and e != E[1]:
+            box(c, M2, e0 + e - 0.10, Y_VSS - 0.145, e0 + e + 0.10, ym + 0.145)
+            via1(c, e0 + e, Y_VSS)
+            continue
         lo, hi = min(ym, yv), max(ym, yv)
-        box(c, M2, e0 + e - 0.10, min(lo - 0.15, hi - 0.57), e0 + e + 0.10, hi + 0.15)
+        box(c, M2, e0 + e - 0.10, min(lo - 0.15, hi - 0.57), e0 + e + 0.10, max(hi + 0.15, lo + 0.57))
         via2(c, e0 + e, yv)
+    x_ml = e0 + E[1]                    # ML: Metal3 landing (lying, M3.d area) and Via3 to Metal4
+    box(c, M3, x_ml - 0.36, Y_ML - 0.10, x_ml + 0.36, Y_ML + 0.10)
+    via3(c, x_ml, Y_ML)
     # rails and taps, full width (they join when cells abut)
     box(c, ACT, 0.135, Y_VSS - 0.15, W - 0.135, Y_VSS + 0.15)   # p-tap; pSD.c1 0.03 inside the edge
     box(c, PSD, 0, Y_VSS - 0.18, W, Y_VSS + 0.18)
@@ -215,31 +226,26 @@ def tcam16t():
     for x in (bl1, bl1b, bl2, bl2b, xsl, xslb):
         box(c, M2, x - 0.10, 0, x + 0.10, CELL_H)
     box(c, M3, 0, Y_WL - 0.10, W, Y_WL + 0.10)
-    box(c, M3, 0.105, Y_ML - 0.10, W - 0.105, Y_ML + 0.10)
-    box(c, M3, 0.105, Y_DML - 0.10, W - 0.105, Y_DML + 0.10)
+    box(c, M4, 0.105, Y_ML - 0.10, W - 0.105, Y_ML + 0.10)
+    if not foot_vss:
+        box(c, M3, 0.105, Y_DML - 0.10, W - 0.105, Y_DML + 0.10)
     ports = {"BL1": (M2, bl1, 1.0), "BL1B": (M2, bl1b, 1.0), "BL2": (M2, bl2, 1.0),
              "BL2B": (M2, bl2b, 1.0), "SL": (M2, xsl, 1.0), "SLB": (M2, xslb, 1.0),
-             "WL": (M3, 0.3, Y_WL), "ML": (M3, e0 + E[1], Y_ML), "DML": (M3, e0 + 2.5, Y_DML),
+             "WL": (M3, 0.3, Y_WL), "ML": (M4, e0 + E[1], Y_ML), "DML": (M3, e0 + 2.5, Y_DML),
              "VDD": (M1, 0.3, Y_VDD), "VSS": (M1, 0.3, Y_VSS)}
     return c, W, ports
 
 
-def tcam_array(cell, W, cports, n_a=6, n=16):
-    """16 cells in a row: ML_a over cells 0..5 with their stacks on DML, ML_b over 6..15 with
-    their DML line tied to VSS past the last cell."""
+def tcam_array(cell, W, cports, cell_b, n_a=6, n=16):
+    """16 cells in a row: ML_a over cells 0..5 with their stacks on DML, ML_b over 6..15
+    (cell_b) with their stacks' feet on VSS."""
     c = LY.create_cell("tcam_array")
     for i in range(n):
-        c.insert(db.CellInstArray(cell.cell_index(), db.Trans(u(i * W), 0)))
-    box(c, M3, 0.105, Y_ML - 0.10, n_a * W - 0.105, Y_ML + 0.10)          # ML_a
-    box(c, M3, n_a * W + 0.105, Y_ML - 0.10, n * W - 0.105, Y_ML + 0.10)  # ML_b
+        c.insert(db.CellInstArray((cell if i < n_a else cell_b).cell_index(), db.Trans(u(i * W), 0)))
+    box(c, M4, 0.105, Y_ML - 0.10, n_a * W - 0.105, Y_ML + 0.10)          # ML_a
+    box(c, M4, n_a * W + 0.105, Y_ML - 0.10, n * W - 0.105, Y_ML + 0.10)  # ML_b
     box(c, M3, 0.105, Y_DML - 0.10, n_a * W - 0.105, Y_DML + 0.10)        # DML of ML_a cells
-    xe = n * W + 0.25                                                      # ML_b cells' DML to VSS
-    box(c, M3, n_a * W + 0.105, Y_DML - 0.10, xe + 0.15, Y_DML + 0.10)
-    box(c, M1, n * W - 0.1, Y_VSS - 0.15, xe + 0.15, Y_VSS + 0.15)
-    box(c, M2, xe - 0.15, Y_VSS - 0.15, xe + 0.15, Y_DML + 0.15)
-    via1(c, xe, Y_VSS)
-    via2(c, xe, Y_DML)
-    ports = {"WL": (M3, 0.3, Y_WL), "MLA": (M3, W / 2, Y_ML), "MLB": (M3, (n - 0.5) * W, Y_ML),
+    ports = {"WL": (M3, 0.3, Y_WL), "MLA": (M4, W / 2, Y_ML), "MLB": (M4, (n - 0.5) * W, Y_ML),
              "DML": (M3, W / 2, Y_DML), "VDD": (M1, 0.3, Y_VDD), "VSS": (M1, 0.3, Y_VSS)}
     for i in range(n):
         for k in ("BL1", "BL1B", "BL2", "BL2B", "SL", "SLB"):
@@ -293,21 +299,24 @@ def joined(items, i):
     return i >= 2 and items[i - 1] is None and items[i - 2] == items[i]
 
 
-def band(c, x0, y0, groups, ext=None, keep=(), order=(), mirror=None, gap=0.21, hn=HN, hp=HP):
+def band(c, x0, y0, groups, ext=None, keep=(), order=(), mirror=None, gap=0.21, hn=HN, hp=HP,
+         stand=False):
     """Draw a band at (x0, y0) from groups of (NMOS strips, PMOS strips), each group starting
     in both rows at once; returns tracks {net: (y, x1, x2)}, the band's extent and its VDD rail.
     ext gives x where a net arrives from outside on Metal4 (its track reaches there); no PMOS
-    terminal stands within 0.45 of keep (Metal4 that crosses the PMOS row). order puts nets on the lowest tracks,
-    each alone on its track, "-" being a VSS shield the band's length (sensitive nets).
+    terminal stands within 0.45 of keep (Metal4 that crosses the PMOS row). order puts nets on
+    the lowest tracks, each alone on its track, "-" being a VSS shield the band's length.
     mirror {net: partner}: the last group is centred on an axis and the others are repeated
-    mirrored about it with their nets swapped (a differential circuit's two halves)."""
+    mirrored about it with their nets swapped (a differential circuit's two halves). A group's
+    third entry is its least x. stand: PMOS stand on the row's bottom, by their gate pads, so
+    that a tall row (one wide device) leaves the others' poly and stubs short."""
     keep = list(keep)
     term = []                                                  # (net, x, kind, y_via)
     rows = {"n": [], "p": []}
     xr = {"n": x0 + 0.5, "p": x0 + 0.5}                        # NW.c 0.31 inside the well
     for group in groups:
-        x_g = max(xr.values())
-        for kind, strips in zip("np", group):
+        x_g = max(list(xr.values()) + list(group[2:]))          # a third entry: the group's least x
+        for kind, strips in zip("np", group[:2]):
             x = x_g
             for w, l, items, *pitch in strips:
                 xs0 = place(items, w, l, "VSS" if kind == "n" else "VDD", *pitch)
@@ -407,7 +416,7 @@ def band(c, x0, y0, groups, ext=None, keep=(), order=(), mirror=None, gap=0.21, 
     for kind, placed in rows.items():
         rail = "VSS" if kind == "n" else "VDD"
         for w, l, items, xs in placed:
-            ya, yb = (y0 + BNB, y0 + BNB + w) if kind == "n" else (pt - w, pt)
+            ya, yb = (y0 + BNB, y0 + BNB + w) if kind == "n" else (pb, pb + w) if stand else (pt - w, pt)
             xa, xb = xs[0] - 0.15, xs[-1] + 0.15
             box(c, ACT, xa, ya, xb, yb)
             yg = y_gn if kind == "n" else y_gp
@@ -431,7 +440,7 @@ def band(c, x0, y0, groups, ext=None, keep=(), order=(), mirror=None, gap=0.21, 
                 if net is None:
                     continue
                 hc = max(w, 0.30)                              # contact region (jog below 0.30)
-                ra, rb = (ya, ya + hc) if kind == "n" else (yb - hc, yb)
+                ra, rb = (ya, ya + hc) if kind == "n" or stand else (yb - hc, yb)
                 box(c, ACT, xv - 0.15, ra, xv + 0.15, rb)
                 ncont = 1 + int((hc - 0.30) / 0.35 + 1e-9)
                 ys = [ra + 0.15 + k * 0.35 for k in range(ncont)]
@@ -955,24 +964,14 @@ def t_sense_chain(yn, yp, y_vdd, y_sa, y_nw):
     pb = yp - max(cols[i][3] for i in range(1, len(cols), 2))
     box(c, NWELL, -0.45, min(pb - 0.31, y_nw), x1, y_vdd + 0.39)
     box(c, PSD, -0.33, pb - 0.30, x1 + 0.10, yp + 0.30)     # into the latch's pSD (pSD.b)
-    return c, x1, y_en, X[k6 + 2], X[o + 3] - 0.12
+    return c, x1, y_en, X[k6 + 2], X[o + 3] - 0.12, X[o + 18]
 
 
 # ---------------------------------------------------------------------------------------------
-# Segment: the array, one band above it (ml_share, then sense_latch), the hold cap and the
-# t_sense cap beside the band. ML_a, ML_b and DML rise from the array on Metal4 at the ML_a /
-# ML_b boundary, where the share network stands.
+# Segment: the array, one band above it (ml_share), then the sense timing, the latch and the
+# hold cap. ML_a and ML_b rise from the array on Metal4, DML on Metal5, at the ML_a / ML_b
+# boundary, where the match-line devices stand.
 # ---------------------------------------------------------------------------------------------
-def series(y, a, n, b, z, w, h):
-    """2-stack y-[a]-n-[b]-z folded into an even number of fingers, n contacted."""
-    nf = 1
-    while w / nf > h + 1e-9:
-        nf += 1
-    nf += nf % 2
-    unit = [a, n, b, z, b, n, a, y]
-    return round(w / nf, 3), 0.13, [y] + unit * (nf // 2)
-
-
 def mim(c, x, y, w, x_top, x_bot):
     """cap_cmim at (x, y), w x w (MIM.a 1.14, MIM.f 1.30 at least): top plate on TopMetal1 out
     to the left through TopVia1 to a Metal5 island, down to Metal4 at x_top; bottom plate on
@@ -992,44 +991,71 @@ def mim(c, x, y, w, x_top, x_bot):
     return yc
 
 
+def SHARE(wn1, wn2, wp, hp):
+    """The share gate gsh = !(enb | FRZ & sa1): enb's NMOS, then the FRZ-sa1 stack sharing its
+    mid-node; PMOS enb in series with FRZ || sa1, nf fingers of each on one strip (FRZ and sa1
+    side by side on one VDD contact)."""
+    nf = 1
+    while wp / nf > hp + 1e-9:
+        nf += 1
+    items, e, b, at = ["gsh", "enb", "nsp"], 1, 0, "nsp"
+    while e < nf or b < nf:
+        if at == "nsp" and b < nf:
+            items += ["FRZ", "VDD", "sa1", "nsp"]
+            b += 1
+        else:
+            at = "gsh" if at == "nsp" else "nsp"
+            items += ["enb", at]
+            e += 1
+    return ([(wn1, 0.13, ["gsh", "enb", "VSS"]), (wn2, 0.13, ["VSS", "sa1", None, "FRZ", "gsh"])],
+            [(g5(wp / nf), 0.13, items)])
+
+
+X01, X_R, X_G = -12.1, (-2.6, -0.6, 0.8), (-11.6, -7.8, 1.25)   # band, risers, groups: x from ML_a's end
+
+
 def segment(arr, W, sla, lp, y_nw):
     c = LY.create_cell("segment")
     c.insert(db.CellInstArray(arr.cell_index(), db.Trans()))
     sh, sg = "blocks/ml_share.sp", "blocks/segment.sp"
     z = lambda inst, k="w", d=None: size(sh, inst, k, d, "ml_share")
-    H2 = 1.2, 1.5                                               # band row heights
-    # band 1, ml_share: the hold gate, the share-gate logic, then the match-line devices over
-    # the ML_a / ML_b boundary and the hold switch (the sense timing stands beside the latch)
-    g = [
-          NOR2("EN_IN", "SAE", "ghold", z("XNH", "wn"), z("XNH", "wp")),
-          INV("EN_IN", "enb", z("XIEB", "wn"), z("XIEB", "wp")),
-          ([(z("XNSH", "wn"), 0.13, ["gsh", "FRZ", "VSS", "enb", "gsh"])],
-           [series("gsh", "enb", "nsh", "FRZ", "VDD", z("XNSH", "wp"), H2[1])]),
-          NOR2("EN_IN", "gsh", "grst", z("XNR", "wn"), z("XNR", "wp")),
-          ([fold("dml", "EN_IN", "VSS", z("XMN3"), H2[0])],
-           [(z("XMP1"), 0.13, ["VDDML", "EN_IN", "mla"])]),
-          ([fold("mla", "gsh", "MLB", z("XMN1"), H2[0]), (z("XMN2"), 0.13, ["MLB", "grst", "VSS"])],
-           []),
-          ([(z("XMS"), 0.13, ["VREF", "ghold", "vrefh"])], [])]
+    H1 = 1.2, 4.0                                               # row heights: the share PMOS unfolded
     xa = 6 * W                                                  # ML_a / ML_b boundary
-    y0 = CELL_H + 0.6                                           # NW.f 0.24 to the band's p-tap
-    x0 = xa - 27.0                                              # match-line devices over xa
-    o1 = ["mla", "MLB", "vrefh", "dml"]                         # match lines low, near their devices
-    ext1 = {"dml": [xa - 1.6], "mla": [xa - 0.8], "MLB": [xa + 0.8]}
-    # the latch above band 1, over the share network; ML_b, SAE and the held reference rise to
-    # it on Metal4 (ML_b to the pair's INP bar, SAE to its SAE line, the held reference through
-    # the hold cap's terminal and over the latch's top to INN)
+    # the latch above the band, its INP on ML_b's riser; SAE and the held reference reach it on
+    # Metal4 (SAE to its SAE line, the held reference through the hold cap's terminal and over
+    # the latch's top to INN); the sense timing beside it, left
     lb = sla.dbbox()
-    xl_ = g5(xa - 4.0)                                          # latch axis
-    x_b, x_e = xl_, g5(xl_ + lp["SAE"][1] - 2.2)                # INP on the axis, SAE beside
+    x_r = {"dml": xa + X_R[0], "mla": xa + X_R[1], "MLB": xa + X_R[2]}   # risers from the array
+    xl_ = g5(x_r["MLB"])                                        # latch axis
+    x_b, x_e = xl_, g5(xl_ + lp["SAE"][1] + 2.2)                # INP on the axis, SAE beside
     x_h = g5(xl_ + lb.right + 0.6)                              # hold cap right of the latch
     y_v = lp["VDD"][2]
-    tsc, tw, y_en, x_sae, x_en = t_sense_chain(0.63, y_v - 0.48, y_v, lp["SAE"][2], y_nw)
+    tsc, tw, y_en, x_sae, x_en, x_sa1 = t_sense_chain(0.63, y_v - 0.48, y_v, lp["SAE"][2], y_nw)
     xc = g5(xl_ + lb.left - tw)                                 # sense timing left of the latch
     x_n = xc + x_en                                             # EN_IN up to it
-    ext1.update({"MLB": [xa + 0.8, x_b], "vrefh": [x_h], "SAE": [x_e], "EN_IN": [x_n]})
-    t1, e1, v1 = band(c, x0, y0, g, ext=ext1, keep=[xa - 1.6, xa - 0.8, xa + 0.8, x_b, x_e,
-                                                    x_h, x_n], order=o1, hn=H2[0], hp=H2[1])
+    x_s = xc + x_sa1                                            # sa1 down to the share gate
+    # one band, the rest of ml_share: the EN phase, the share gate and the ML_b reset gate
+    # under the sense timing, then the match-line devices straight over the ML_a / ML_b
+    # boundary, where ML_a, ML_b and DML rise from the array (short tracks: the lines' wiring
+    # stays in the array), the hold gate and the hold switch. Each group's least x (third
+    # entry) puts its PMOS between the Metal4 lines that cross the row. The risers' tracks are
+    # the lowest: no PMOS stub comes down that far, so the risers need no room in the PMOS row.
+    # ML_b takes the share device's inner, shared diffusion (the smaller junction), DML the
+    # footer's.
+    g = [
+          INV("EN_IN", "enb", z("XIEB", "wn"), z("XIEB", "wp")) + (xa + X_G[0],),
+          SHARE(z("XNSN1"), z("XNSN2"), z("XNSP1"), H1[1]) + (xa + X_G[1],),
+          NOR2("EN_IN", "gsh", "grst", z("XNR", "wn"), z("XNR", "wp")),
+          ([fold("dml", "EN_IN", "VSS", z("XMN3"), H1[0]), fold("MLB", "gsh", "mla", z("XMN1"), H1[0]),
+            (z("XMN2"), 0.13, ["MLB", "grst", "VSS"])],
+           [(z("XMP1"), 0.13, ["VDDML", "EN_IN", "mla"])]),
+          NOR2("EN_IN", "SAE", "ghold", z("XNH", "wn"), z("XNH", "wp")) + (xa + X_G[2],),
+          ([(z("XMS"), 0.13, ["VREF", "ghold", "vrefh"])], [])]
+    ext1 = {"vrefh": [x_h], "SAE": [x_e], "EN_IN": [x_n], "sa1": [x_s]}
+    ext1.update({k: [v] for k, v in x_r.items()})
+    t1, e1, v1 = band(c, xa + X01, CELL_H + 0.6, g, ext=ext1,
+                      keep=[x_b, x_e, x_h, x_n, x_s], order=["mla", "dml", "MLB"], hn=H1[0], hp=H1[1],
+                      stand=True)
     yl_ = e1[3] + 0.6                                           # latch's VSS rail bottom
     c.insert(db.CellInstArray(sla.cell_index(), db.Trans(u(xl_), u(yl_))))
     c.insert(db.CellInstArray(tsc.cell_index(), db.Trans(u(xc), u(yl_))))
@@ -1039,16 +1065,30 @@ def segment(arr, W, sla, lp, y_nw):
     via3(c, x_n, yl_ + y_en)
     via2(c, x_n, yl_ + y_en)
     box(c, M3, x_n - 0.10, yl_ + y_en - 0.36, x_n + 0.10, yl_ + y_en + 0.36)
+    y_s = yl_ + 2.5                                             # sa1 column, under the jumpers
+    v1pad(c, x_s, y_s)
+    stack14(c, x_s, y_s)
+    vline(c, M4, x_s, t1["sa1"][0], y_s)
+    via3(c, x_s, t1["sa1"][0])
     e2 = (xl_ + lb.left, yl_, xl_ + lb.right, yl_ + lb.top)
     v2 = yl_ + lp["VDD"][2]
-    for net, yl in (("mla", Y_ML), ("MLB", Y_ML), ("dml", Y_DML)):   # array lines up
-        xv = ext1[net][0]
-        vline(c, M4, xv, yl, t1[net][0])
-        via3(c, xv, yl)
-        via3(c, xv, t1[net][0])
-    for net, xv, yv in (("MLB", x_b, lp["INP"][2]), ("SAE", x_e, lp["SAE"][2])):  # up to the latch
-        vline(c, M4, xv, t1[net][0], yl_ + yv)
-        via3(c, xv, t1[net][0])
+    for net in ("mla", "MLB"):                                  # match lines up on Metal4
+        vline(c, M4, x_r[net], Y_ML, t1[net][0])
+        via3(c, x_r[net], t1[net][0])
+    xv, yt = x_r["dml"], t1["dml"][0]                           # DML up on Metal5, past ML_a
+    for yv in (Y_DML, yt):
+        via3(c, xv, yv)
+        sq(c, V4, xv, yv, 0.19)
+        box(c, M4, xv - 0.36, yv - 0.10, xv + 0.36, yv + 0.10)
+    box(c, M5, xv - 0.10, Y_DML - 0.36, xv + 0.10, yt + 0.36)
+    y4 = e1[3] + 0.30                                           # ML_b: Metal5 over the latch
+    vline(c, M4, x_b, t1["MLB"][0], y4)
+    via3(c, x_b, t1["MLB"][0])
+    vline(c, M5, x_b, y4, yl_ + lp["INP"][2])
+    for yv in (y4, yl_ + lp["INP"][2]):
+        sq(c, V4, x_b, yv, 0.19)
+    vline(c, M4, x_e, t1["SAE"][0], yl_ + lp["SAE"][2])        # SAE up to the latch
+    via3(c, x_e, t1["SAE"][0])
     via3(c, x_e, yl_ + lp["SAE"][2])
     via2(c, x_e, yl_ + lp["SAE"][2])
     box(c, M3, x_e - 0.10, yl_ + lp["SAE"][2] - 0.36, x_e + 0.10, yl_ + lp["SAE"][2] + 0.36)
@@ -1077,7 +1117,7 @@ def segment(arr, W, sla, lp, y_nw):
     ports = {k: (M3, (t[k][1] + t[k][2]) / 2, t[k][0])
              for t, ks in ((t1, ("EN_IN", "VREF", "FRZ", "SAE", "VDDML")),) for k in ks}
     ports.update({k: (M1, xl_ + lp[k][1], yl_ + lp[k][2]) for k in ("MATCH", "MISS")})
-    ports["MLB"] = (M3, 15.5 * W, Y_ML)
+    ports["MLB"] = (M4, 15.5 * W, Y_ML)
     ports.update({"VDD": (M1, xl + 0.3, v1), "VSS": (M1, xl + 0.3, e1[1] + 0.15)})
     return c, ports
 
@@ -1116,7 +1156,8 @@ if __name__ == "__main__":
     write(cell, "tcam16t")
     for layer in PIN.values():                 # the array labels its own ports only
         cell.shapes(LY.layer(*layer)).clear()
-    arr, aports = tcam_array(cell, W, ports)
+    cell_b, _, _ = tcam16t("tcam16t_b", foot_vss=True)
+    arr, aports = tcam_array(cell, W, ports, cell_b)
     label(arr, aports)
     write(arr, "tcam_array")
     for layer in PIN.values():

@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,40 +87,55 @@ def main():
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "blocks", "benches"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
+    jobs = int(os.environ.get("CROSSINGS_JOBS", "4"))
+    refs = {(bench, corner): OUT / f"{bench}-{corner}" for bench in BENCHES for corner in ("ss_cold", "ff_hot")}
+    ats = {(bench, name): (corner, at, OUT / f"{bench}-{corner}-{at}")
+           for bench in BENCHES for name, (corner, at, rc) in CROSSINGS.items() if at}
+    logs, errors = {}, {}
+
+    def attempt(key, fn, *args):
+        try:
+            logs[key] = fn(*args)
+        except RuntimeError as error:
+            errors[key] = str(error)
+
+    # the locked-corner references and the supply/temperature crossings, side by side
+    with ThreadPoolExecutor(jobs) as pool:
+        for (bench, corner), out in refs.items():
+            pool.submit(attempt, (bench, corner), run_signoff, bench, corner, None, out)
+        for (bench, name), (corner, at, out) in ats.items():
+            pool.submit(attempt, (bench, name), run_signoff, bench, corner, at, out)
+    # the R/C crossings rerun the reference's deck with the other resistor and capacitor sections
+    with ThreadPoolExecutor(jobs) as pool:
+        for bench in BENCHES:
+            for name, (corner, at, rc) in CROSSINGS.items():
+                if rc and (bench, corner) in logs:
+                    pool.submit(attempt, (bench, name), rerun_crossed, logs[(bench, corner)], rc, refs[(bench, corner)])
+                elif rc:
+                    errors[(bench, name)] = f"its reference at {corner} did not run"
+
     lines = ["# Crossed corners", "",
              "Each block's shortest bench once outside the five locked corners (the specification's corner",
              "rule), on the schematic; made by `make crossings` (tools/crossings.py) at commit "
              f"{commit}{' with uncommitted changes' if dirty else ''}.",
              "Reference: the same bench at its locked corner (ss_cold or ff_hot). A figure that is",
              "missing means the bench did not print it there.", ""]
-    failed = []
+    cols = ["ss_cold", "ff_hot"] + list(CROSSINGS)
     for bench, (what, keys) in BENCHES.items():
-        cols, values = [], {}
-        try:
-            for corner in ("ss_cold", "ff_hot"):
-                log = run_signoff(bench, corner, None, OUT / f"{bench}-{corner}")
-                cols.append(corner)
-                values[corner] = figures(log.read_text(errors="replace"))
-            for name, (corner, at, rc) in CROSSINGS.items():
-                out = OUT / f"{bench}-{corner}{'-' + at if at else ''}"
-                log = run_signoff(bench, corner, at, out) if at else \
-                    rerun_crossed(run_signoff(bench, corner, None, out), rc, out)
-                cols.append(name)
-                values[name] = figures(log.read_text(errors="replace"))
-        except RuntimeError as error:
-            failed.append(f"{bench}: {error}")
-            lines += [f"## {bench}", "", f"Did not run: {error}", ""]
-            continue
-        lines += [f"## {bench}: {what}", "", "| figure | " + " | ".join(cols) + " |",
-                  "|---|" + "---|" * len(cols)]
+        lines += [f"## {bench}: {what}", ""]
+        for c in cols:
+            if (bench, c) in errors:
+                lines += [f"{c}: did not run: {errors[(bench, c)].splitlines()[0]}", ""]
+        values = {c: figures(logs[(bench, c)].read_text(errors="replace")) for c in cols if (bench, c) in logs}
+        lines += ["| figure | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
         for key in keys:
-            row = [f"{values[c][key]:.4g}" if key in values[c] else "-" for c in cols]
+            row = [f"{values[c][key]:.4g}" if c in values and key in values[c] else "-" for c in cols]
             lines.append(f"| {key} | " + " | ".join(row) + " |")
         lines.append("")
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
-    for line in failed:
-        print(line, file=sys.stderr)
-    return 1 if failed else 0
+    for key, error in errors.items():
+        print(f"{key[0]} {key[1]}: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

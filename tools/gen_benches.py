@@ -24,8 +24,8 @@ TRIM_STEPS = 8         # two 4-bit binary searches
 TRIM_DT = 15e-9        # one trim step, 6 cycles: two back-to-back searches, then 4 cycles with SLE low
                        # for VREF to settle after the code change (plan, trim; R9, R11)
 TRIM_HIGH = 1.6e-9     # SLE high in a trim search: the datasheet's, so the replica decides in a search's state
-TRIM_READ = 3.4e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise:
-                       # the replica decides up to ~2.9 ns after it at ss_cold
+TRIM_READ = 3.9e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise:
+                       # the replica decides up to ~3.2 ns after it at ss_cold, the next decision ~15 ns later
 
 
 def ns(t):
@@ -235,7 +235,7 @@ def trim_control(deck, t_first, saves, stop, wrdata):
              "destroy all",
              "reset",
              "save " + " ".join(saves),
-             f"tran 10p {stop:.4e} 0 50p",
+             f"tran 10p {stop:.4e} 0 200p",
              f"wrdata {wrdata} " + " ".join(saves),
              "rusage time",
              ".endc")
@@ -244,6 +244,28 @@ def trim_control(deck, t_first, saves, stop, wrdata):
 def trim_rises(t_first):
     """SLE rises of the trim search: two back-to-back searches a step, DECIDE read on the second."""
     return [t_first + k * TRIM_DT + j * T_CYCLE for k in range(TRIM_STEPS) for j in range(2)]
+
+
+def trim_columns(deck, bits, width, rises, key, writes):
+    """The trim's columns: a trim holds one key, so each search line is held by a copy of
+    sl_driver's output stage from the key's level (the key flops would only clock; their clock
+    gates stay on SLE as an estimated load), and the bit lines by sl_driver's write drivers."""
+    sle_source(deck, rises, TRIM_HIGH)
+    w1, w2 = write_changes(bits, writes, width)
+    deck.add(f"XCWSLT sle 0 cparasitic c={20 * len(bits)}f              ; the {len(bits)} key flops' clock gates, ~20 fF each (est.)",
+             "VKL kls 0 dc 0",
+             "XBKL kls kl vd 0 buf                          ; key level 0",
+             "XBKH vd kh vd 0 buf                           ; key level 1")
+    for b in bits:
+        k = int(tcam.bit(key, b)) if len(key) == width else 0
+        deck.add(f"VWA{b} was{b} 0 {pwl(w1[b], 0)}", f"RWA{b} was{b} wa{b} {R_SOURCE}",
+                 f"VWB{b} wbs{b} 0 {pwl(w2[b], 0)}", f"RWB{b} wbs{b} wb{b} {R_SOURCE}",
+                 f"XSL{b} {'kl' if k else 'kh'} sl_{b} vd 0 inv wn=2.5u wp=5u   ; SL = K, sl_driver's output stage",
+                 f"XSB{b} {'kh' if k else 'kl'} slb_{b} vd 0 inv wn=2.5u wp=5u  ; SLB = !K",
+                 f"XW1B_{b} wa{b} bl1b_{b} vd 0 inv wn=0.6u wp=1.2u   ; write drivers as sl_driver's",
+                 f"XW1_{b} bl1b_{b} bl1_{b} vd 0 inv wn=0.6u wp=1.2u",
+                 f"XW2B_{b} wb{b} bl2b_{b} vd 0 inv wn=0.6u wp=1.2u",
+                 f"XW2_{b} bl2b_{b} bl2_{b} vd 0 inv wn=0.6u wp=1.2u")
 
 
 def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=()):
@@ -280,7 +302,7 @@ def word_like(case, source, title):
              "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
-    timed_columns(deck, bits_b2, 80, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
+    trim_columns(deck, bits_b2, 80, trim_rises(first), trim_key, writes)
     deck.add(".else",
              "* Searches: the critical word with all 80 columns and its word line")
     timed_columns(deck, bits_all, 80, rises, keys, writes, psel=range(64, 80))
@@ -338,7 +360,7 @@ def slice_bench(case):
              "XCWSLE sle 0 cparasitic c=1500f              ; the other 64 columns' key-flop clock gates (~20 fF each) and wire (est.)",
              ".if (trim == 1)",
              "* Trim: the replica on the slice's columns, trim searches with keys[0]")
-    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
+    trim_columns(deck, bits, 16, trim_rises(first), trim_key, writes)
     deck.add(".else", "* Searches: 16 words")
     timed_columns(deck, bits, 16, rises, keys, writes)
     for w in range(n):
@@ -383,7 +405,7 @@ def glitch_bench(case):
              "XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)",
              "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
              ".if (trim == 1)")
-    timed_columns(deck, bits, 16, trim_rises(first), [trim_key] * TRIM_STEPS, writes, TRIM_HIGH)
+    trim_columns(deck, bits, 16, trim_rises(first), trim_key, writes)
     deck.add(".else")
     timed_columns(deck, bits, 16, rises, keys, writes)
     select_source(deck, "w", 0.9e-9, 1.85e-9)

@@ -23,8 +23,8 @@ VN vns 0 {vcm}
 XRV vns vref 0 rppd w=0.5u l=7.5u                           ; ~4 kOhm: ref4 tap + mux output impedance
 XCV vref 0 cparasitic c=30f ; wire load (est.) bank VREF wire near the latch
 XMHS vref gsw inn 0 sg13_lv_nmos w=0.3u l=0.13u             ; hold switch, as in ml_share
-XCH inn 0 cap_cmim w=5.1u l=5.1u                            ; hold cap, as in segment
-XCWH inn 0 cparasitic c=0.5f ; wire load (est.) hold node
+XCH inn 0 cap_cmim w=6.3u l=6.3u                            ; hold cap, as in segment
+XCWH inn 0 cparasitic c=5.25f ; wire load (est.) hold node, as the drawn segment's
 
 * switch gate and SAE: PWL into gates for real edges; SAE through an SAE-like driver
 VGS gss 0 PWL(0 {vdd} 2.3n {vdd} 2.34n 0)

@@ -1,6 +1,6 @@
 * decml unit bench: ref4 tap voltages, string current and VREF settling on the bank load (R11)
 * The code bits come from PWL sources through buf gates (40 ps edges). VREF carries the bank: 64 of
-* the segment's hold caps (cmim 5.9 x 5.9 um, ~52 fF) through closed hold switches (0.3 um NMOS, as
+* the segment's hold caps (cmim 6.3 x 6.3 um, ~60 fF) through closed hold switches (0.3 um NMOS, as
 * ml_share's), as during a trim step with SLE low, plus the VREF wire. Steps: code 8 from the start,
 * 8 -> 12 at 20 ns (the trim's second step, 4 codes), 12 -> 11 at 40 ns (one code down, three bits
 * toggle), 11 -> 12 at 60 ns (one code up). A trim step leaves VREF ~12.9 ns from the code change to
@@ -13,8 +13,8 @@
 * One hold cap of the bank with its switch (as the segment's and ml_share's).
 .subckt ref4_bench_hold VREF HOLD VDD VSS
 XMS VREF HOLD h VSS sg13_lv_nmos w=0.3u l=0.13u   ; as ml_share XMS
-XCH h VSS cap_cmim w=5.9u l=5.9u                   ; as the segment's hold cap
-XCW h VSS cparasitic c=0.5f                        ; wire load (est.) hold node, as the segment's
+XCH h VSS cap_cmim w=6.3u l=6.3u                   ; as the segment's hold cap
+XCW h VSS cparasitic c=5.25f                       ; wire load (est.) hold node, as the segment's
 .ends ref4_bench_hold
 
 VDD vdds 0 {vdd}

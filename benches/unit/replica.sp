@@ -12,7 +12,8 @@
 .include blocks/replica.sp
 .option method=gear reltol=1e-4
 
-VDD vdd 0 {vdd}
+VDD vd 0 {vdd}                    ; supply node vd, swap node swp: ngspice reads a node named like a .param
+*                                   (vdd, swap) late in a long instance line as that parameter
 VDDML vddml 0 {vdd}
 VRS vrs 0 PWL(0 {0.15*vdd} 6.5n {0.15*vdd} 6.6n {0.32*vdd} 10.5n {0.32*vdd} 10.6n {0.15*vdd} 14.5n {0.15*vdd} 14.6n {0.32*vdd})
 XRV vrs vref 0 rppd w=0.5u l=7.5u                            ; ~4 kOhm: ref4 tap + mux output impedance
@@ -20,39 +21,39 @@ XCV vref 0 cparasitic c=30f ; wire load (est.) bank VREF wire near the replica
 
 * write: bit lines from 0.2 ns (row M pattern), bit 0 to row X's pattern at 1.7 ns
 VWM wms 0 PWL(0 0 0.5n 0 0.54n {vdd} 1.5n {vdd} 1.54n 0)
-XBWM wms wlm vdd 0 buf
+XBWM wms wlm vd 0 buf
 VWX wxs 0 PWL(0 0 2.0n 0 2.04n {vdd} 3.0n {vdd} 3.04n 0)
-XBWX wxs wlx vdd 0 buf
+XBWX wxs wlx vd 0 buf
 VB10 b10s 0 PWL(0 0 0.2n 0 0.24n {vdd} 1.7n {vdd} 1.74n 0)
-XBB10 b10s bl10 vdd 0 buf wn=1.2u wp=2.4u
+XBB10 b10s bl10 vd 0 buf wn=1.2u wp=2.4u
 VB1B0 b1b0s 0 PWL(0 0 1.7n 0 1.74n {vdd})
-XBB1B0 b1b0s bl1b0 vdd 0 buf wn=1.2u wp=2.4u
+XBB1B0 b1b0s bl1b0 vd 0 buf wn=1.2u wp=2.4u
 VB20 b20s 0 PWL(0 0 1.7n 0 1.74n {vdd})
-XBB20 b20s bl20 vdd 0 buf wn=1.2u wp=2.4u
+XBB20 b20s bl20 vd 0 buf wn=1.2u wp=2.4u
 VB2B0 b2b0s 0 PWL(0 0 0.2n 0 0.24n {vdd} 1.7n {vdd} 1.74n 0)
-XBB2B0 b2b0s bl2b0 vdd 0 buf wn=1.2u wp=2.4u
+XBB2B0 b2b0s bl2b0 vd 0 buf wn=1.2u wp=2.4u
 VHI his 0 PWL(0 0 0.2n 0 0.24n {vdd})
 VLO los 0 0
-XBE1 his ebl1 vdd 0 buf wn=1.2u wp=2.4u
-XBE1B los ebl1b vdd 0 buf wn=1.2u wp=2.4u
-XBE2 los ebl2 vdd 0 buf wn=1.2u wp=2.4u
-XBE2B his ebl2b vdd 0 buf wn=1.2u wp=2.4u
-XBO1 los obl1 vdd 0 buf wn=1.2u wp=2.4u
-XBO1B his obl1b vdd 0 buf wn=1.2u wp=2.4u
-XBO2 his obl2 vdd 0 buf wn=1.2u wp=2.4u
-XBO2B los obl2b vdd 0 buf wn=1.2u wp=2.4u
+XBE1 his ebl1 vd 0 buf wn=1.2u wp=2.4u
+XBE1B los ebl1b vd 0 buf wn=1.2u wp=2.4u
+XBE2 los ebl2 vd 0 buf wn=1.2u wp=2.4u
+XBE2B his ebl2b vd 0 buf wn=1.2u wp=2.4u
+XBO1 los obl1 vd 0 buf wn=1.2u wp=2.4u
+XBO1B his obl1b vd 0 buf wn=1.2u wp=2.4u
+XBO2 his obl2 vd 0 buf wn=1.2u wp=2.4u
+XBO2B los obl2b vd 0 buf wn=1.2u wp=2.4u
 * search lines: the key = row M's word, static
-XBS0 los sl0 vdd 0 buf wn=1.2u wp=2.4u
-XBSB0 his slb0 vdd 0 buf wn=1.2u wp=2.4u
-XBSE los esl vdd 0 buf wn=1.2u wp=2.4u
-XBSBE his eslb vdd 0 buf wn=1.2u wp=2.4u
-XBSO his osl vdd 0 buf wn=1.2u wp=2.4u
-XBSBO los oslb vdd 0 buf wn=1.2u wp=2.4u
+XBS0 los sl0 vd 0 buf wn=1.2u wp=2.4u
+XBSB0 his slb0 vd 0 buf wn=1.2u wp=2.4u
+XBSE los esl vd 0 buf wn=1.2u wp=2.4u
+XBSBE his eslb vd 0 buf wn=1.2u wp=2.4u
+XBSO his osl vd 0 buf wn=1.2u wp=2.4u
+XBSBO los oslb vd 0 buf wn=1.2u wp=2.4u
 * EN_IN and SWAP
 VENS ens 0 PWL(0 0 4n 0 4.04n {vdd} 5.6n {vdd} 5.64n 0 8n 0 8.04n {vdd} 9.6n {vdd} 9.64n 0 12n 0 12.04n {vdd} 13.6n {vdd} 13.64n 0 16n 0 16.04n {vdd} 17.6n {vdd} 17.64n 0)
-XBEN ens en vdd 0 buf
+XBEN ens en vd 0 buf
 VSWS sws 0 PWL(0 0 10.5n 0 10.54n {vdd})
-XBSW sws swap vdd 0 buf
+XBSW sws swp vd 0 buf
 
 XR wlm wlx
 + bl10 obl1 ebl1 obl1 ebl1 obl1 ebl1 obl1 ebl1 obl1 ebl1 obl1 ebl1 obl1 ebl1 obl1
@@ -61,13 +62,13 @@ XR wlm wlx
 + bl2b0 obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b
 + sl0 osl esl osl esl osl esl osl esl osl esl osl esl osl esl osl
 + slb0 oslb eslb oslb eslb oslb eslb oslb eslb oslb eslb oslb eslb oslb eslb oslb
-+ en swap vref decide vddml vdd 0 replica
++ en swp vref decide vddml vd 0 replica
 XCLD decide 0 cparasitic c=5f ; wire load (est.) DECIDE to the trim FSM
 
-.save v(en) v(decide) v(vdd) v(xr.mlb_m) v(xr.mlb_x) v(xr.sae_m) v(xr.sae_x) v(xr.clk) v(xr.cp) v(xr.cn) v(xr.avg) v(vref)
+.save v(en) v(decide) v(vd) v(xr.mlb_m) v(xr.mlb_x) v(xr.sae_m) v(xr.sae_x) v(xr.clk) v(xr.cp) v(xr.cn) v(xr.avg) v(vref)
 .control
-tran 5p 17.8n
-meas tran vddv find v(vdd) at=1n
+tran 5p 19.6n
+meas tran vddv find v(vd) at=1n
 let half = 0.5*vddv
 let k = 1
 let errs = 0

@@ -18,7 +18,7 @@
 * node when an X line has about 100 nodes or more and the deck has a .param (met here).
 .include blocks/gates.sp
 .include blocks/segment.sp
-.param vrefv=0.33 sigma_mv=8.8
+.param vrefv=0.33 sigma_mv=8.8 v0p=0.36
 .option method=gear reltol=1e-4
 
 VDD vd 0 {vdd}                                               ; core supply (node vd, see the header)
@@ -28,6 +28,12 @@ VRS vrs 0 {vrefv}
 XRV vrs vref 0 rppd w=0.5u l=7.5u                            ; ~4 kOhm: ref4 tap + mux source impedance
 XCV vref 0 cparasitic c=30f ; wire load (est.) bank VREF wire near this segment
 VSIG sig 0 {sigma_mv}                                        ; word latch offset sigma (mV) for the rule: latch_tb, 30 samples, worst corner
+* share headroom (DR10) without reaching into the segment: a copy of MN1 (2/0.13 um, body at 0)
+* with its source at the match level V0 (from pass 1), diode-connected at a constant current of
+* 100 nA x W/L; its gate sits Vt(V0) above V0, so headroom = VDD - v(hrg)
+VHRS hrs 0 {v0p}                                             ; MN1's source (ML_b) at V0
+IHR vd hrg 1.54u                                             ; 100 nA x W/L (2/0.13)
+XHR hrg hrg hrs 0 sg13_lv_nmos w=2u l=0.13u                  ; copy of ml_share's MN1
 
 * write: WL high 0.5 to 1.5 ns (word), 17.6 to 18.4 ns (bit 0 rewritten); bit lines settle first
 VWLS wls 0 PWL(0.000n 0 0.500n 0 0.540n {vdd} 1.500n {vdd} 1.540n 0 17.600n 0 17.640n {vdd} 18.400n {vdd} 18.440n 0)
@@ -120,10 +126,13 @@ X14 WL BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 MLB VSS VDD VSS tcam16t
 X15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 MLB VSS VDD VSS tcam16t
 XSH EN_IN mla MLB dml sae VREF VREFH VSS VDDML VDD VSS ml_share
 XSA MLB VREFH VSS match miss VDD VSS sense_latch          ; clock held low: the input load without the kick
-XCH VREFH VSS cap_cmim w=5.1u l=5.1u
-XCWD dml VSS cparasitic c=3f ; wire load (est.)
-XCWS mla VSS cparasitic c=1f ; wire load (est.)
-XCWH VREFH VSS cparasitic c=0.5f ; wire load (est.)
+XCH VREFH VSS cap_cmim w=6.3u l=6.3u                        ; as the segment's hold cap
+XCWD dml VSS cparasitic c=17.4f ; wire load (est.) as the segment's
+XCWS mla VSS cparasitic c=4.6f ; wire load (est.) as the segment's
+XCWB MLB VSS cparasitic c=8.4f ; wire load (est.) as the segment's
+XCWH VREFH VSS cparasitic c=5.25f ; wire load (est.) as the segment's
+XCWE EN_IN VSS cparasitic c=13.7f ; wire load (est.) as the segment's
+XCWA sae VSS cparasitic c=7.5f ; wire load (est.) as the segment's
 .ends seg_twin
 
 XTW wl
@@ -146,8 +155,7 @@ XCLM match 0 cparasitic c=8f ; wire load (est.) MATCH to the enable gate
 XLNI miss lnx vd 0 inv wn=1u wp=4u                           ; NOR5 input (1 um NMOS, 4 um stack PMOS)
 XCLX miss 0 cparasitic c=10f ; wire load (est.) MISS to the word's NOR5
 
-.save v(sig) v(tmlb) v(tvrefh) v(xseg.xsa.da) v(xseg.xsa.db) v(en) v(sae) v(mlb) v(match) v(miss) v(vd) v(vref) v(xseg.vrefh) v(xseg.mla) v(nxen) i(vddml)
-.save @n.xseg.xsh.xmn1.nsg13_lv_nmos[vth]
+.save v(sig) v(tmlb) v(tvrefh) v(xseg.xsa.da) v(xseg.xsa.db) v(en) v(sae) v(mlb) v(match) v(miss) v(vd) v(vref) v(xseg.vrefh) v(xseg.mla) v(nxen) v(hrg) v(hrs) i(vddml)
 
 .control
 set num_threads=1
@@ -169,8 +177,10 @@ if p1m7 > p1m1
 end
 let vref_new = @vrs[dc] + (p1v0 + p1ma)/2 - p1h
 set vrefs = "$&vref_new"
+set v0ps = "$&p1v0"
 * pass 2: held reference at the midpoint of the match and one-bit ML_a miss levels
 alterparam vrefv = $vrefs
+alterparam v0p = $v0ps
 reset
 tran 10p 25.5n 0 50p
 meas tran vddv find v(vd) at=2n
@@ -210,7 +220,9 @@ meas tran vm1 find v(mlb) at=$&ts1
 meas tran vm2 find v(mlb) at=$&ts2
 meas tran vm7 find v(mlb) at=$&ts7
 meas tran vh5 find v(xseg.vrefh) at=$&ts5
-meas tran vth1 find @n.xseg.xsh.xmn1.nsg13_lv_nmos[vth] at=$&ts5
+meas tran vg1 find v(hrg) at=$&ts5
+meas tran vs1 find v(hrs) at=$&ts5
+let vth1 = vg1 - vs1
 * kick at the decision (the latch's first stage reaching VDD/2 on its faster side): held
 * reference and ML_b against the twin's; hold switch injection: held reference against VREF
 let ka = ts5 - 10e-12
@@ -424,13 +436,23 @@ meas tran bh1 find v(xseg.vrefh) at=$&td
 meas tran bt1 find v(tvrefh) at=$&td
 meas tran bb1 find v(mlb) at=$&td
 meas tran bc1 find v(tmlb) at=$&td
-let kick_residue_mv = 1000*((bh1 - bt1) - (bb1 - bc1))
+let kick_residue_twin_mv = 1000*((bh1 - bt1) - (bb1 - bc1))
+* the same without the twin (it does not hold the extracted segment's parasitics): the held
+* reference's and ML_b's moves from SAE to the decision, ML_b's own drift before SAE taken out
+meas tran tsk when v(sae)=$&half rise=1
+let tsk0 = tsk - 50e-12
+meas tran bb0 find v(mlb) at=$&tsk
+meas tran bbp find v(mlb) at=$&tsk0
+meas tran bh0 find v(xseg.vrefh) at=$&tsk
+let mlb_drift = (bb0 - bbp)/50e-12
+let kick_residue_mv = 1000*((bh1 - bh0) - (bb1 - bb0 - mlb_drift*(td - tsk)))
 * separation rule (R10): 2 x (trim error 27 mV + kick residue + 4 sigma + V_res 20 mV), sigma
 * from the sigma_mv parameter
 meas tran sigma_mv find v(sig) at=1n
 let s_req_mv = 2*(27 + abs(kick_residue_mv) + 4*sigma_mv + 20)
 let sep_over_rule_mv = $seps - s_req_mv
 echo "kick_residue_mv = $&kick_residue_mv"
+echo "kick_residue_twin_mv = $&kick_residue_twin_mv"
 echo "sigma_rule_mv = $&sigma_mv"
 echo "s_req_mv = $&s_req_mv"
 echo "sep_over_rule_mv = $&sep_over_rule_mv"

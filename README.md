@@ -100,7 +100,7 @@ bit 0..15 in each group: `BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB
 | blocks/word.sp | pre-select, segments A1 A2 B1 B2, NOR5, capture flop | WL, 480 column ports (as COLS over bits 0..79), EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS | core supply named VDDC (an ngspice trap, doc/failures.md); generated |
 | blocks/timing.sp | EVALB = SLE + replica of the key flops' launch, a nand3 onto the bank's line; EVAL for the hold switches | SLE EVAL EVALB VDD VSS | follows the key flops, not PS_MATCH, since the pre-select resolves in precharge; the EN0 gate stands in for the search-line driver's stage |
 | blocks/gates.sp | static gates shared by the periphery, the word's EN0 gate (en_gate) | - | - |
-| layout/segment.py | klayout.db script: tcam16t, the 16-cell array, sense_latch, t_sense chain, the rest of ml_share as a row pair, hold cap; ref4 | build/gds/*.gds | cell 27.5 um2 (plan 16) |
+| layout/segment.py | klayout.db script: tcam16t, the 16-cell array, sense_latch, t_sense chain, the rest of ml_share in one band, its match-line devices over the ML_a / ML_b boundary, hold cap; ref4 | build/gds/*.gds | cell 27.5 um2 (plan 16) |
 
 
 

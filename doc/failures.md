@@ -145,3 +145,110 @@ Each failure met while building decml, with its cause and fix. Figures are from 
 - **The cell is 27.5 um2** against the plan's 16: the cross-couple Metal1 spacing, the jogs for
   the 0.2 and 0.15 um devices and the Metal2 pitch of six columns set its width. Not fixed: a
   thin-cell 6T with the word line in horizontal poly is the way to the budget.
+
+## The segment's speed on the drawn loads
+
+Figures from the segment unit bench (benches/unit/segment_tb.sp) at ss_cold / sf_hot, on the
+schematic with the drawn segment's wire loads (its extracted net capacitances entered as
+estimates), unless marked extracted. Budget: 400 ps from EN_IN to MATCH or MISS at ss_cold.
+
+- **The estimates were half the drawn loads**: with the drawn DML (17 fF against 3), ML_b and the
+  share and chain nets, the segment took 984 / 728 ps, where the estimated loads had given
+  738 ps at ss_cold; t_sense then ran longer than the separation rule needs (+67 / +42 mV).
+- **Attempt 1, t_sense cut to the rule** (the chain's gate cap removed, 2.4 um PMOS into sa1):
+  907 / 667 ps, rule margin +32 / +11 mV. Kept. Halving the nand2 after it as well left the
+  outputs at 0.12 VDD at the next EN at ss_cold; reverted.
+- **Attempt 2, latch with the cross-coupled NMOS at the foot** and the da/db-gated NMOS above it:
+  867 / 653 ps, but near balance the outputs settle mid-level (MATCH 0.45-0.64 V 780 ps after SAE
+  at tt) and the offset rose (mean -12 mV, sigma 7.8 mV at tt, 10 seeds). Rejected.
+- **Attempt 3, a released double-tail** (PMOS shunts gated by da/db, cross-coupled inverters on a
+  clocked tail): 20 mV resolved in 274-289 ps at ss_cold (from 393), but offset sigma 35-46 mV
+  (10 seeds): the second stage starts with SAE, before the first stage has built a difference. A
+  self-timed second tail did not resolve at all. Rejected; a second tail started one gate after
+  saeb is untried.
+- **Attempt 4, latch resizes**: regeneration NMOS at 2 um with a 12 um tail, -10 ps but sigma
+  9.8 mV at tt; input L 0.26 um, input 4.8 fF (limit 4) and +60 ps; regeneration NMOS at 4 um,
+  sigma 7.4 mV and no gain. At this input capacitance sigma <= 6 mV at tt is not reached.
+- **Attempt 5, an earlier share** (the EN phase inverter's NMOS 2.4 um): +20 mV at SAE, traded for
+  a shorter chain of 0.8 um stack stages and a 0.6 um share-gate pull-down for the reset:
+  872 / 636 ps. Kept.
+- **Attempt 6 (bench only), an EN driver three times stronger**: -40 ps; EN_IN's 270 ps edge is
+  not the main cost.
+- **Attempt 7, hold cap 5.9 -> 6.3 um**: kick residue at ff_hot 10.4 -> 4.4 mV. Kept.
+- Result: 872 ps at ss_cold on the schematic, 711 ps extracted (signoff/segment.toml's bench), all
+  decisions right at every corner. Why 400 ps is out of reach at ss_cold: EN_IN to the share
+  gate at VDD/2 about 190 ps; the share to the rule's separation about 280 ps (one 0.6 um
+  two-NMOS compare stack, about 25 uA, on C(ML_a) + C(ML_b) of 45-50 fF against the plan's
+  31 fF: 0.55-0.65 mV/ps); SAE to output about 290 ps, 1.7 FO4 (175 ps at ss_cold). The
+  separation alone takes about 70% of the budget. A proposed overlap of the second segments was
+  reviewed and is not built (doc/design_review.rst).
+
+## The segment drawn, second pass
+
+- **Two bands stacked** (match-line devices in their own band, logic above): ML_b 18.4 fF, DML
+  17.4 fF, separation 0.215 VDD at ss_cold extracted, but 4298 um2. Fix: one band with placement
+  by connection, 3409 um2, ML_b 15.9 fF, DML 15.1 fF.
+- **A riser merged with a gate stub**: the mla riser's track crossed an EN_IN PMOS stub; DRC is
+  clean when same-layer shapes merge, LVS found it. Fix: the risers' tracks lowest in the band.
+- **Metal4 pad 0.17 um from a stub** (M4.b) on the DML riser. Fix: riser 0.3 um left.
+- **Options weighed and left**: DML 0.12 um higher (-0.2 fF DML, +0.3-0.4 fF ML); the word line on
+  Metal5 (-2.2 fF DML, +0.5 fF ML_b and a clash with the DML riser); ML on Metal5 (-0.04 fF a cell);
+  a 2 um PMOS row (ML_b +0.7 fF, gsh +3 fF); MN2 beside the reset gate (a short, found by LVS);
+  EN_IN from the chain's nand pad (EN_IN 16.6 fF, ML_b 17.8).
+- **DML and ML_b are mostly array wiring**: per cell about 1.15 fF on ML (half the Metal4 line,
+  half the contact stack between the SL and SLB columns) and 2.3 fF on DML, 0.8 of it to the word
+  line under it. The ten ML_b cells now tie their stacks' feet to the VSS rail: no DML under ML_b.
+
+## Replica tracking and the trim target
+
+Trim bench (benches/trim.py) on the schematic, nominal unless marked; the segment changed while
+these ran (drawn wire loads, resizes), so each figure is of the tree of its run.
+
+- **The replica's miss row froze late** (46-62 mV below the segment's): its share device was
+  turned off through the share gate's pull-down ~125 ps after its own SAE. Fix: the share gate
+  frozen off sa1, two gates before SAE (ml_share's FRZ input), the rows' FRZ tied high, their
+  charge-return devices 1.3 um, and a CQ node so both comparator inputs are alike small nodes:
+  both rows within 10 mV of the segment's at every corner (match row -0.5 to -3.4 mV, miss row
+  -3.2 to +8.3 mV). The trimmed VREF then still sat 4-21 mV below the midpoint.
+- **The comparator's reset kick pulled CP/CQ down ~100 mV** between back-to-back searches, and the
+  preset window (~0.4 ns, later none) never restored them; joined only through CP by two 0.3 um
+  switches, the rows took ~0.5 ns to meet. Fix: a join gate JG = SAE_M & SAE_X & EN_IN driving the
+  averaging switches and a direct 0.5 um M-X join; presets from the comparator's reset to the next
+  SAE. The trim then landed 0.3-10.6 mV below the back-to-back midpoint.
+- **Each row sampled onto its own 5 fF MIM, then joined**: codes fell to 3 at tt and ss_cold (0.3 um
+  sample switches from ~0.35 V sources did not settle at ss_cold; their turn-off dropped the
+  sample nodes 60-80 mV). Dropped.
+- **A direct join with 0.6 um presets, preset gate unchanged**: code 1-2 at ss_cold: the comparator
+  clock falls after the next EVAL rises, so the preset never opened and CP reached -335 mV. Fixed
+  by the join gate above.
+- **After a long idle the midpoint sits higher** (R9; ss_cold, own pattern): +11 mV after 12.5 ns,
+  +13.9 after 47.5 ns, +16.5 after 200 ns, +29.9 from the operating point. The match level moves
+  +4.8 to +20 mV (the six ML_a mid-nodes start the search at 594-916 mV: they creep up below
+  threshold in precharge); the miss level +17 to +40 mV, because the miss cell's stack charges DML
+  (17.4 fF drawn) from ML_a in precharge (370 mV back to back, 851 mV from the operating point)
+  and the footer must remove that charge first. With DML at its old 3 fF estimate the midpoint
+  moved 24.6 mV at tt. Fix in part: a trim-target offset, a 2.5 fF MIM that steps CN down about
+  0.018 VDD at SAE, so the trim centres between the back-to-back and the idle state: worst
+  28.0 mV at ss_cold, 29.4 at sf_hot, 22.9 at tt nominal; at ss_cold with 5 samples 18.4-32.4 mV
+  (2 of 5 over 30): the one-bit-miss stacks' mismatch (about 15 mV sigma on the miss row) adds
+  about 7 mV to the midpoint. Open.
+- **reltol 1e-3 in the trim bench**: 40% less CPU but the miss level moved -7 mV; not taken.
+- **The trim phase from initial conditions** instead of writing the replica: identical figures,
+  no less CPU; not kept.
+- **The replica unit bench never worked**: its nets vdd and swap were read as parameters (the
+  ngspice trap of long instance lines). Renamed vd, swp.
+
+## CPU
+
+- **KLU and reltol 1e-3** on the generated sign-off decks (earlier): about half the CPU.
+- **The trim phase of the generated decks with static search lines**: a trim holds one key, so
+  its columns are held by sl_driver's output stages from the key's level (as the trim bench
+  does), the key flops' clock gates left as an estimated load on SLE. Glitch bench at tt: trim
+  phase 141 -> 111 CPU-s (-21%), with the decisions unchanged and the code within one step of
+  the full drivers' (the level sat at the boundary of two codes). Kept.
+- **A 200 ps maximum step** in the judged run (50 ps before): -16% of that run (70 -> 59 CPU-s,
+  glitch at tt), figures within 0.5 mV. Kept; 1 ns in the trim phase gained 4%.
+- **reltol 2e-3**: 3% less CPU and the code moved; not taken.
+- What remains: the trim phase is 16 searches of about 300 timepoints at about 40 ms a point (PSP
+  evaluation of ~1250 devices), so each sense bench carries 110-170 CPU-s of trim; only fewer
+  searches a step or looser tolerances reach the plan's caps, and both change what is judged.
