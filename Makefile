@@ -40,8 +40,11 @@ signoff:
 # Layout: the segment and ref4 drawn by one klayout.db script into build/gds/ (never committed),
 # and the LVS copies of the schematics (build/lvs/): each less its estimated wire loads
 # (cparasitic lines), which only the schematic simulations use; the layout brings its own.
+# The kit's PCell library writes a preprocessed module into the temporary folder and removes it:
+# each build gets its own (build/tmp), so builds of copies side by side do not collide.
 layout:
-	$(PYTHON) layout/segment.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/segment.py
 	mkdir -p build/lvs
 	grep -v cparasitic cells/tcam16t.sp > build/lvs/tcam16t.sp
 	grep -v cparasitic blocks/ml_share.sp > build/lvs/ml_share.sp

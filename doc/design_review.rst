@@ -27,33 +27,33 @@ with the locked row still met; low, cost or documentation.
      - Replica of a full-match and a one-bit-miss row frozen at their sense instant and averaged;
        one comparator; 16 taps with an LSB of 0.01 VDD spanning the midpoint.
      - Trim bench prints ``code``, ``code_swap0``, ``code_swap1`` at 5 corners x 5 seeds; own row
-       ``dr1_code_in_range`` (2 to 13). Codes 5 to 9 over 25 runs, never at an end (trim bench, 5 corners x 5 seeds, sign-off run).
+       ``dr1_code_in_range`` (2 to 13). Codes 7 to 11 over 25 runs, never at an end (trim bench on the extracted segment, 5 corners x 5 seeds, sign-off run of 901e402).
    * - DR2
      - A key missing both halves joins VDDML to VSS through a shared DML during precharge.
      - high
      - Only the ML_a stacks end on the footed DML; the ML_b stacks end on VSS.
      - Energy bench holds that key through a 3 ns precharge; own row ``dr2_precharge_current``
-       (5 uA). 0.82 uA at tt (energy bench).
+       (5 uA). 1.19 uA at tt (energy bench, extracted segments, sign-off run of 901e402).
    * - DR3
      - The latch's kick shifts ML_b but not a stiff VREF.
      - high
      - Per-latch hold cap, cut from VREF while the segment evaluates, matched to what the kick
        sees on ML_b.
      - Segment unit bench prints the kick residue; glitch bench prints ML_b and the held
-       reference at SAE. Hold cap 52 fF: residue -1.5 mV at ss_cold, 2.4 at tt, 7.4 at ff_hot, 7.1 at fs_cold (segment unit bench); open at ff_hot and fs_cold.
+       reference at SAE. Hold cap ~59 fF: residue -4.4 to +9.4 mV over the corners on the extracted segment (7.1 at ss_cold, 9.4 at fs_cold; signoff/segment.toml's bench); open.
    * - DR4
      - The pre-select settles after EVAL at skewed corners and pulses EN0 on a matching word.
      - high
      - The pre-select resolves in precharge (key latches transparent while SLE is low); EVALB
        follows the segment columns' launch.
      - Word bench: pre-select miss then full match, then last-bit miss; own row
-       ``dr4_eval_margin`` (EVALB fall after PS_MATCH, >= 60 ps). 519 ps at tt, 236 ps at ss_cold (word bench).
+       ``dr4_eval_margin`` (EVALB fall after PS_MATCH, >= 60 ps). 521 ps at tt, 258 ps at ss_cold, 399 ps at fs_cold (word bench, sign-off run of 901e402).
    * - DR5
      - WORD_OUT alone cannot show a late or missing match.
      - high
      - The word bench scores WORD_OUT and the captured MATCH at the real SLE fall and counts a
        WORD_OUT dip on a match.
-     - tests/test_post.py plants a late MATCH and a dip; own row ``dr5_capture_margin``. 296 ps at tt; no figure at the slow corners, where the search is too slow (pending).
+     - tests/test_post.py plants a late MATCH and a dip; own row ``dr5_capture_margin``. 315 ps at tt, 3 ps at sf_hot; no figure at ss_cold and fs_cold, where the search is too slow (pending; sign-off run of 901e402).
    * - DR6
      - Benches judged at a guessed code.
      - high
@@ -63,17 +63,17 @@ with the locked row still met; low, cost or documentation.
      - A fault that misses what is signed off.
      - medium
      - Faults patch a copy of schematic and layout script alike, sized from a run.
-     - [[fault]] entries of signoff/decml.toml and signoff/segment.toml. F1 (the t_sense chain left out) is entered against enable_glitch; at tt and ff_hot the segment still decided right with it (glitch bench on a patched copy), so it is a listed miss; F3 (the array's ML_b line left out of the layout) is caught by the segment's LVS; F2 and F4 are not built.
+     - [[fault]] entries of signoff/segment.toml. F1 (the t_sense chain's stack stages at twice their width; the layout script reads the sizes, so schematic and layout change alike) fails the extracted segment's separation row (0.111-0.113 VDD at ff_hot and sf_hot on a patched copy, against 0.14); F3 (the array's ML_b line not drawn) is caught by LVS; F2 and F4 are not built. An earlier F1 (the chain left out) aimed at enable_glitch was not caught and is replaced.
    * - DR8
      - A large latch pair pulls V0 down; a small one raises the offset.
      - high
      - Word latch input counted in C(ML_b); the trim searches twice with the comparator swapped.
-     - Latch unit bench, 30 seeded samples at tt and ss_cold. Input 3.8 fF; sigma 4.4 mV at ss_cold, 8.4 at tt, 8.8 at sf_hot (budget 6); open.
+     - Latch unit bench, 30 seeded samples at tt and ss_cold. Input 3.8 fF; sigma 4.5 mV at ss_cold, 8.4 at tt (budget 6); at this input capacitance 6 mV at tt was not reached (doc/failures.md); open.
    * - DR9
      - The one-bit ML_a miss is too slow for t_sense at slow corners.
      - high
      - Compare NMOS 0.6 um, footer 2 um; t_sense from stages that fall through 2-NMOS stacks.
-     - Segment unit bench and glitch bench print both ML_b levels at SAE. Separation at SAE 204 mV at ss_cold, 180 at sf_hot (segment unit bench); 187 mV at ss_cold in the glitch bench.
+     - Segment unit bench and glitch bench print both ML_b levels at SAE. Separation at SAE 0.142-0.187 VDD over the corners on the extracted segment (signoff/segment.toml's row, 0.14); 244 mV at ss_cold in the glitch bench.
    * - DR10
      - Share headroom: V0 near VDD - Vt(MN1) follows Vt.
      - medium
@@ -83,12 +83,12 @@ with the locked row still met; low, cost or documentation.
      - VREF decap, string current and settling.
      - medium
      - Kick kept off VREF by the hold caps; string and mux resistance set VREF's time constant.
-     - ref4 unit bench; trim bench steps the code. String 137-197 uA; one-code step within 0.34 mV; tau 5.2-7.2 ns (ref4 unit bench); open.
+     - ref4 unit bench; trim bench steps the code. String 137-197 uA; one-code step within 0.43 mV; tau 6.0-7.9 ns (ref4 unit bench), 5.7-8.4 ns extracted (signoff/ref4.toml); open.
    * - DR12
      - The slice bench's cost.
      - low
      - Every bench prints ``cpu_s``; README sums them.
-     - README, CPU table. Slice 728 s of CPU at ss_cold (cap 420).
+     - README, CPU table. Slice 862-1527 s of CPU a run over the corners (cap 420; sign-off run of 901e402); open (pending cpu_budget).
    * - Case 1
      - A DC path through a shared DML in precharge.
      - high
@@ -117,12 +117,12 @@ with the locked row still met; low, cost or documentation.
      - high
      - Stage budgets at ss_cold; SLE buffer, EVALB and EN0 in fewer stages; segment resized.
      - Word bench prints ``sle_to_en0_ps``, ``segment1_ps``, ``segment2_ps``, ``miss_to_out_ps``
-       at every corner. Word bench at ss_cold: 614 ps to EN0 (budget 420), 840 ps EN0 to B2 enable; segment 738 ps (budget 400). Pending; the proposed speculative share is reviewed below and not built.
+       at every corner. SLE to EN0 614-648 ps at ss_cold (budget 420); one segment 872 ps on the schematic with the drawn loads, 711 ps extracted (budget 400; segment unit bench); seven attempts in doc/failures.md. Pending; two proposed overlaps of the second segments are reviewed below and not built.
    * - R3
      - The replica's miss row freezes 53 mV above the segment's.
      - high
      - Each replica row sees a word segment's EN gate, ML_b load and SAE timing.
-     - Trim bench prints both replica levels beside the segment's. Match row within 7 mV, miss row 46-62 mV low (trim bench): the freeze acts ~125 ps late. A gated freeze with a common-mode comparator input, tried in a copy, gave 11 mV or less; not yet in the product. Open.
+     - Trim bench prints both replica levels beside the segment's. Share gate frozen off sa1, a join gate and a common-mode comparator input: match row -0.5 to -3.4 mV, miss row -3.2 to +8.3 mV of the schematic segment's at every corner (trim bench, nominal); 15 mV high against the extracted segment at ss_cold, whose loads the schematic replica only estimates. Open (pending replica_tracking).
    * - R4
      - The word does not reset within the cycle after a miss at the slow corners.
      - high
@@ -132,18 +132,18 @@ with the locked row still met; low, cost or documentation.
      - CI does not fit a 2-core machine.
      - medium
      - KLU, reltol 1e-3 on the sign-off decks, 4-cycle trim steps (R11).
-     - README, CPU table. About 360 CPU-minutes for the whole CI; open (pending cpu_budget).
+     - README, CPU table. Static search lines in the trim phase (-21% of it) and a 200 ps maximum step (-16% of the judged run); the whole CI is still about twice the 160 CPU-minutes; open (pending cpu_budget).
    * - R6
      - No glitch figure at ss_cold: the operating point fails.
      - high
      - Every generated deck starts from a supply ramped from 0 (the operating point is the
        all-off state), latches reset by their own clocks; searches wait for VREF.
-     - Glitch bench at every corner. Glitch bench prints at ss_cold: 0.003 VDD.
+     - Glitch bench at every corner. Glitch bench prints at every corner: 0.0024-0.0090 VDD on the extracted segment (sign-off run of 901e402).
    * - R7
      - The word latches' offset is in no figure.
      - high
      - Offset sigma from seeded samples; the glitch bench runs 5 samples at every corner.
-     - Own row ``r7_decision_errors`` (glitch, 5 samples, every corner); latch unit bench. 0 errors at ss_cold, nominal and 5 samples; the sign-off run covers every corner.
+     - Own row ``r7_decision_errors`` (glitch, 5 samples, every corner); latch unit bench. 0 errors at every corner, nominal and 5 samples, on the extracted segment; decision margin 43-108 mV (sign-off run of 901e402).
    * - R8
      - The documents speak of the work.
      - low
@@ -154,17 +154,17 @@ with the locked row still met; low, cost or documentation.
      - high
      - The replica decides on the second of two back-to-back searches; mid-nodes are shared
        diffusion with no contact.
-     - Trim bench: back-to-back and after a long idle. After a long idle the midpoint sits 25-35 mV above the back-to-back one; ref_centre 42.6 mV worst (sign-off run). Open.
+     - Trim bench: back-to-back and after a long idle. After a long idle the midpoint sits 11-30 mV above the back-to-back one (the ML_a mid-nodes creep up, and the miss cell charges DML in precharge); a trim-target offset of 0.018 VDD centres between the two: worst 28.0 mV nominal at ss_cold, 18.4-32.4 mV over 5 samples there (trim bench). Open (ref_centre pending).
    * - R10
      - The t_sense rule left the latch no input.
      - high
      - One rule: separation = 2 x (trim error + kick residue + 4 sigma offset + V_res).
-     - Latch unit bench; glitch bench prints the separation and the margin at SAE. The rule holds at every corner with 6 to 56 mV to spare at sigma 8.8 mV (segment unit bench).
+     - Latch unit bench; glitch bench prints the separation and the margin at SAE; segment unit bench prints the margin over the rule. Extracted, the rule holds with +3.3 mV to spare at ss_cold; on the schematic +6 to +49 mV at sigma 8.8 mV (segment unit bench).
    * - R11
      - The CI budget did not hold the benches it listed.
      - medium
      - VREF's time constant <= 4 ns; 4 cycles a trim step.
-     - ref4 unit bench; README, CPU table. Trim steps of 6 cycles (two searches, 4 settling); tau 5.2-7.2 ns. Open.
+     - ref4 unit bench; README, CPU table. Trim steps of 6 cycles (two searches, 4 settling); tau 6.0-7.9 ns (ref4 unit bench, ~60 fF hold caps), 5.7-8.4 ns extracted; 4 ns needs <= ~2.3 pF on VREF or twice the string current. Open.
 
 Review of a proposed change: speculative share in the second segments
 ----------------------------------------------------------------------

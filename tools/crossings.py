@@ -51,7 +51,7 @@ def figures(log):
 
 
 def run_signoff(bench, corner, at, out):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     if at:
         cmd += ["--at", at]
     res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)

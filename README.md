@@ -26,38 +26,48 @@ every corner, instead of a fixed guess plus margin.
 
 ## Results
 
-Figures from the sign-off run of this commit's circuit (`signoff run signoff/decml.toml` on a clean
-clone, the run CI repeats; schematic with estimated wire loads unless marked extracted), and for the
-extracted segment from signoff/segment.toml's bench. "pending" rows stand in signoff/pending with
-their reason.
+Figures from the sign-off run of commit 901e402 (`signoff run` on each configuration of
+signoff/, on a clean clone through `.ci/run`, the run CI repeats). The segment and ref4 are the
+extracted layouts (layout keys in signoff/decml.toml); the rest of the word, the periphery and the
+replica are schematic with estimated wire loads. "pending" rows stand in signoff/pending with
+their reason. Nominal runs unless samples are named.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical | 0 errors | 0 | | | | | met |
 | function: word searches, every corner | 0 errors | 0 | 7 | 0 | 7 | 7 | pending |
-| search_time (schematic here; extracted in the specification) | 1.6 ns | 1.39 | none | 0.99 | none | none | pending |
-| stages: SLE to EN0 / EN0 to B2's enable, ps | budget 420 / 400 (+ gate) at ss_cold | 414 / 511 | 648 / 818 | 293 / 361 | 498 / 645 | 557 / 669 | pending (segment_speed) |
+| search_time (extracted segments) | 1.6 ns | 1.37 | none | 0.96 | none | none | pending |
+| stages: SLE to EN0 / first segment, ps | budget 420 / 400 at ss_cold | 433 / 495 | 671 / 821 | 308 / 344 | 521 / 612 | 580 / 657 | pending (segment_speed) |
 | slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
-| enable_glitch (schematic here; extracted in the specification) | 0.35 VDD | 0.0035 | 0.0032 | 0.0157 | 0.0047 | 0.0033 | met on the schematic; extracted: segment_extracted |
-| r7_decision_errors (own row): glitch bench, nominal | 0 | 0 | 0 | 0 | 0 | 0 | met, nominal and 5 samples a corner |
-| ref_centre: trimmed VREF to midpoint, 5 samples | 30 mV | 36.2 | 42.6 | 39.1 | 33.8 | 37.7 | pending |
-| dr1_code_in_range (own row), codes seen | 2 to 13 | 7 | 5-6 | 8-9 | 8 | 5-6 | met |
-| ml_energy: full-match search | 6 fJ/bit | 1.46 | | | | | met |
-| dr2_precharge_current (own row) | 5 uA | 0.82 | | | | | met |
-| dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 519 | 261 | 590 | 454 | 405 | met |
-| dr5_capture_margin (own row) | >= 0 ps | 296 | none | 670 | none | none | pending |
-| segment_separation (segment.toml, extracted; hand runs without the bench's MN1 probe, which voids the sign-off runs) | >= 0.14 VDD | 0.137 | 0.016 | | | | pending |
-| vref_step_settle (ref4.toml, extracted) | 1 mV | 0.08-0.32 over the corners | | | | | met |
+| enable_glitch (extracted segment) | 0.35 VDD | 0.0024 | 0.0046 | 0.0090 | 0.0034 | 0.0047 | met |
+| r7_decision_errors (own row): glitch bench, nominal and 5 samples | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| decision margin at SAE, glitch bench, nominal and 5 samples (mV) | - | 74-95 | 74-99 | 43-72 | 64-84 | 82-108 | - |
+| ref_centre: trimmed VREF to midpoint, 5 samples (mV) | 30 | 16-38 | 18-42 | 28-50 | 20-34 | 17-29 | pending |
+| dr1_code_in_range (own row), codes seen | 2 to 13 | 8-9 | 7-8 | 10-11 | 7-9 | 7-8 | met |
+| ml_energy: full-match search (extracted segments) | 6 fJ/bit | 1.71 | | | | | met |
+| dr2_precharge_current (own row) | 5 uA | 1.19 | | | | | met |
+| dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 521 | 258 | 589 | 455 | 399 | met |
+| dr5_capture_margin (own row) | >= 0 ps | 315 | none | 694 | 3 | none | pending |
+| segment_separation (signoff/segment.toml, extracted) | >= 0.14 VDD | 0.163 | 0.168 | 0.142 | 0.146 | 0.187 | met |
+| segment EN_IN to output, extracted (ps) | budget 400 at ss_cold | 414 | 711 | 278 | 517 | 564 | pending (segment_speed) |
+| vref_step_settle (signoff/ref4.toml, extracted; one-code step, mV) | 1 mV | 0.21 | 0.24 | 0.16 | 0.22 | 0.25 | met |
+| VREF time constant, extracted (ns) | plan 4 | 7.6 | 9.1 | 6.5 | 8.7 | 7.3 | pending (vref_tau) |
 | model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
 
-The ml_energy and dr2 figures come from a `signoff sim` run of the same circuit (energy bench at tt), segment_separation and vref_step_settle
-from the benches of signoff/segment.toml and signoff/ref4.toml on the extracted blocks; the sign-off
-run of CI repeats all of them.
+Crossed corners (doc/crossings.md, `make crossings`, schematic, commit 901e402's circuits): at ss
+1.08 V 85 C, ff 1.08 V 85 C, ss with bcs resistors and capacitors and ff with wcs, the segment
+decides right and resets (separation 0.160-0.189 VDD, above the rule at each), the pre-select
+searches right, and ref4 settles a one-code step within 0.24 mV; no block stops working there.
 
-Decision margin at SAE in the glitch bench at ss_cold (trimmed, code 4, nominal and 5 samples): 109 mV
-or more, no decision error. Segment unit bench at ss_cold: t_sense 440 ps,
-SAE to MATCH 258 ps, EN_IN to output 738 ps; the separation rule (R10) is met at every corner with
-6 to 56 mV to spare at a latch offset sigma of 8.8 mV (latch_tb, 30 samples at sf_hot).
+Faults: F1 (the t_sense chain's stack stages at twice their width) fails segment_separation
+(0.111-0.113 VDD at ff_hot and sf_hot on a patched copy) and F3 (the array's ML_b line not drawn)
+fails LVS, both in signoff/segment.toml; F2 and F4 are not built.
+
+The trimmed reference misses 30 mV because the replica's rows, schematic, no longer track the
+extracted segment: their frozen levels sit up to 29 mV from its levels (trim bench, extracted
+segment), where on the schematic segment both rows were within 10 mV (trim bench nominal, before
+the layout keys). Segment unit bench on the extracted segment at ss_cold: t_sense 446 ps, EN_IN to
+output 711 ps, V0 0.316 VDD, share headroom 215 mV, kick residue 7.1 mV.
 
 ## Tools
 
@@ -91,12 +101,12 @@ bit 0..15 in each group: `BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB
 | blocks/sl_driver.sp | segment column: key flop on the SLE rise (master latch, one slave per polarity), SL/SLB drivers, write bit-line drivers | KEY SLE W1 W2 SL SLB BL1 BL1B BL2 BL2B VDD VSS | - |
 | blocks/psl_driver.sp | pre-select column: key latch transparent while SLE is low, SL/SLB and bit-line drivers | KEY SLE W1 W2 SL SLB BL1 BL1B BL2 BL2B VDD VSS | new block: the pre-select resolves during precharge, as the specification says |
 | blocks/wl_driver.sp | word-line driver | SEL WE WL VDD VSS | - |
-| blocks/ml_share.sp | MP1, MN1, MN2, footer MN3, EN buffer, t_sense chain, VREF hold switch | EN MLA MLB DML SAE VREF VREFH FRZ VDDML VDD VSS | FRZ added: the replica turns its share device off at its own SAE (freeze); the word ties it to VSS |
+| blocks/ml_share.sp | MP1, MN1, MN2, footer MN3, EN buffer, t_sense chain, VREF hold switch | EN MLA MLB DML SAE VREF VREFH FRZ VDDML VDD VSS | FRZ added: with FRZ high (the replica's rows) the share device turns off as the t_sense chain's sa1 rises, two gates before SAE (freeze); the word ties it to VSS |
 | blocks/sense_latch.sp | PMOS-input double-tail latch, outputs reset low; 4 x 0.13 um input pair, 8 um tail | INP INN SAE MATCH MISS VDD VSS | double-tail rather than StrongARM (doc/failures.md) |
 | blocks/ref4.sp | 100 rppd units of 4.5 x 1 um (taps 0.18-0.33 VDD, LSB 0.01 VDD), one NMOS switch a tap | CODE3 CODE2 CODE1 CODE0 VREF VDD VSS | - |
 | blocks/preselect.sp | 16 psel_cell, AND tree, EN0 and PS_MISS gates (one NOR2 each off EVALB) | WL COLS EVALB EN0 PS_MISS VDD VSS | EVALB (active low) in place of EVAL: EN0 one stage after the bank's line |
-| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~52 fF hold cap | WL COLS EN_IN VREF FRZ MLB SAE MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE brought out (replica, probes) |
-| blocks/replica.sp | rows M and X, freeze, averaging switches, swap pair, comparator | WLM WLX COLS EN_IN SWAP VREF DECIDE VDDML VDD VSS | - |
+| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~59 fF hold cap; wire loads from the drawn segment | WL COLS EN_IN VREF FRZ MLB SAE MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE brought out (replica, probes) |
+| blocks/replica.sp | rows M and X (FRZ high: frozen at sa1), join gate and averaging switches, trim-target offset on CN, swap pair, comparator | WLM WLX COLS EN_IN SWAP VREF DECIDE VDDML VDD VSS | - |
 | blocks/word.sp | pre-select, segments A1 A2 B1 B2, NOR5, capture flop | WL, 480 column ports (as COLS over bits 0..79), EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS | core supply named VDDC (an ngspice trap, doc/failures.md); generated |
 | blocks/timing.sp | EVALB = SLE + replica of the key flops' launch, a nand3 onto the bank's line; EVAL for the hold switches | SLE EVAL EVALB VDD VSS | follows the key flops, not PS_MATCH, since the pre-select resolves in precharge; the EN0 gate stands in for the search-line driver's stage |
 | blocks/gates.sp | static gates shared by the periphery, the word's EN0 gate (en_gate) | - | - |
@@ -110,8 +120,10 @@ Every bench that judges a sense decision trims first on its own replica (DR6): b
 runs the trim FSM's sequence as one transient of eight steps (two 4-bit binary searches, the second
 with the comparator's inputs swapped), each step two back-to-back searches at the datasheet's cycle
 (2.5 ns, SLE high 1.6 ns) with DECIDE read on the second (R9), then 4 cycles with SLE low for VREF
-(15 ns a step). Every generated deck starts from supplies ramped from 0 (R6) and waits 28 ns for
-VREF before its first search. The sign-off decks run with `method=gear reltol=1e-3 klu`: against
+(15 ns a step). A trim holds one key, so in the trim phase of the generated decks each search line
+is held by a copy of sl_driver's output stage from the key's level (the key flops would only
+clock), as in the trim bench. Every generated deck starts from supplies ramped from 0 (R6) and
+waits 28 ns for VREF before its first search. The sign-off decks run with `method=gear reltol=1e-3 klu`: against
 1e-4 the glitch bench at tt took 192 s of CPU instead of 427 s, with ML_b levels within 7 mV and the
 same code and decisions (hand runs of the glitch deck at tt).
 
@@ -125,23 +137,30 @@ same code and decisions (hand runs of the glitch deck at tt).
 | segment_tb (signoff/segment.toml) | the extracted segment alone: 8 searches, levels at SAE, kick residue, reset | decisions_ok, sep_vdd, each stage | - |
 | ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, one-code settling | err_12to11_mv, tau | - |
 
-CPU a run (ngspice's own count, `cpu_s`) in the sign-off run of this commit on 8 cores, tt /
-ss_cold / ff_hot / sf_hot / fs_cold: word 534 / 425 / 588 / 443 / 473 s (cap 420); slice 1084 / 844 /
-1134 / 908 / 941 s (cap 420); glitch 213 / 184 / 239 / 228 / 229 s (cap 90); energy 290 s at tt
-(cap 180, hand run); trim 175-273 s (cap 90, hand runs). With 5 word, 5 slice, 30 glitch (5 nominal,
-25 mismatch samples), 1 energy and 25 trim runs and 5 glitch reruns for fault F1, the whole CI is
-about 370 CPU-minutes: over the plan's 160, so it needs 8 cores to finish within CI's 120 minutes
-(pending, cpu_budget).
+CPU a run (ngspice's own count, `cpu_s`) in the sign-off run of commit 901e402 on 8 cores (shared
+for part of the run with a hand run of `make crossings`), tt / ss_cold / ff_hot / sf_hot /
+fs_cold: word 916 / 834 / 953 / 827 / 847 s (cap 420); slice 1439 / 1289 / 1527 / 862 / 893 s (cap
+420); glitch 173 / 138 / 177 / 145 / 159 s nominal, 135-177 s over the samples (cap 90); energy
+247 s at tt (cap 180); trim 208-261 s (cap 90). With 5 word, 5 slice, 30 glitch (5 nominal, 25
+mismatch samples), 1 energy and 25 trim runs the sum is about 350 CPU-minutes; `.ci/run` took
+52 minutes and 320 CPU-minutes of user time in all. That is about twice the plan's 160: CI needs
+8 cores to finish within its 120 minutes (pending, cpu_budget). The word and slice runs took
+425-588 and 844-1134 s in the previous sign-off run, on the schematic segment with unshared cores;
+how much of the rise is the extracted segment and how much the shared cores was not separated.
 
 ## Layout
 
-`make layout` runs layout/segment.py (one klayout.db script) into build/gds/ and writes the LVS copy
-of the segment's schematic (the schematic less its estimated wire loads, which only the schematic
-simulations use). signoff/segment.toml and signoff/ref4.toml (kind analog) check DRC in KLayout,
-LVS in netgen, Magic extraction, and one row on the block alone. signoff/decml.toml does not yet
-give the segment its layout key: extracted, the segment's one-bit miss does not separate in time at
-ss_cold (see pending), so the word, slice and glitch benches still hold the schematic segment:
-search_time and enable_glitch are judged on the schematic until then (segment_extracted in pending).
+`make layout` runs layout/segment.py (one klayout.db script) into build/gds/ and writes the LVS
+copies of the schematics (build/lvs/: the schematics less their estimated wire loads, which only
+the schematic simulations use). signoff/segment.toml and signoff/ref4.toml (kind analog) check DRC
+in KLayout, LVS in netgen, Magic extraction (capacitance only), and one row on the block alone;
+signoff/segment.toml also holds faults F1 (the t_sense chain's stack stages at twice their width,
+caught by its separation row) and F3 (the array's ML_b line not drawn, caught by LVS).
+signoff/decml.toml gives both blocks their layout keys, so the word, slice, glitch, energy and
+trim benches simulate the extracted segment and ref4; the replica's rows stay schematic (ml_share,
+the latch and the cells instantiated with the drawn segment's wire loads). The drawn segment is
+3409 um2; its cell 27.5 um2 (plan 16). Wiring per net and the layout's options tried are in
+doc/failures.md.
 doc/segment_layout.png and doc/ref4_layout.png come from `python3 layout/segment.py --png`.
 
 ## Files

@@ -195,6 +195,11 @@ estimates), unless marked extracted. Budget: 400 ps from EN_IN to MATCH or MISS 
   Metal5 (-2.2 fF DML, +0.5 fF ML_b and a clash with the DML riser); ML on Metal5 (-0.04 fF a cell);
   a 2 um PMOS row (ML_b +0.7 fF, gsh +3 fF); MN2 beside the reset gate (a short, found by LVS);
   EN_IN from the chain's nand pad (EN_IN 16.6 fF, ML_b 17.8).
+- **Two fault builds collided** (signoff/segment.toml's faults check, clean-clone run of 901e402):
+  F1 and F3 each rebuild the layout in a copy, side by side, and the kit's PCell library writes a
+  preprocessed module into the temporary folder and removes it: one build found the file gone
+  and failed, so F3 gave no verdict. Fix: `make layout` gives each build its own temporary
+  folder (build/tmp).
 - **DML and ML_b are mostly array wiring**: per cell about 1.15 fF on ML (half the Metal4 line,
   half the contact stack between the SL and SLB columns) and 2.3 fF on DML, 0.8 of it to the word
   line under it. The ten ML_b cells now tie their stacks' feet to the VSS rail: no DML under ML_b.
