@@ -2,8 +2,9 @@
 * EN low: MP1 holds ML_a (MLA) at VDDML, MN2 holds ML_b (MLB) at 0, footer MN3 and share MN1
 * off, VREFH joined to VREF. EN high: MP1 lets go, footer MN3 grounds the footed DML of the ML_a
 * cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~0.1 ns at tt,
-* ~0.2 ns at ss_cold on the drawn wire loads, most of it EN_IN's own edge) MN1 shares ML_a onto ML_b (with FRZ high, the replica's
-* rows, MN1 turns off again just before SAE: their levels freeze at the sense instant). The early share gives the ML_b miss stack its Vds sooner:
+* ~0.2 ns at ss_cold on the drawn wire loads, most of it EN_IN's own edge) MN1 shares ML_a onto
+* ML_b (with FRZ high, the replica's rows, MN1 turns off again just before SAE: their levels
+* freeze at the sense instant). The early share gives the ML_b miss stack its Vds sooner:
 * the ML_b miss, not the ML_a miss, sets t_sense (it must sit below the trimmed midpoint of match
 * and ML_a miss by the separation rule, R10). SAE rises after two stages that fall through 2-NMOS
 * stacks sized like the cells' compare stacks (DR9), so t_sense follows the one-bit-miss
@@ -23,8 +24,8 @@
 * timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.8 um against 0.6), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.072p ps=1.78u   ; the cell's SL device at 0.8 um: t_sense to the rule at sf_hot; mid-node as the cell's
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.072p pd=1.78u as=0.272p ps=2.28u  ; the cell's data device (foot), as XMN1
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.072p ps=1.78u   ; as the cell's SL device, 0.8 um against its 0.6: t_sense to the rule at sf_hot; mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.072p pd=1.78u as=0.272p ps=2.28u  ; as the cell's data device (foot), 0.8 um as XMN1
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 
@@ -38,7 +39,7 @@ XNR EN gsh grst VDD VSS nor2 wn=0.15u wp=0.6u              ; ML_b reset only onc
 XIEB EN enb VDD VSS inv wn=2.4u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
 * share gate = EN & !(FRZ & sa1): the word (FRZ low) shares for the whole evaluation; the replica
 * (FRZ high) turns MN1 off as sa1 rises, two gates before SAE, so its rows freeze at the sense instant
-XNSP1 gsh enb nsp VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up, EN phase: 4 um, MN1's gate at VDD/2 ~75 ps after EN (tt), 130 ps (ss_cold)
+XNSP1 gsh enb nsp VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up, EN phase: 4 um, MN1's gate at VDD/2 one stage pair after EN (see above)
 XNSP2 nsp FRZ VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ low (word): always on
 XNSP3 nsp sa1 VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ high (replica): on until sa1 rises
 XNSN1 gsh enb VSS VSS sg13_lv_nmos w=0.6u l=0.13u          ; share off with EN; 0.6 um: gsh's 8 fF of wire, ML_b reset to 0 before the next EN (ss_cold)

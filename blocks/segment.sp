@@ -4,7 +4,8 @@
 * ML_a and ML_b (DR2). The latch compares ML_b (INP) with VREFH, the per-latch copy of VREF held
 * on a cmim sized so that the latch's kick, taken while it is still undecided, moves VREFH as
 * much as ML_b (ML_b's side is C(ML_b) plus part of C(ML_a) through MN1, which is nearly off at
-* V0), so the kickback is common mode (DR3): residue within 5 mV at every corner.
+* V0), so the kickback is common mode (DR3): residue within 5 mV at every corner on the schematic;
+* up to 9.4 mV on the extracted segment (segment unit bench, fs_cold).
 * Ports are grouped by kind, local bit index 0..15 in each group. MLB and SAE are ports so that
 * the replica and the benches reach them; FRZ is tied to VSS by the word, driven from SAE by the
 * replica. The cells carry their own ML wire load (1 fF a pitch); the rest here are estimates.
