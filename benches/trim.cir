@@ -329,7 +329,7 @@ XCWLom wlom 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNom eval vdds enbom vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDom enbom enom vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSom wlom bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enom vref 0 mlbom saeom matom misom vddml vdds 0 segment
++ enom vref vrefhom 0 mlbom saeom saeom matom misom vddml vdds 0 segment
 XLMom matom lmom vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXom misom lxom vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMom matom 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -338,7 +338,7 @@ XCWLox wlox 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNox eval vdds enbox vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDox enbox enox vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSox wlox bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enox vref 0 mlbox saeox matox misox vddml vdds 0 segment
++ enox vref vrefhox 0 mlbox saeox saeox matox misox vddml vdds 0 segment
 XLMox matox lmox vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXox misox lxox vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMox matox 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -347,7 +347,7 @@ XCWLam wlam 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNam eval vdds enbam vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDam enbam enam vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSam wlam bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enam vref 0 mlbam saeam matam misam vddml vdds 0 segment
++ enam vref vrefham 0 mlbam saeam saeam matam misam vddml vdds 0 segment
 XLMam matam lmam vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXam misam lxam vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMam matam 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -356,7 +356,7 @@ XCWLax wlax 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNax eval vdds enbax vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDax enbax enax vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSax wlax bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enax vref 0 mlbax saeax matax misax vddml vdds 0 segment
++ enax vref vrefhax 0 mlbax saeax saeax matax misax vddml vdds 0 segment
 XLMax matax lmax vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXax misax lxax vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMax matax 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -365,7 +365,7 @@ XCWLbm wlbm 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNbm eval vdds enbbm vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDbm enbbm enbm vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSbm wlbm bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enbm vref 0 mlbbm saebm matbm misbm vddml vdds 0 segment
++ enbm vref vrefhbm 0 mlbbm saebm saebm matbm misbm vddml vdds 0 segment
 XLMbm matbm lmbm vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXbm misbm lxbm vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMbm matbm 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -374,7 +374,7 @@ XCWLbx wlbx 0 cparasitic c=128f ; wire load (est.) the word's other 64 cells on 
 XGNbx eval vdds enbbx vdds 0 nand2 wn=1.2u wp=1.2u   ; copy of the word's B2 enable gate (word XGB2), B1's MATCH held high
 XGDbx enbbx enbx vdds 0 inv wn=1.5u wp=3u        ; as word XGB2D: one segment's EN_IN
 XSbx wlbx bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 bl2b_0 bl2b_1 bl2b_2 bl2b_3 bl2b_4 bl2b_5 bl2b_6 bl2b_7 bl2b_8 bl2b_9 bl2b_10 bl2b_11 bl2b_12 bl2b_13 bl2b_14 bl2b_15 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_12 sl_13 sl_14 sl_15 slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
-+ enbx vref 0 mlbbx saebx matbx misbx vddml vdds 0 segment
++ enbx vref vrefhbx 0 mlbbx saebx saebx matbx misbx vddml vdds 0 segment
 XLMbx matbx lmbx vdds 0 inv wn=1.2u wp=2.4u   ; load: the next segment's enable gate
 XLXbx misbx lxbx vdds 0 inv wn=1.0u wp=2.0u   ; load: the NOR5 input
 XCWMbx matbx 0 cparasitic c=8f ; wire load (est.) MATCH to the next segment
@@ -434,9 +434,9 @@ reset
 let ts1 = 1.5e-9
 let ts2 = ts1 + tcy
 save v(vdds) v(vref)
-save v(mlbom) v(saeom) v(xsom.vrefh) v(mlbox) v(saeox) v(xsox.vrefh)
-save v(mlbam) v(saeam) v(xsam.vrefh) v(mlbax) v(saeax) v(xsax.vrefh)
-save v(mlbbm) v(saebm) v(xsbm.vrefh) v(mlbbx) v(saebx) v(xsbx.vrefh)
+save v(mlbom) v(saeom) v(vrefhom) v(mlbox) v(saeox) v(vrefhox)
+save v(mlbam) v(saeam) v(vrefham) v(mlbax) v(saeax) v(vrefhax)
+save v(mlbbm) v(saebm) v(vrefhbm) v(mlbbx) v(saebx) v(vrefhbx)
 let tstop = ts2 + tcy
 tran 10p $&tstop 0 500p
 meas tran vddv find v(vdds) at=1n
@@ -458,8 +458,8 @@ if tx < ts2
 end
 meas tran vm find v(mlbom) at=$&tm
 meas tran vx find v(mlbox) at=$&tx
-meas tran hm find v(xsom.vrefh) at=$&tm
-meas tran hx find v(xsox.vrefh) at=$&tx
+meas tran hm find v(vrefhom) at=$&tm
+meas tran hx find v(vrefhox) at=$&tx
 let e_own = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_own = 1000*vm
 let x_own = 1000*vx
@@ -487,8 +487,8 @@ if tx < ts1
 end
 meas tran vm find v(mlbom) at=$&tm
 meas tran vx find v(mlbox) at=$&tx
-meas tran hm find v(xsom.vrefh) at=$&tm
-meas tran hx find v(xsox.vrefh) at=$&tx
+meas tran hm find v(vrefhom) at=$&tm
+meas tran hx find v(vrefhox) at=$&tx
 let e_own_idle = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_own_idle = 1000*vm
 let x_own_idle = 1000*vx
@@ -515,8 +515,8 @@ if tx < ts2
 end
 meas tran vm find v(mlbam) at=$&tm
 meas tran vx find v(mlbax) at=$&tx
-meas tran hm find v(xsam.vrefh) at=$&tm
-meas tran hx find v(xsax.vrefh) at=$&tx
+meas tran hm find v(vrefham) at=$&tm
+meas tran hx find v(vrefhax) at=$&tx
 let e_dc_a = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_dc_a = 1000*vm
 let x_dc_a = 1000*vx
@@ -543,8 +543,8 @@ if tx < ts1
 end
 meas tran vm find v(mlbam) at=$&tm
 meas tran vx find v(mlbax) at=$&tx
-meas tran hm find v(xsam.vrefh) at=$&tm
-meas tran hx find v(xsax.vrefh) at=$&tx
+meas tran hm find v(vrefham) at=$&tm
+meas tran hx find v(vrefhax) at=$&tx
 let e_dc_a_idle = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_dc_a_idle = 1000*vm
 let x_dc_a_idle = 1000*vx
@@ -571,8 +571,8 @@ if tx < ts2
 end
 meas tran vm find v(mlbbm) at=$&tm
 meas tran vx find v(mlbbx) at=$&tx
-meas tran hm find v(xsbm.vrefh) at=$&tm
-meas tran hx find v(xsbx.vrefh) at=$&tx
+meas tran hm find v(vrefhbm) at=$&tm
+meas tran hx find v(vrefhbx) at=$&tx
 let e_dc_b = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_dc_b = 1000*vm
 let x_dc_b = 1000*vx
@@ -599,8 +599,8 @@ if tx < ts1
 end
 meas tran vm find v(mlbbm) at=$&tm
 meas tran vx find v(mlbbx) at=$&tx
-meas tran hm find v(xsbm.vrefh) at=$&tm
-meas tran hx find v(xsbx.vrefh) at=$&tx
+meas tran hm find v(vrefhbm) at=$&tm
+meas tran hx find v(vrefhbx) at=$&tx
 let e_dc_b_idle = 1000*abs(0.5*(hm + hx) - 0.5*(vm + vx))
 let m_dc_b_idle = 1000*vm
 let x_dc_b_idle = 1000*vx

@@ -21,11 +21,11 @@
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
 
-* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.8 um against 0.6), rises
+* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.7 um against 0.6), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.072p ps=1.78u   ; as the cell's SL device, 0.8 um against its 0.6: t_sense to the rule at sf_hot; mid-node as the cell's
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.072p pd=1.78u as=0.272p ps=2.28u  ; as the cell's data device (foot), 0.8 um as XMN1
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p pd=2.08u as=0.063p ps=1.58u   ; as the cell's SL device, 0.7 um against its 0.6: t_sense to the rule at ff_hot; mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.063p pd=1.58u as=0.238p ps=2.08u  ; as the cell's data device (foot), 0.7 um as XMN1
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 

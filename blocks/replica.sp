@@ -1,31 +1,29 @@
 * decml replica: the trim's two-row replica word, averaging switch and swapped comparator (DR1, DR8).
 * Two rows on the critical segment's 16 columns (same key): row M holds the full-match pattern,
-* row X the same with one ML_a bit flipped. Each row is wired as the segment is (bits 0..5 on
-* ML_a footed on DML, 6..15 on ML_b with stacks to VSS), with the segment's own wire loads, its own
-* ml_share with FRZ high, so its share device turns off as its own sa1 rises, two gates before its
-* SAE (levels freeze at the word's sense instant, R3), and a dummy word latch on ML_b (SAE low) so
-* that C(ML_b) is the word's. Both rows hang on one copy of the word's EN0 gate and wire, as
-* segments A1 and B1 do (R3).
+* row X the same with one ML_a bit flipped. Each row is a segment (the drawn one where the
+* sign-off simulates it extracted), with FRZ high, so its share device turns off as its own sa1
+* rises, two gates before its SAE (levels freeze at the word's sense instant, R3), and its latch
+* held in reset (SAEL low), so ML_b has the word's load. Both rows hang on one copy of the
+* word's EN0 gate and wire, as segments A1 and B1 do (R3).
 * After both SAEs (AVG = SAE_M & SAE_X) a direct switch joins ML_b of M and X, and two small
 * switches join both onto CP, the comparator's average node, preset to VREF until the rows' SAE, so
 * the join gives V_avg + k (V_ref - V_avg), k ~ 0.1: the sign of V_avg - V_ref, all the comparator
-* reads, is kept. The joins open two gates after EN_IN falls, before the rows reset. CN, the held reference, is
-* both rows' ml_share hold switches on two copies of the segment's hold cap and the dummy latches'
-* INN: the segment's VREFH twice over (same hold-switch charge per cap). CN reaches the comparator
-* as the rows do: two switches matched to the joins onto CQ, a node preset like CP, so both
-* comparator inputs are alike small nodes (same turn-on charge, same kick). CN steps down
-* ~0.018 VDD as the rows' SAE rises, so the trim lands between the back-to-back and long-idle
-* levels (R9). A swap pair (SWAP)
+* reads, is kept. The joins open two gates after EN_IN falls, before the rows reset. CN, the held
+* reference, is both rows' VREFH joined: the segment's held reference twice over (same hold-switch
+* charge per cap). CN reaches the comparator as the rows do: two switches matched to the joins onto
+* CQ, a node preset like CP, so both comparator inputs are alike small nodes (same turn-on charge,
+* same kick). CN steps down ~0.018 VDD as the rows' SAE rises, so the trim lands between the
+* back-to-back and long-idle levels (R9). A swap pair (SWAP)
 * exchanges the comparator's inputs, so its offset enters the two trim searches with opposite sign;
 * CLK = AVG & AVG delayed two gates. DECIDE is high when the average is above the held VREF in both
 * SWAP states; an SR latch holds it from the comparator's decision to the next one, so the trim
 * logic reads it at leisure while the comparator resets with EN.
+* The including deck supplies the segment (blocks/segment.sp, or the extracted one). The supply
+* is VDDP: a node named VDD in the rows' long instance lines would be read as the parameter vdd.
 * Wire loads are estimates.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
 * and ng (0.34 um diffusion end). Matched devices are instantiated one by one, never with m.
 .include blocks/gates.sp
-.include cells/tcam16t.sp
-.include blocks/ml_share.sp
 .include blocks/sense_latch.sp
 
 
@@ -36,80 +34,52 @@
 + BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
 + SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
 + SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
-+ EN_IN SWAP VREF DECIDE VDDML VDD VSS
++ EN_IN SWAP VREF DECIDE VDDML VDDP VSS
 
 * EN for both rows: a copy of the word's EN0 gate and driver (blocks/preselect.sp XEN, XEND) into
 * two segments' EN_IN and EN0's wire, so each row sees a word segment's EN edge (R3).
-XENG EN_IN VDD enrb VDD VSS nand2 wn=1.2u wp=2.0u   ; as XEN: EN_IN (EVAL) at the output end, PS_MATCH held high
-XEND enrb enr VDD VSS inv wn=2.4u wp=4.8u            ; as XEND: two segments' EN_IN, as A1 and B1
+XENG EN_IN VDDP enrb VDDP VSS nand2 wn=1.2u wp=2.0u   ; as XEN: EN_IN (EVAL) at the output end, PS_MATCH held high
+XEND enrb enr VDDP VSS inv wn=2.4u wp=4.8u            ; as XEND: two segments' EN_IN, as A1 and B1
 XCWE enr VSS cparasitic c=10f ; wire load (est.) as EN0's to A1 and B1
-XCWEM enr VSS cparasitic c=13.7f ; wire load (est.) row M's EN_IN inside the row, as the segment's XCWE
-XCWEX enr VSS cparasitic c=13.7f ; wire load (est.) row X's, as XCWEM
 
-* Row M: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
-XM0 WLM BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 0
-XM1 WLM BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 1
-XM2 WLM BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 2
-XM3 WLM BL1_3 BL1B_3 BL2_3 BL2B_3 SL_3 SLB_3 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 3
-XM4 WLM BL1_4 BL1B_4 BL2_4 BL2B_4 SL_4 SLB_4 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 4
-XM5 WLM BL1_5 BL1B_5 BL2_5 BL2B_5 SL_5 SLB_5 mla_m dml_m VDD VSS tcam16t   ; as the segment's bit 5
-XM6 WLM BL1_6 BL1B_6 BL2_6 BL2B_6 SL_6 SLB_6 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 6
-XM7 WLM BL1_7 BL1B_7 BL2_7 BL2B_7 SL_7 SLB_7 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 7
-XM8 WLM BL1_8 BL1B_8 BL2_8 BL2B_8 SL_8 SLB_8 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 8
-XM9 WLM BL1_9 BL1B_9 BL2_9 BL2B_9 SL_9 SLB_9 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 9
-XM10 WLM BL1_10 BL1B_10 BL2_10 BL2B_10 SL_10 SLB_10 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 10
-XM11 WLM BL1_11 BL1B_11 BL2_11 BL2B_11 SL_11 SLB_11 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 11
-XM12 WLM BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 12
-XM13 WLM BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 13
-XM14 WLM BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 14
-XM15 WLM BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_m VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHM enr mla_m mlb_m dml_m sae_m VREF cn VDD VDDML VDD VSS ml_share   ; FRZ high: MN1 off as its own sa1 rises, levels freeze at SAE
-XSDM mlb_m cn VSS dm_m dx_m VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+* Row M: a segment, FRZ high, its latch's clock SAEL at VSS (ML_b and CN see the latch's input
+* load, not its kick: a frozen ML_b lacks C(ML_a), so a firing latch kicked it ~25-80 mV more than
+* CN); MATCH and MISS idle, unloaded
+XRM WLM
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
++ BL1B_0 BL1B_1 BL1B_2 BL1B_3 BL1B_4 BL1B_5 BL1B_6 BL1B_7 BL1B_8 BL1B_9 BL1B_10 BL1B_11 BL1B_12 BL1B_13 BL1B_14 BL1B_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15
++ BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
++ SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
++ SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
++ enr VREF cn VDDP mlb_m sae_m VSS mat_m mis_m VDDML VDDP VSS segment
 XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=1.3u l=0.13u   ; freeze: gives back the charge MN1's gate takes off ML_b as it falls (1.3 um: rows within 10 mV, R3)
-XCWDM dml_m VSS cparasitic c=17.4f ; wire load (est.) DML, as the segment's (from the drawn segment)
-XCWSM mla_m VSS cparasitic c=4.6f ; wire load (est.) ML_a beyond the cells' own, as the segment's
-XCWBM mlb_m VSS cparasitic c=8.4f ; wire load (est.) ML_b beyond the cells' own, as the segment's
-XCWAM sae_m VSS cparasitic c=7.5f ; wire load (est.) SAE, as the segment's
 
-* Row X: bits 0..5 on ML_a, footed on DML; bits 6..15 on ML_b, stacks to VSS (as the segment)
-XX0 WLX BL1_0 BL1B_0 BL2_0 BL2B_0 SL_0 SLB_0 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 0
-XX1 WLX BL1_1 BL1B_1 BL2_1 BL2B_1 SL_1 SLB_1 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 1
-XX2 WLX BL1_2 BL1B_2 BL2_2 BL2B_2 SL_2 SLB_2 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 2
-XX3 WLX BL1_3 BL1B_3 BL2_3 BL2B_3 SL_3 SLB_3 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 3
-XX4 WLX BL1_4 BL1B_4 BL2_4 BL2B_4 SL_4 SLB_4 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 4
-XX5 WLX BL1_5 BL1B_5 BL2_5 BL2B_5 SL_5 SLB_5 mla_x dml_x VDD VSS tcam16t   ; as the segment's bit 5
-XX6 WLX BL1_6 BL1B_6 BL2_6 BL2B_6 SL_6 SLB_6 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 6
-XX7 WLX BL1_7 BL1B_7 BL2_7 BL2B_7 SL_7 SLB_7 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 7
-XX8 WLX BL1_8 BL1B_8 BL2_8 BL2B_8 SL_8 SLB_8 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 8
-XX9 WLX BL1_9 BL1B_9 BL2_9 BL2B_9 SL_9 SLB_9 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 9
-XX10 WLX BL1_10 BL1B_10 BL2_10 BL2B_10 SL_10 SLB_10 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 10
-XX11 WLX BL1_11 BL1B_11 BL2_11 BL2B_11 SL_11 SLB_11 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 11
-XX12 WLX BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 12
-XX13 WLX BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 13
-XX14 WLX BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 14
-XX15 WLX BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mlb_x VSS VDD VSS tcam16t   ; as the segment's bit 15
-XSHX enr mla_x mlb_x dml_x sae_x VREF cn VDD VDDML VDD VSS ml_share   ; FRZ high: as XSHM
-XSDX mlb_x cn VSS dm_x dx_x VDD VSS sense_latch   ; dummy word latch, SAE low: ML_b's and the held reference's load
+* Row X: as row M, one ML_a bit flipped
+XRX WLX
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
++ BL1B_0 BL1B_1 BL1B_2 BL1B_3 BL1B_4 BL1B_5 BL1B_6 BL1B_7 BL1B_8 BL1B_9 BL1B_10 BL1B_11 BL1B_12 BL1B_13 BL1B_14 BL1B_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15
++ BL2B_0 BL2B_1 BL2B_2 BL2B_3 BL2B_4 BL2B_5 BL2B_6 BL2B_7 BL2B_8 BL2B_9 BL2B_10 BL2B_11 BL2B_12 BL2B_13 BL2B_14 BL2B_15
++ SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
++ SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
++ enr VREF cn VDDP mlb_x sae_x VSS mat_x mis_x VDDML VDDP VSS segment
 XKX mlb_x sae_x mlb_x VSS sg13_lv_nmos w=1.3u l=0.13u   ; matched to XKM
-XCWDX dml_x VSS cparasitic c=17.4f ; wire load (est.) as XCWDM
-XCWSX mla_x VSS cparasitic c=4.6f ; wire load (est.) as XCWSM
-XCWBX mlb_x VSS cparasitic c=8.4f ; wire load (est.) as XCWBM
-XCWAX sae_x VSS cparasitic c=7.5f ; wire load (est.) as XCWAM
+
 * Averaging: after both rows froze, ML_b of M and X join each other and CP. CN is the held
-* reference: both rows' ml_share hold switches, two copies of the segment's hold cap and the two
-* dummy latches' INN on one node, i.e. two copies of the segment's VREFH in parallel (the same
-* hold-switch charge per cap). (Joined only through CP, the rows took ~0.5 ns at ss_cold to meet,
-* and CP sat nearer the miss level, whose switch conducts more: the trim landed 10-20 mV low.)
-XAND1 sae_m sae_x avg VDD VSS and2               ; AVG only once both share devices are off: the comparator clock's start
+* reference: both rows' VREFH, two copies of the segment's in parallel (the same hold-switch charge
+* per cap). (Joined only through CP, the rows took ~0.5 ns at ss_cold to meet, and CP sat nearer
+* the miss level, whose switch conducts more: the trim landed 10-20 mV low.)
+XAND1 sae_m sae_x avg VDDP VSS and2               ; AVG only once both share devices are off: the comparator clock's start
 * join gate JG = SAE_M & SAE_X & EN_IN: on with AVG, off two gates after EN_IN falls, before the rows'
 * ML_b reset (three gates after it), so CP holds the average on its own while the comparator decides
 XJG1 jgb sae_m jg1 VSS sg13_lv_nmos w=0.9u l=0.13u   ; nand3, 3-stack: 3x unit
 XJG2 jg1 sae_x jg2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XJG3 jg2 EN_IN VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XJGP1 jgb sae_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XJGP2 jgb sae_x VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XJGP3 jgb EN_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XJGI jgb jg VDD VSS inv wn=0.6u wp=1.2u            ; JG into five join gates (~2 um)
+XJGP1 jgb sae_m VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XJGP2 jgb sae_x VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XJGP3 jgb EN_IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XJGI jgb jg VDDP VSS inv wn=0.6u wp=1.2u            ; JG into five join gates (~2 um)
 XAVM mlb_m jg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; join: small, ~0.2 fF on ML_b; ~4 kOhm, tau ~0.1 ns
 XAVX mlb_x jg cp VSS sg13_lv_nmos w=0.3u l=0.13u   ; matched to XAVM, one by one
 XAJ mlb_m jg mlb_x VSS sg13_lv_nmos w=0.5u l=0.13u   ; direct join: M and X meet at their mean in ~70 ps at ss_cold, so CP reads it
@@ -121,47 +91,44 @@ XCWQ cq VSS cparasitic c=1f ; wire load (est.) CQ, as CP
 * Comparator clock: AVG and AVG delayed by two unit gates (~0.28 ns at ss_cold with the and2s);
 * falls with AVG, after EN. (Two long-channel stages, ~0.2 ns at tt and ~0.38 ns at ss_cold, put
 * the decision past the 2.5 ns cycle at ss_cold.)
-XD1 avg d1 VDD VSS inv                           ; delay stage 1
-XD2 d1 d2 VDD VSS inv                            ; delay stage 2
-XAND2 avg d2 clk VDD VSS and2                    ; CLK: average settled; drives the latch SAE
+XD1 avg d1 VDDP VSS inv                           ; delay stage 1
+XD2 d1 d2 VDDP VSS inv                            ; delay stage 2
+XAND2 avg d2 clk VDDP VSS and2                    ; CLK: average settled; drives the latch SAE
 
 * Held reference CN (hold switches in the rows' ml_share) and the CP and CQ presets, closed while
 * SAE and CLK are both low (after the comparator reset, until the next search's SAE).
-XNH sae_m clk ghr VDD VSS nor2                   ; preset gate: from the comparator's reset (and its kick) to the next SAE, through
+XNH sae_m clk ghr VDDP VSS nor2                   ; preset gate: from the comparator's reset (and its kick) to the next SAE, through
 *                                                  the next search's start: the ~0.5 ns of EVAL low between back-to-back searches is too short
-XCH1 cn VSS cap_cmim w=6.3u l=6.3u               ; copy of the segment's hold cap (~60 fF)
-XCH2 cn VSS cap_cmim w=6.3u l=6.3u               ; copy, one by one: 2x the segment's
-XCWH1 cn VSS cparasitic c=10.5f ; wire load (est.) two hold nodes' worth (the segment's 5.25 fF each)
 * Trim target (R9): the segment's midpoint sits 24-31 mV higher after a long idle than back to
 * back, where the replica decides, and the search leaves VREF 0-1 LSB below its threshold; CN
 * steps down ~0.018 VDD (2.5 fF of MIM on ~137 fF, ~(idle shift + 1 LSB)/2) as the rows' SAE rises,
 * after the hold switches opened, so the trim lands VREF between the two states.
-XKCI sae_m saek VDD VSS inv                      ; falls as SAE rises; rises in precharge, while the hold switches close
+XKCI sae_m saek VDDP VSS inv                      ; falls as SAE rises; rises in precharge, while the hold switches close
 XKC saek cn cap_cmim w=1.24u l=1.24u             ; 2.5 fF, near the smallest MIM: Delta = 2.5 fF x VDD / C(CN)
 XMPP VREF ghr cp VSS sg13_lv_nmos w=0.6u l=0.13u    ; CP preset to VREF: the join keeps the sign of V_avg - V_ref; 0.6 um: back
 *                                                      from the comparator reset's kick within the ~0.4 ns between back-to-back searches
 XMPQ VREF ghr cq VSS sg13_lv_nmos w=0.6u l=0.13u    ; CQ preset alike (matched to XMPP)
 
 * Swap pair: SWAP low: INP = CP, INN = CQ; SWAP high: exchanged. Static during a search.
-XISB SWAP swb VDD VSS inv                        ; SWAP complement, unit: 2 gates
-XIST swb sw VDD VSS inv                          ; SWAP true, unit: 2 gates
+XISB SWAP swb VDDP VSS inv                        ; SWAP complement, unit: 2 gates
+XIST swb sw VDDP VSS inv                          ; SWAP true, unit: 2 gates
 XSW1 cp swb inp VSS sg13_lv_nmos w=1u l=0.13u    ; ~1.3 kOhm: latch input follows CP within ~5 ps
 XSW2 cq swb inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 XSW3 cp sw inn VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 XSW4 cq sw inp VSS sg13_lv_nmos w=1u l=0.13u    ; matched to XSW1
 
 * Comparator: a copy of the word latch.
-XSC inp inn clk cmat cmis VDD VSS sense_latch    ; MATCH if INP > INN
+XSC inp inn clk cmat cmis VDDP VSS sense_latch    ; MATCH if INP > INN
 
 * up = SWAP ? MISS : MATCH (average above the held VREF), dn the other; both low while reset.
-XND1 swb cmat dn1 VDD VSS nand2                  ; SWAP low: MATCH
-XND2 sw cmis dn2 VDD VSS nand2                   ; SWAP high: MISS
-XND3 dn1 dn2 up VDD VSS nand2                    ; OR of the two
-XNE1 sw cmat de1 VDD VSS nand2                   ; SWAP high: MATCH
-XNE2 swb cmis de2 VDD VSS nand2                  ; SWAP low: MISS
-XNE3 de1 de2 dn VDD VSS nand2                    ; OR of the two
+XND1 swb cmat dn1 VDDP VSS nand2                  ; SWAP low: MATCH
+XND2 sw cmis dn2 VDDP VSS nand2                   ; SWAP high: MISS
+XND3 dn1 dn2 up VDDP VSS nand2                    ; OR of the two
+XNE1 sw cmat de1 VDDP VSS nand2                   ; SWAP high: MATCH
+XNE2 swb cmis de2 VDDP VSS nand2                  ; SWAP low: MISS
+XNE3 de1 de2 dn VDDP VSS nand2                    ; OR of the two
 * DECIDE hold: NOR SR latch, set by up, cleared by dn, holds while the comparator resets.
-XSR1 dn qb q VDD VSS nor2                        ; q = DECIDE
-XSR2 up q qb VDD VSS nor2
-XDO qb DECIDE VDD VSS inv wn=0.6u wp=1.2u        ; output: DECIDE's wire to the trim logic
+XSR1 dn qb q VDDP VSS nor2                        ; q = DECIDE
+XSR2 up q qb VDDP VSS nor2
+XDO qb DECIDE VDDP VSS inv wn=0.6u wp=1.2u        ; output: DECIDE's wire to the trim logic
 .ends replica

@@ -166,7 +166,7 @@ def glitch_figures(waves, case, vdd):
     levels, margins, errors, misses = {}, [], 0, []
     for k, s in enumerate(searches):
         when = must_cross(t, sae, vdd / 2, True, rises[k], falls[k], "SAE")
-        mlb, ref = at(t, signal(waves, "v(mlb)"), when), at(t, signal(waves, "v(xs.vrefh)"), when)
+        mlb, ref = at(t, signal(waves, "v(mlb)"), when), at(t, signal(waves, "v(vrefh)"), when)
         figures[f"mlb_at_sae_{s['name']}_v"] = mlb
         figures[f"vrefh_at_sae_{s['name']}_v"] = ref
         levels.setdefault(s["match"], []).append(mlb)

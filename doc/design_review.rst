@@ -117,12 +117,12 @@ with the locked row still met; low, cost or documentation.
      - high
      - Stage budgets at ss_cold; SLE buffer, EVALB and EN0 in fewer stages; segment resized.
      - Word bench prints ``sle_to_en0_ps``, ``segment1_ps``, ``segment2_ps``, ``miss_to_out_ps``
-       at every corner. SLE to EN0 614-648 ps at ss_cold (budget 420); one segment 872 ps on the schematic with the drawn loads, 711 ps extracted (budget 400; segment unit bench); seven attempts in doc/failures.md. Pending; two proposed overlaps of the second segments are reviewed below and not built.
+       at every corner. SLE to EN0 614-648 ps at ss_cold (budget 420); one segment 872 ps on the schematic with the drawn loads, 743 ps extracted (budget 400; segment unit bench); seven attempts in doc/failures.md. Pending; two proposed overlaps of the second segments are reviewed below and not built.
    * - R3
      - The replica's miss row freezes 53 mV above the segment's.
      - high
      - Each replica row sees a word segment's EN gate, ML_b load and SAE timing.
-     - Trim bench prints both replica levels beside the segment's. Share gate frozen off sa1, a join gate and a common-mode comparator input: match row -0.5 to -3.4 mV, miss row -3.2 to +8.3 mV of the schematic segment's at every corner (trim bench, nominal); 15 mV high against the extracted segment at ss_cold, whose loads the schematic replica only estimates. Open (pending replica_tracking).
+     - Trim bench prints both replica levels beside the segment's. Share gate frozen off sa1, a join gate and a common-mode comparator input: match row -0.5 to -3.4 mV, miss row -3.2 to +8.3 mV of the schematic segment's at every corner (trim bench, nominal); Each row is now the segment itself (simulated extracted, its latch's clock low): match row -0.5 to -15.4 mV, miss row -1.0 to -12.6 mV of the extracted segment's (trim bench nominal; over 10 mV at ss_cold and ff_hot), ref_error 15.5-25.1 mV nominal. Open (pending replica_tracking).
    * - R4
      - The word does not reset within the cycle after a miss at the slow corners.
      - high
@@ -239,7 +239,7 @@ Review of a proposed change: second segments frozen at their own sense instant
 -------------------------------------------------------------------------------
 
 With the drawn segment's wire loads the segment takes 872 ps from EN_IN to its output at ss_cold
-on the schematic and 711 ps extracted (segment unit bench), against the plan's 400 ps; seven
+on the schematic and 743 ps extracted (segment unit bench), against the plan's 400 ps; seven
 options were tried (doc/failures.md). A change answering finding A1 above was proposed and
 reviewed before anything was built, by one reviewer who read only the specification and the
 plan, by hand estimates:

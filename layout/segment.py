@@ -1027,13 +1027,15 @@ def segment(arr, W, sla, lp, y_nw):
     lb = sla.dbbox()
     x_r = {"dml": xa + X_R[0], "mla": xa + X_R[1], "MLB": xa + X_R[2]}   # risers from the array
     xl_ = g5(x_r["MLB"])                                        # latch axis
-    x_b, x_e = xl_, g5(xl_ + lp["SAE"][1] + 2.2)                # INP on the axis, SAE beside
+    x_b = xl_                                                   # INP on the axis
     x_h = g5(xl_ + lb.right + 0.6)                              # hold cap right of the latch
     y_v = lp["VDD"][2]
     tsc, tw, y_en, x_sae, x_en, x_sa1 = t_sense_chain(0.63, y_v - 0.48, y_v, lp["SAE"][2], y_nw)
     xc = g5(xl_ + lb.left - tw)                                 # sense timing left of the latch
     x_n = xc + x_en                                             # EN_IN up to it
     x_s = xc + x_sa1                                            # sa1 down to the share gate
+    x_e = g5(xc + x_sae + 0.95)                                 # SAE down to the share gate, clear
+    #                                      of the latch, whose clock is a port of its own (SAEL)
     # one band, the rest of ml_share: the EN phase, the share gate and the ML_b reset gate
     # under the sense timing, then the match-line devices straight over the ML_a / ML_b
     # boundary, where ML_a, ML_b and DML rise from the array (short tracks: the lines' wiring
@@ -1059,7 +1061,7 @@ def segment(arr, W, sla, lp, y_nw):
     yl_ = e1[3] + 0.6                                           # latch's VSS rail bottom
     c.insert(db.CellInstArray(sla.cell_index(), db.Trans(u(xl_), u(yl_))))
     c.insert(db.CellInstArray(tsc.cell_index(), db.Trans(u(xc), u(yl_))))
-    hw(c, M2, xc + x_sae, xl_ - abs(lp["SAE"][1]) - 3.0, yl_ + lp["SAE"][2])   # SAE into the latch
+    hw(c, M2, xc + x_sae, x_e, yl_ + lp["SAE"][2])             # SAE out of the timing chain
     vline(c, M4, x_n, t1["EN_IN"][0], yl_ + y_en)
     via3(c, x_n, t1["EN_IN"][0])
     via3(c, x_n, yl_ + y_en)
@@ -1087,7 +1089,7 @@ def segment(arr, W, sla, lp, y_nw):
     vline(c, M5, x_b, y4, yl_ + lp["INP"][2])
     for yv in (y4, yl_ + lp["INP"][2]):
         sq(c, V4, x_b, yv, 0.19)
-    vline(c, M4, x_e, t1["SAE"][0], yl_ + lp["SAE"][2])        # SAE up to the latch
+    vline(c, M4, x_e, t1["SAE"][0], yl_ + lp["SAE"][2])        # SAE up from the band
     via3(c, x_e, t1["SAE"][0])
     via3(c, x_e, yl_ + lp["SAE"][2])
     via2(c, x_e, yl_ + lp["SAE"][2])
@@ -1118,6 +1120,8 @@ def segment(arr, W, sla, lp, y_nw):
              for t, ks in ((t1, ("EN_IN", "VREF", "FRZ", "SAE", "VDDML")),) for k in ks}
     ports.update({k: (M1, xl_ + lp[k][1], yl_ + lp[k][2]) for k in ("MATCH", "MISS")})
     ports["MLB"] = (M4, 15.5 * W, Y_ML)
+    ports["VREFH"] = (M4, x_h, (t1["vrefh"][0] + y_n) / 2)     # the replica's rows join theirs
+    ports["SAEL"] = (M2, xl_ + lp["SAE"][1], yl_ + lp["SAE"][2])  # latch clock: SAE in a word, VSS in a replica row
     ports.update({"VDD": (M1, xl + 0.3, v1), "VSS": (M1, xl + 0.3, e1[1] + 0.15)})
     return c, ports
 

@@ -118,7 +118,7 @@ def glitch_waves(miss_fires=True, match_peak=0.1):
     match = pulse(1.8e-9, 2.6e-9) + match_peak / VDD * pulse(4.0e-9, 4.2e-9)
     miss = pulse(4.3e-9, 5.1e-9) if miss_fires else 0 * T
     return {"time": T, "v(sle)": sle(), "v(en)": en, "v(sae)": sae, "v(match)": match, "v(miss)": miss,
-            "v(mlb)": mlb, "v(xs.vrefh)": 0.32 + 0 * T}
+            "v(mlb)": mlb, "v(vrefh)": 0.32 + 0 * T}
 
 
 def test_glitch_known_answer():

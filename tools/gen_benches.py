@@ -93,10 +93,10 @@ def word_block():
         return " ".join(f"{k}_{b}" for k in KINDS for b in range(lo, lo + 16))
 
     lines += [f"XPS WL {seg_cols(64)} EVALB en0 ps_miss VDDC VSS preselect",
-              f"XA1 WL {seg_cols(48)} en0 VREF VSS mlb_a1 sae_a1 match_a1 miss_a1 VDDML VDDC VSS segment",
-              f"XA2 WL {seg_cols(32)} en_a2 VREF VSS mlb_a2 sae_a2 match_a2 miss_a2 VDDML VDDC VSS segment",
-              f"XB1 WL {seg_cols(16)} en0 VREF VSS mlb_b1 sae_b1 match_b1 miss_b1 VDDML VDDC VSS segment",
-              f"XB2 WL {seg_cols(0)} en_b2 VREF VSS mlb_b2 sae_b2 match_b2 miss_b2 VDDML VDDC VSS segment",
+              f"XA1 WL {seg_cols(48)} en0 VREF vrefh_a1 VSS mlb_a1 sae_a1 sae_a1 match_a1 miss_a1 VDDML VDDC VSS segment",
+              f"XA2 WL {seg_cols(32)} en_a2 VREF vrefh_a2 VSS mlb_a2 sae_a2 sae_a2 match_a2 miss_a2 VDDML VDDC VSS segment",
+              f"XB1 WL {seg_cols(16)} en0 VREF vrefh_b1 VSS mlb_b1 sae_b1 sae_b1 match_b1 miss_b1 VDDML VDDC VSS segment",
+              f"XB2 WL {seg_cols(0)} en_b2 VREF vrefh_b2 VSS mlb_b2 sae_b2 sae_b2 match_b2 miss_b2 VDDML VDDC VSS segment",
               "XGA2 match_a1 en0 en_a2b VDDC VSS nand2 wn=1.2u wp=1.2u   ; A2 enabled by A1's match and EN0, so it resets with EN0:",
               "XGA2D en_a2b en_a2 VDDC VSS inv wn=1.5u wp=3u              ; the second segments precharge without waiting for the first",
               "XGB2 match_b1 en0 en_b2b VDDC VSS nand2 wn=1.2u wp=1.2u   ; as XGA2, for B2",
@@ -368,7 +368,7 @@ def slice_bench(case):
         deck.add(f"XWL{w} selw{w} we wl{w} vd 0 wl_driver",
                  f"XCWL{w} wl{w} 0 cparasitic c=128f          ; the word's other 64 cells on its WL: gates and wire (est.)",
                  f"XEN{w} evalb 0 en{w} vd 0 en_gate        ; EN0 gate of word {w} (its pre-select taken as matched)",
-                 f"XS{w} wl{w} {col_nets('', bits)} en{w} vref 0 mlb{w} sae{w} match{w} miss{w} vddml vd 0 segment",
+                 f"XS{w} wl{w} {col_nets('', bits)} en{w} vref vrefh{w} 0 mlb{w} sae{w} sae{w} match{w} miss{w} vddml vd 0 segment",
                  f"XLM{w} match{w} lm{w} vd 0 inv wn=0.6u wp=1.2u    ; next segment's EN input (est. size)",
                  f"XCLM{w} match{w} 0 cparasitic c=5f                 ; wire load (est.) to the next segment",
                  f"XLX{w} miss{w} lx{w} vd 0 inv wn=1.0u wp=2.0u     ; the NOR5 input",
@@ -412,12 +412,12 @@ def glitch_bench(case):
     deck.add("XWLW selw we wlw vd 0 wl_driver",
              "XCWLW wlw 0 cparasitic c=128f               ; the word's other 64 cells on its WL (est.)",
              "XEN evalb 0 en vd 0 en_gate                ; the segment's EN driver: the word's EN0 gate",
-             f"XS wlw {col_nets('', bits)} en vref 0 mlb sae match miss vddml vd 0 segment",
+             f"XS wlw {col_nets('', bits)} en vref vrefh 0 mlb sae sae match miss vddml vd 0 segment",
              "* the next segment as the load of MATCH: its EN_IN, cells idle (word line and search lines low)",
-             f"XN 0 {nxt} match vref 0 mlbn saen matchn missn vddml vd 0 segment",
+             f"XN 0 {nxt} match vref vrefhn 0 mlbn saen saen matchn missn vddml vd 0 segment",
              "XLX miss lx vd 0 inv wn=1.0u wp=2.0u         ; the NOR5 input",
              ".endif")
-    saves = ["v(sle)", "v(en)", "v(match)", "v(miss)", "v(mlb)", "v(sae)", "v(xs.vrefh)", "v(vref)", "v(decide)", "v(vd)"]
+    saves = ["v(sle)", "v(en)", "v(match)", "v(miss)", "v(mlb)", "v(sae)", "v(vrefh)", "v(vref)", "v(decide)", "v(vd)"]
     trim_control(deck, first, saves, stop, "glitch.dat")
     return deck.text()
 

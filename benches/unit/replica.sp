@@ -10,6 +10,7 @@
 * average node at CLK rise), v_cn, v_held (CN at SAE: the held VREF), t_sae_ps, t_clk_ps (from EN_IN 50%), decide_k, decide_errors.
 .include blocks/gates.sp
 .include blocks/replica.sp
+.include blocks/segment.sp
 .option method=gear reltol=1e-4
 
 VDD vd 0 {vdd}                    ; supply node vd, swap node swp: ngspice reads a node named like a .param

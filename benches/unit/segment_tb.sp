@@ -94,7 +94,7 @@ XSEG wl
 + b0bl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b ebl2b obl2b
 + sl0 osl esl osl esl osl esl osl esl osl sl10 osl esl osl esl osl
 + slb0 oslb eslb oslb eslb oslb eslb oslb eslb oslb slb10 oslb eslb oslb eslb oslb
-+ en vref 0 mlb sae match miss vddml vd 0 segment
++ en vref svrefh 0 mlb sae sae match miss vddml vd 0 segment
 
 * kick twin: the segment's cells, share network, hold cap and wires, its latch's clock held low
 * (as blocks/segment.sp); its ML_b and held reference are the DUT's without the latch's kick
@@ -155,7 +155,7 @@ XCLM match 0 cparasitic c=8f ; wire load (est.) MATCH to the enable gate
 XLNI miss lnx vd 0 inv wn=1u wp=4u                           ; NOR5 input (1 um NMOS, 4 um stack PMOS)
 XCLX miss 0 cparasitic c=10f ; wire load (est.) MISS to the word's NOR5
 
-.save v(sig) v(tmlb) v(tvrefh) v(xseg.xsa.da) v(xseg.xsa.db) v(en) v(sae) v(mlb) v(match) v(miss) v(vd) v(vref) v(xseg.vrefh) v(xseg.mla) v(nxen) v(hrg) v(hrs) i(vddml)
+.save v(sig) v(tmlb) v(tvrefh) v(xseg.xsa.da) v(xseg.xsa.db) v(en) v(sae) v(mlb) v(match) v(miss) v(vd) v(vref) v(svrefh) v(xseg.mla) v(nxen) v(hrg) v(hrs) i(vddml)
 
 .control
 set num_threads=1
@@ -170,7 +170,7 @@ meas tran p1v0 find v(mlb) at=$&ta5
 meas tran p1m1 find v(mlb) at=$&ta1
 meas tran p1m7 find v(mlb) at=$&ta7
 let tb5 = ta5 - 15e-12
-meas tran p1h find v(xseg.vrefh) at=$&tb5
+meas tran p1h find v(svrefh) at=$&tb5
 let p1ma = p1m1
 if p1m7 > p1m1
   let p1ma = p1m7
@@ -219,7 +219,7 @@ meas tran v0d find v(mlb) at=$&ts6
 meas tran vm1 find v(mlb) at=$&ts1
 meas tran vm2 find v(mlb) at=$&ts2
 meas tran vm7 find v(mlb) at=$&ts7
-meas tran vh5 find v(xseg.vrefh) at=$&ts5
+meas tran vh5 find v(svrefh) at=$&ts5
 meas tran vg1 find v(hrg) at=$&ts5
 meas tran vs1 find v(hrs) at=$&ts5
 let vth1 = vg1 - vs1
@@ -227,7 +227,7 @@ let vth1 = vg1 - vs1
 * reference and ML_b against the twin's; hold switch injection: held reference against VREF
 let ka = ts5 - 10e-12
 let ka0 = ts0 - 10e-12
-meas tran kh0 find v(xseg.vrefh) at=$&ka
+meas tran kh0 find v(svrefh) at=$&ka
 meas tran kv0 find v(vref) at=$&ka
 meas tran tdam when v(xseg.xsa.da)=$&half rise=6
 meas tran tdbm when v(xseg.xsa.db)=$&half rise=6
@@ -235,7 +235,7 @@ let tdm = tdam
 if tdbm < tdam
   let tdm = tdbm
 end
-meas tran kh1 find v(xseg.vrefh) at=$&tdm
+meas tran kh1 find v(svrefh) at=$&tdm
 meas tran kt1 find v(tvrefh) at=$&tdm
 meas tran kb1 find v(mlb) at=$&tdm
 meas tran kc1 find v(tmlb) at=$&tdm
@@ -245,7 +245,7 @@ let tdx = tdax
 if tdbx < tdax
   let tdx = tdbx
 end
-meas tran mh1 find v(xseg.vrefh) at=$&tdx
+meas tran mh1 find v(svrefh) at=$&tdx
 meas tran mt1 find v(tvrefh) at=$&tdx
 meas tran mb1 find v(mlb) at=$&tdx
 meas tran mc1 find v(tmlb) at=$&tdx
@@ -417,7 +417,7 @@ echo "reset_ok = $&reset_ok"
 echo "energy_fj_per_bit = $&energy_fj_per_bit"
 * pass 3 (to 5 ns, search k0): held reference at the match level, the latch undecided; the kick
 * residue here is what moves its threshold (a decided latch kicks its winning side, too late to matter)
-meas tran b0h find v(xseg.vrefh) at=$&ka0
+meas tran b0h find v(svrefh) at=$&ka0
 let vref_bal = @vrs[dc] + v0a - b0h
 set vbals = "$&vref_bal"
 set seps = "$&sep_mv"
@@ -432,7 +432,7 @@ let td = tda
 if tdb < tda
   let td = tdb
 end
-meas tran bh1 find v(xseg.vrefh) at=$&td
+meas tran bh1 find v(svrefh) at=$&td
 meas tran bt1 find v(tvrefh) at=$&td
 meas tran bb1 find v(mlb) at=$&td
 meas tran bc1 find v(tmlb) at=$&td
@@ -443,7 +443,7 @@ meas tran tsk when v(sae)=$&half rise=1
 let tsk0 = tsk - 50e-12
 meas tran bb0 find v(mlb) at=$&tsk
 meas tran bbp find v(mlb) at=$&tsk0
-meas tran bh0 find v(xseg.vrefh) at=$&tsk
+meas tran bh0 find v(svrefh) at=$&tsk
 let mlb_drift = (bb0 - bbp)/50e-12
 let kick_residue_mv = 1000*((bh1 - bh0) - (bb1 - bb0 - mlb_drift*(td - tsk)))
 * separation rule (R10): 2 x (trim error 27 mV + kick residue + 4 sigma + V_res 20 mV), sigma

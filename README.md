@@ -42,14 +42,14 @@ their reason. Nominal runs unless samples are named.
 | enable_glitch (extracted segment) | 0.35 VDD | 0.0024 | 0.0046 | 0.0090 | 0.0034 | 0.0047 | met |
 | r7_decision_errors (own row): glitch bench, nominal and 5 samples | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | decision margin at SAE, glitch bench, nominal and 5 samples (mV) | - | 74-95 | 74-99 | 43-72 | 64-84 | 82-108 | - |
-| ref_centre: trimmed VREF to midpoint, 5 samples (mV) | 30 | 16-38 | 18-42 | 28-50 | 20-34 | 17-29 | pending |
+| ref_centre: trimmed VREF to midpoint, 5 samples (mV; nominal on this tree in brackets) | 30 | 16-38 (25.1) | 18-42 (21.0) | 28-50 (15.5) | 20-34 (17.8) | 17-29 (15.6) | pending |
 | dr1_code_in_range (own row), codes seen | 2 to 13 | 8-9 | 7-8 | 10-11 | 7-9 | 7-8 | met |
 | ml_energy: full-match search (extracted segments) | 6 fJ/bit | 1.71 | | | | | met |
 | dr2_precharge_current (own row) | 5 uA | 1.19 | | | | | met |
 | dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 521 | 258 | 589 | 455 | 399 | met |
 | dr5_capture_margin (own row) | >= 0 ps | 315 | none | 694 | 3 | none | pending |
-| segment_separation (signoff/segment.toml, extracted) | >= 0.14 VDD | 0.163 | 0.168 | 0.142 | 0.146 | 0.187 | met |
-| segment EN_IN to output, extracted (ps) | budget 400 at ss_cold | 414 | 711 | 278 | 517 | 564 | pending (segment_speed) |
+| segment_separation (signoff/segment.toml, extracted, this tree) | >= 0.14 VDD | 0.165 | 0.161 | 0.142 | 0.149 | 0.190 | met |
+| segment EN_IN to output, extracted, this tree (ps) | budget 400 at ss_cold | 424 | 743 | 286 | 532 | 577 | pending (segment_speed) |
 | vref_step_settle (signoff/ref4.toml, extracted; one-code step, mV) | 1 mV | 0.21 | 0.24 | 0.16 | 0.22 | 0.25 | met |
 | VREF time constant, extracted (ns) | plan 4 | 7.6 | 9.1 | 6.5 | 8.7 | 7.3 | pending (vref_tau) |
 | model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
@@ -63,11 +63,13 @@ Faults: F1 (the t_sense chain's stack stages at twice their width) fails segment
 (0.111-0.113 VDD at ff_hot and sf_hot on a patched copy) and F3 (the array's ML_b line not drawn)
 fails LVS, both in signoff/segment.toml; F2 and F4 are not built.
 
-The trimmed reference misses 30 mV because the replica's rows, schematic, no longer track the
-extracted segment: their frozen levels sit up to 29 mV from its levels (trim bench, extracted
-segment), where on the schematic segment both rows were within 10 mV (trim bench nominal, before
-the layout keys). Segment unit bench on the extracted segment at ss_cold: t_sense 446 ps, EN_IN to
-output 711 ps, V0 0.316 VDD, share headroom 215 mV, kick residue 7.1 mV.
+The replica's rows are now the drawn segment itself (its latch's clock held low), simulated
+extracted: the trim bench gives ref_error 15.5-25.1 mV nominal at the five corners on this tree
+(49.7 mV worst with schematic rows in the sign-off run of 901e402); the rows sit -0.5 to -15.4 mV
+(match) and -1.0 to -12.6 mV (miss) from the segment's levels, over the 10 mV budget at ss_cold
+and ff_hot. The sign-off table above is of 901e402 where not marked otherwise. Segment unit
+bench on the extracted segment at ss_cold (signoff/segment.toml, this tree): t_sense 465 ps,
+EN_IN to output 743 ps, V0 0.312 VDD, share headroom 216 mV, kick residue 6.5 mV.
 
 ## Tools
 
@@ -105,8 +107,8 @@ bit 0..15 in each group: `BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB
 | blocks/sense_latch.sp | PMOS-input double-tail latch, outputs reset low; 4 x 0.13 um input pair, 8 um tail | INP INN SAE MATCH MISS VDD VSS | double-tail rather than StrongARM (doc/failures.md) |
 | blocks/ref4.sp | 100 rppd units of 4.5 x 1 um (taps 0.18-0.33 VDD, LSB 0.01 VDD), one NMOS switch a tap | CODE3 CODE2 CODE1 CODE0 VREF VDD VSS | - |
 | blocks/preselect.sp | 16 psel_cell, AND tree, EN0 and PS_MISS gates (one NOR2 each off EVALB) | WL COLS EVALB EN0 PS_MISS VDD VSS | EVALB (active low) in place of EVAL: EN0 one stage after the bank's line |
-| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~59 fF hold cap; wire loads from the drawn segment | WL COLS EN_IN VREF FRZ MLB SAE MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE brought out (replica, probes) |
-| blocks/replica.sp | rows M and X (FRZ high: frozen at sa1), join gate and averaging switches, trim-target offset on CN, swap pair, comparator | WLM WLX COLS EN_IN SWAP VREF DECIDE VDDML VDD VSS | - |
+| blocks/segment.sp | 16 tcam16t (6 on ML_a, 10 on ML_b), ml_share, sense_latch, ~59 fF hold cap; wire loads from the drawn segment | WL COLS EN_IN VREF VREFH FRZ MLB SAE SAEL MATCH MISS VDDML VDD VSS | FRZ, MLB, SAE, VREFH brought out (replica, probes); the latch's clock SAEL is a port, tied to SAE by the word and to VSS by the replica's rows |
+| blocks/replica.sp | rows M and X, each a segment (FRZ high: frozen at sa1; latch clock low), join gate and averaging switches, trim-target offset on CN, swap pair, comparator | WLM WLX COLS EN_IN SWAP VREF DECIDE VDDML VDDP VSS | supply named VDDP (an ngspice trap, doc/failures.md) |
 | blocks/word.sp | pre-select, segments A1 A2 B1 B2, NOR5, capture flop | WL, 480 column ports (as COLS over bits 0..79), EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS | core supply named VDDC (an ngspice trap, doc/failures.md); generated |
 | blocks/timing.sp | EVALB = SLE + replica of the key flops' launch, a nand3 onto the bank's line; EVAL for the hold switches | SLE EVAL EVALB VDD VSS | follows the key flops, not PS_MATCH, since the pre-select resolves in precharge; the EN0 gate stands in for the search-line driver's stage |
 | blocks/gates.sp | static gates shared by the periphery, the word's EN0 gate (en_gate) | - | - |
@@ -157,8 +159,8 @@ in KLayout, LVS in netgen, Magic extraction (capacitance only), and one row on t
 signoff/segment.toml also holds faults F1 (the t_sense chain's stack stages at twice their width,
 caught by its separation row) and F3 (the array's ML_b line not drawn, caught by LVS).
 signoff/decml.toml gives both blocks their layout keys, so the word, slice, glitch, energy and
-trim benches simulate the extracted segment and ref4; the replica's rows stay schematic (ml_share,
-the latch and the cells instantiated with the drawn segment's wire loads). The drawn segment is
+trim benches simulate the extracted segment and ref4, the replica's two rows included (each row is
+the segment itself, its latch's clock held low). The drawn segment is
 3409 um2; its cell 27.5 um2 (plan 16). Wiring per net and the layout's options tried are in
 doc/failures.md.
 doc/segment_layout.png and doc/ref4_layout.png come from `python3 layout/segment.py --png`.

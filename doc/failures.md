@@ -243,6 +243,29 @@ these ran (drawn wire loads, resizes), so each figure is of the tree of its run.
 - **The replica unit bench never worked**: its nets vdd and swap were read as parameters (the
   ngspice trap of long instance lines). Renamed vd, swp.
 
+- **The replica's rows schematic, the segment extracted** (sign-off run of 901e402): the rows
+  instantiated the schematic cells, ml_share and latch with the drawn segment's wire loads, and
+  sat up to 29 mV off the extracted segment's levels; ref_centre 9 of 25 runs over 30 mV, worst
+  49.7 mV. Fix: each row is the segment itself (VREFH brought out as a port, CN = both rows'
+  VREFH), so the sign-off simulates the rows extracted as it does the word's segments.
+- **The rows' latches fired** (first cut of the above, trim bench nominal): a frozen ML_b has lost
+  C(ML_a), so the latch's kick moved it more than CN (two hold caps): both rows read 24-78 mV
+  above the segment's levels and VREF trimmed 31-58 mV high. Fix: the latch's clock is a port of
+  its own (SAEL), tied to SAE by the word and to VSS by the rows, as the dummy latches were.
+- **A node named VDD in the rows' long instance lines** became the parameter vdd (the ngspice trap
+  of long X lines): the rows had no supply, DECIDE never changed and the code ran to 15 or 0.
+  Fix: the replica's supply is named VDDP.
+- **SAE's riser moved for SAEL** (segment unit bench, extracted, ff_hot): with the latch's clock
+  split off, SAE reaches the share gate on a riser left of the latch instead of beside ML_b; V0
+  fell 18 mV and the separation from 0.142 to 0.135 VDD (rule 0.14), at the same t_sense: the old
+  riser's coupling had lifted ML_b at the sense instant. Fix: the t_sense chain's stack stages
+  0.8 -> 0.7 um (0.65 um gave 0.146): 0.142 VDD at ff_hot, 0.149 at sf_hot, 0.161 at ss_cold;
+  EN_IN to output +16 ps at ss_cold (743 ps).
+- **Result** (trim bench nominal, extracted segment and rows, this tree): ref_error 25.1 mV at tt,
+  21.0 at ss_cold, 15.5 at ff_hot, 17.8 at sf_hot, 15.6 at fs_cold; the match row -0.5 to
+  -15.4 mV of the segment's (-15.4 at ss_cold), the miss row -1.0 to -12.6 mV (-12.6 at ff_hot):
+  over the 10 mV budget at those two corners. Open.
+
 ## CPU
 
 - **KLU and reltol 1e-3** on the generated sign-off decks (earlier): about half the CPU.
