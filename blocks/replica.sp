@@ -53,7 +53,7 @@ XRM WLM
 + SL_0 SL_1 SL_2 SL_3 SL_4 SL_5 SL_6 SL_7 SL_8 SL_9 SL_10 SL_11 SL_12 SL_13 SL_14 SL_15
 + SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
 + enr VREF cn VDDP mlb_m sae_m VSS mat_m mis_m VDDML VDDP VSS segment
-XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=1.3u l=0.13u   ; freeze: gives back the charge MN1's gate takes off ML_b as it falls (1.3 um: rows within 10 mV, R3)
+XKM mlb_m sae_m mlb_m VSS sg13_lv_nmos w=1.3u l=0.13u   ; freeze: gives back the charge MN1's gate takes off ML_b as it falls (1.3 um, sized on schematic rows within 10 mV; the drawn rows sit up to 15 mV off, R3)
 
 * Row X: as row M, one ML_a bit flipped
 XRX WLX
