@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decml.toml
 CORNER ?= tt
 
-.PHONY: all deps netlists search test pytest layout signoff unit crossings lock clean
+.PHONY: all deps netlists search test pytest layout signoff unit crossings trim-draws datasheet-runs datasheet lock clean
 
 all: test
 
@@ -60,6 +60,20 @@ unit:
 # Crossed corners outside CI, results in doc/crossings.md
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# The trim on the model over 1,000 mismatch draws, outside CI; results in doc/trim_draws.md
+trim-draws:
+	$(PYTHON) tools/trim_draws.py
+
+# The datasheet's runs (model and trim benches over supply and temperature, trim at the five
+# corners, through `signoff sim` into build/datasheet/), then its curves and tables in doc/
+datasheet-runs:
+	$(PYTHON) tools/datasheet.py runs
+
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet.py plot
 
 lock:
 	signoff lock

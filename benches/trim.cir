@@ -2,8 +2,8 @@
 * Key K: bit i = i mod 2, constant. Patterns (R1): own = K; dc_a = K, bits 3..5 X (ML_a half);
 * dc_b = K, bits 11..15 X (ML_b half); each as a matching copy and its bit-0 miss (SLB-D2 stack,
 * as row X), each on a copy of the word's B2 enable gate.
-* trim = 1: M and X written, trim search (benches/trim_loop.inc): steps of two searches at the
-* datasheet's cycle, DECIDE read after the second (R9), 4 cycles SLE low for VREF (R11).
+* trim = 1: M and X written, trim search by rtl/trim_fsm.sv in the loop (d_cosim): steps of 4 cycles
+* SLE low for VREF (R11), two searches at the datasheet's cycle, DECIDE read 2 cycles after the second (R9).
 * trim = 0, code found: rows start as written; S1 from the operating point (the longest idle, R9),
 * S2 one cycle later (back-to-back). Errors at each segment's SAE 50% rise; the replica's levels
 * come from the last trim step, just before its join.
@@ -12,25 +12,38 @@
 .include blocks/timing.sp
 .include blocks/replica.sp
 .include benches/lib/bank.sp
-.param code=8 swap=0 trim=1
+.param code=8 trim=1
 .param thi=1.6n tcy=2.5n           ; the datasheet's cycle and SLE high
-.param tt0=2.5n tdt=15n            ; trim: first search; step = 2 searches + 4 cycles SLE low
+.param tt0=11n tdt=17.5n           ; trim: first search, 4 cycles after the FSM's START edge; a step is 7 cycles
 .param ts1=1.5n                    ; judged searches: S1 after the idle of the operating point, S2 = S1 + tcy
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu xtrtol=7   ; xtrtol: the analog trtol with the FSM's XSPICE devices in
 
 * Node names: no node may share a name with a .param (vdd, swap, ...): with a .param in the deck,
 * ngspice rewrites such a node in a long X line into {name}, a new floating net. The supply net is
-* vdds (trim_supply for the loop), the swap net swp.
+* vdds, the swap net swp.
 VDD vdds 0 {vdd}
 VDDML vddml 0 {vdd}                 ; the judged segments' match-line supply
 VDDR vddmlr 0 {vdd}                 ; the replica's match-line supply, kept apart
 
-* trim code and swap (set by the trim loop), through real gates
+.if (trim == 1)
+* trim code and swap from rtl/trim_fsm.sv in the loop (d_cosim, Icarus; compiled by the .control)
+VFCK fck 0 PULSE(0 {vdd} {tt0-4*tcy-10p} 20p 20p 1.23n 2.5n)   ; the search clock, an edge on each trim SLE rise
+VFRS frs 0 PWL(0 0 0.5n 0 0.55n {vdd})                         ; rst_n, released before the first edge
+VFST fst 0 PWL(0 0 {tt0-4*tcy-0.3n} {vdd} {tt0-4*tcy+1.2n} {vdd} {tt0-4*tcy+1.25n} 0)   ; START on one edge
+AFIN [fck frs fst decide] [dfck dfrs dfst dfdec] fsm_in
+AFSM [dfck dfrs dfst dfdec] [dsw dc3 dc2 dc1 dc0 ddone dflag] trim_fsm_cosim
+AFOUT [dsw dc3 dc2 dc1 dc0 ddone dflag] [sws c3s c2s c1s c0s tdone tflag] fsm_out
+.model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model trim_fsm_cosim d_cosim simulation="ivlng" sim_args=["trim_fsm.vvp"] delay=50p   ; clock to output
+.model fsm_out dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
+.else
+* judged phase: the code that the trim found, held
 VC3 c3s 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
 VC2 c2s 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 VC1 c1s 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 VC0 c0s 0 dc {vdd*(code-2*floor(code/2))}
-VSWAP sws 0 dc {vdd*swap}
+VSWAP sws 0 dc 0
+.endif
 XBC3 c3s c3 vdds 0 buf
 XBC2 c2s c2 vdds 0 buf
 XBC1 c1s c1 vdds 0 buf
@@ -384,15 +397,18 @@ XCWXbx misbx 0 cparasitic c=10f ; wire load (est.) MISS to the NOR5
 .control
 set num_threads=1
 set noprogress
-let tt0 = 2.5e-9
+let tt0 = 11e-9
 let tcy = 2.5e-9
-let tdt = 15e-9
-let trim_t0 = tt0 + tcy + 3.9e-9
+let tdt = 17.5e-9
+let trim_e0 = tt0 - 4*tcy
 let trim_dt = tdt
-let trim_stop = trim_t0 + 7*tdt + 1e-9
-set trim_supply = vdds
-save v(decide) v(vdds) v(xrep.mlb_m) v(xrep.mlb_x) v(xrep.avg) v(xrep.clk) v(xrep.cp) v(xrep.cn) v(xrep.up) v(xrep.dn)
-.include benches/trim_loop.inc
+* the trim transient runs on past the last search's comparator reset
+let trim_stop = trim_e0 + 8*tdt + 1e-9
+shell iverilog -g2012 -s trim_fsm_cosim -o trim_fsm.vvp $ROOT/rtl/trim_fsm.sv $ROOT/benches/trim_fsm_cosim.sv
+save v(decide) v(vdds) v(c3s) v(c2s) v(c1s) v(c0s) v(tdone) v(tflag) v(xrep.mlb_m) v(xrep.mlb_x) v(xrep.avg) v(xrep.clk) v(xrep.cp) v(xrep.cn) v(xrep.up) v(xrep.dn)
+tran 10p $&trim_stop 0 200p
+let trim_supply = v(vdds)
+.include benches/trim_read.inc
 rusage time
 * the replica in the last step's read search (back-to-back): frozen levels just before the join,
 * and its decision against the comparator's reset
@@ -409,7 +425,8 @@ meas tran rcn find v(xrep.cn) at=$&tck
 let updn = v(xrep.up) + v(xrep.dn)
 let tlast5 = tlast + 0.5e-9
 meas tran tdec when updn=$&halft rise=1 td=$&tlast5
-meas tran tckf when v(xrep.clk)=$&halft fall=1 td=$&tdec
+* the comparator clock's fall after its rise in that search (the decision may land on it)
+meas tran tckf when v(xrep.clk)=$&halft fall=1 td=$&tck
 let rep_match_mv = 1000*rm
 let rep_miss_mv = 1000*rx
 let rep_held_mv = 1000*rh
@@ -427,7 +444,6 @@ echo "rep_decide_margin_ps = $&rep_decide_margin_ps"
 set rep_m = "$&rep_match_mv"
 set rep_x = "$&rep_miss_mv"
 alterparam code = $&code
-alterparam swap = 0
 alterparam trim = 0
 destroy all
 reset

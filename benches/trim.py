@@ -3,9 +3,9 @@
 
 Writes one ngspice deck into $SIGNOFF_DIR: a title line, .include of $SIGNOFF_HEADER (models,
 temperature, vdd, seed) and of $SIGNOFF_NETLIST (the bench's cells), then the body benches/trim.cir
-with its .include paths made absolute (the deck runs in $SIGNOFF_DIR). Runs `ngspice -b` there, one
-thread. The body writes the replica through its drivers and runs the trim search of
-benches/trim_loop.inc, then writes the segment at its worst stored patterns and searches them
+with its .include paths and $ROOT made absolute (the deck runs in $SIGNOFF_DIR). Runs `ngspice -b` there, one
+thread. The body writes the replica through its drivers and runs the trim search with
+rtl/trim_fsm.sv in the loop (d_cosim), then writes the segment at its worst stored patterns and searches them
 back-to-back and after a long idle at the code found, and prints ref_error_mv, the worst of
 |held reference - (V_match + V_miss)/2| at the segment's SAE over those cases, each case beside it.
 
@@ -45,6 +45,7 @@ def main():
     body = re.sub(r"^(\s*\.include\s+)(\S+)",
                   lambda mt: mt.group(1) + str((ROOT / mt.group(2)).resolve()),
                   body, flags=re.M | re.I)
+    body = re.sub(r"\$ROOT\b", str(ROOT.resolve()), body)
     if re.search(r"^\.subckt segment .*\n(?:(?!\.ends).*\n)*?.*\bx0_d1\b", netlist.read_text(), flags=re.M):
         # the extracted segment names its cells' nodes flat (x0_d1, not x0.d1)
         body = re.sub(r"v\((xs\w+)\.(x\d+)\.(d[12]b?)\)", r"v(\1.\2_\3)", body)

@@ -21,11 +21,13 @@ T_RAMP = 0.1e-9        # power-up: every supply ramps from 0, so the operating p
 T_VREF = 28e-9         # first search no sooner: VREF charges from 0 within 1 mV (7 time constants of 4 ns)
 R_SOURCE = "2k"        # bench data sources: a real source impedance into a gate input
 TRIM_STEPS = 8         # two 4-bit binary searches
-TRIM_DT = 15e-9        # one trim step, 6 cycles: two back-to-back searches, then 4 cycles with SLE low
-                       # for VREF to settle after the code change (plan, trim; R9, R11)
+TRIM_DT = 17.5e-9      # one trim step of rtl/trim_fsm.sv, 7 cycles: the code changes, 4 cycles with SLE
+                       # low for VREF to settle (R11), two back-to-back searches, DECIDE read 2 cycles
+                       # after the second SLE rise (R9)
 TRIM_HIGH = 1.6e-9     # SLE high in a trim search: the datasheet's, so the replica decides in a search's state
-TRIM_READ = 3.9e-9     # DECIDE (held by the replica's latch) is read this long after the second SLE rise:
-                       # the replica decides up to ~3.2 ns after it at ss_cold, the next decision ~15 ns later
+TRIM_READ = 5.0e-9     # the FSM reads DECIDE (held by the replica's latch) 2 cycles after the second SLE
+                       # rise: the replica decides up to ~3.2 ns after it at ss_cold
+TRIM_SETTLE = 4        # the FSM's cycles of VREF settling before a step's searches
 
 
 def ns(t):
@@ -125,16 +127,29 @@ class Deck:
 
 def common_head(deck, includes):
     deck.add(*[f".include {name}" for name in includes])
-    deck.add(".param code=8 swap=0 trim=1",
+    deck.add(".param code=8 trim=1",
              f"VDD vd 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})        ; core supply, ramped from 0 (defined power-up)",
              f"VDDML vddml 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})   ; the searched segments' match-line supply (energy)",
              f"VDDR vddmlr 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})   ; the replica's match-line supply, kept apart",
-             "* Trim code and swap from the search loop, through real gates",
+             ".if (trim == 1)",
+             "* Trim: code and swap from rtl/trim_fsm.sv in the loop (d_cosim, Icarus; compiled by the .control)",
+             "VFCK fck 0 PULSE(0 {vdd} {fsm_e0-10p} 20p 20p 1.23n 2.5n)   ; the search clock, an edge on each trim SLE rise",
+             "VFRS frs 0 PWL(0 0 1n 0 1.05n {vdd})                        ; rst_n, released before the first edge",
+             "VFST fst 0 PWL(0 0 {fsm_e0-1.25n} 0 {fsm_e0-1.2n} {vdd} {fsm_e0+1.2n} {vdd} {fsm_e0+1.25n} 0)   ; START on one edge",
+             "AFIN [fck frs fst decide] [dfck dfrs dfst dfdec] fsm_in",
+             "AFSM [dfck dfrs dfst dfdec] [dsw dc3 dc2 dc1 dc0 ddone dflag] trim_fsm_cosim",
+             "AFOUT [dsw dc3 dc2 dc1 dc0 ddone dflag] [sws c3s c2s c1s c0s tdone tflag] fsm_out",
+             ".model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             ".model trim_fsm_cosim d_cosim simulation=\"ivlng\" sim_args=[\"trim_fsm.vvp\"] delay=50p   ; clock to output",
+             ".model fsm_out dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p",
+             ".else",
+             "* Searches: the code that the trim found, held",
              "VC3 c3s 0 dc {vdd*(floor(code/8)-2*floor(code/16))}",
              "VC2 c2s 0 dc {vdd*(floor(code/4)-2*floor(code/8))}",
              "VC1 c1s 0 dc {vdd*(floor(code/2)-2*floor(code/4))}",
              "VC0 c0s 0 dc {vdd*(code-2*floor(code/2))}",
-             "VSWAP sws 0 dc {vdd*swap}",
+             "VSWAP sws 0 dc 0",
+             ".endif",
              "XBC3 c3s c3 vd 0 buf", "XBC2 c2s c2 vd 0 buf", "XBC1 c1s c1 vd 0 buf", "XBC0 c0s c0 vd 0 buf",
              "XBSW sws swp vd 0 buf",
              "XREF c3 c2 c1 c0 vref vd 0 ref4",
@@ -219,18 +234,22 @@ def we_source(deck, slots):
 
 
 def trim_control(deck, t_first, saves, stop, wrdata):
-    """The deck's .control: the trim search in one transient of the trim circuit (trim = 1), then the
-    measured run of the whole bench (trim = 0) with the code found."""
+    """The deck's .control: the trim search in one transient of the trim circuit (trim = 1) with the
+    FSM in the loop, then the measured run of the whole bench (trim = 0) from the code that it holds."""
+    e0 = t_first - TRIM_SETTLE * T_CYCLE
+    t_end = e0 + TRIM_STEPS * TRIM_DT
+    deck.lines.insert(next(i for i, l in enumerate(deck.lines) if l.startswith(".param code=")) + 1,
+                      f".param fsm_e0={ns(e0)}   ; the FSM's START edge: 4 cycles before the first trim search")
     deck.add(".control",
-             "set noprogress", "set wr_singlescale", "set wr_vecnames", "set trim_supply = vd",
-             f"let trim_t0 = {t_first + T_CYCLE + TRIM_READ:.4e}",
-             f"let trim_dt = {TRIM_DT:.4e}",
-             f"let trim_stop = {t_first + (TRIM_STEPS - 1) * TRIM_DT + T_CYCLE + TRIM_READ + 0.05e-9:.4e}",
-             "save v(decide) v(vd)",
-             ".include benches/trim_loop.inc",
+             "set noprogress", "set wr_singlescale", "set wr_vecnames",
+             "shell iverilog -g2012 -s trim_fsm_cosim -o trim_fsm.vvp $ROOT/rtl/trim_fsm.sv $ROOT/benches/trim_fsm_cosim.sv",
+             f"let trim_e0 = {e0:.4e}", f"let trim_dt = {TRIM_DT:.4e}",
+             "save v(decide) v(vd) v(c3s) v(c2s) v(c1s) v(c0s) v(tdone) v(tflag)",
+             f"tran 10p {t_end + 0.3e-9:.4e} 0 200p",
+             "let trim_supply = v(vd)",
+             ".include benches/trim_read.inc",
              "rusage time",
              "alterparam code = $&code",
-             "alterparam swap = 0",
              "alterparam trim = 0",
              "destroy all",
              "reset",

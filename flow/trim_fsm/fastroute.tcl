@@ -1,0 +1,4 @@
+# Global routing: 30% of each layer held back (the platform's 5%) so that the guides leave the
+# detailed router room around the pins; taken with the tracks of make_tracks.tcl
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -280,3 +280,42 @@ these ran (drawn wire loads, resizes), so each figure is of the tree of its run.
 - What remains: the trim phase is 16 searches of about 300 timepoints at about 40 ms a point (PSP
   evaluation of ~1250 devices), so each sense bench carries 110-170 CPU-s of trim; only fewer
   searches a step or looser tolerances reach the plan's caps, and both change what is judged.
+
+## Trim logic bench (model/replica_model.sv, benches/trim_rtl_tb.sv, Icarus and Verilator)
+
+- **Unknown outputs read as zero** (found on reading the first bench, before a run relied on it):
+  each output was cast to int, which turns X into 0, so an output left unknown would have passed
+  wherever 0 was expected. Fix: every check compares four-state (`!==`) with the expected value.
+- **A stale FLAG passed the bench**: FLAG was checked only with DONE, so an FSM that did not clear
+  FLAG on START (a hand-made mutant of rtl/trim_fsm.sv) gave 0 failures over 192 cases. Fix: FLAG
+  is checked at every step's first edge too (low in the first search, the first search's end in
+  the second); the mutant then gave 1968 failures in Icarus.
+
+## Trim FSM through the stock flow (flow/trim_fsm/, benches/trim_flow.py)
+
+- **DECIDE's input delay at the search-time limit**: with DECIDE taken at 1.6 ns after the clock
+  edge, the path DECIDE -> kept -> the mean -> CODE (seven gates) missed setup by 0.24 ns at the
+  slow Liberty (1.08 V, 125 C, 5% derate), OpenSTA on the routed block with its OpenRCX SPEF; the
+  flow's repair stopped at -0.34 ns on its global-route estimate (flow run by hand). Fix: the FSM
+  reads DECIDE two cycles after a step's second SLE rise, and the replica decides up to 3.2 ns after
+  that rise at ss_cold (trim bench), 0.7 ns after the edge one cycle on; the delay is counted from
+  that edge and taken as 1.25 ns (half the cycle); trim_flow then gave +0.096 ns setup at the slow
+  corner (run trim_flow, no corners; extracted routed logic).
+- **Platform tracks**: with the platform's routing tracks (Metal1 and Metal3 at 0.48, Metal2 and
+  Metal4 at 0.42 in both directions, off the cells' 0.48 x 0.42 pin grid) and its 5% layer
+  adjustment the flow took 375 CPU-s, 292 of them in pin access and detailed routing (by hand,
+  same tree); on 0.48 x / 0.42 y tracks with a 30% adjustment, 167 CPU-s. Kept.
+
+## The trim FSM in the loop (d_cosim)
+
+- **Twice the time points with the FSM in the deck**: with rtl/trim_fsm.sv in the glitch deck's
+  trim transient through d_cosim and its bridges, the first 40 ns took 1325 time points against 693
+  with the code held by sources, even before the FSM's clock started and with DECIDE's bridge or
+  the code's bridges removed one at a time (glitch deck at tt, by hand). Cause: ngspice sets trtol
+  to 1 in any circuit with XSPICE devices, not 7. Fix: `xtrtol=7` in the sign-off's options and
+  in the trim bench: 730 time points for the same 40 ns.
+- **DECIDE read too early for the slow corner**: the plan's step (4 settling cycles, two searches,
+  DECIDE read on the edge after the second) reads DECIDE 2.5 ns after the second SLE rise, and the
+  replica decides up to 3.2 ns after it at ss_cold (trim bench, rep_decide_ns). Fix: the FSM reads
+  DECIDE two cycles after that rise (READ = 2), so a step is 7 cycles (17.5 ns) and VREF keeps its 4
+  cycles of settling after the code changes.
