@@ -11,6 +11,7 @@ all: test
 # Generated netlists and cases (committed; regenerate after changing a case or the generators).
 netlists:
 	$(PYTHON) tools/make_cases.py
+	$(PYTHON) tools/make_lpm_table.py
 	$(PYTHON) tools/gen_benches.py
 
 # The main job: the critical 80-bit word written, trimmed on its replica and searched at tt.

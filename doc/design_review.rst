@@ -314,3 +314,74 @@ Outcome: P1 is not built. In order: SLE to EN0 within 420 ps, P2 and P3, C(ML) t
 and a shorter latch output stage, then the cascade re-measured on extracted segments; only if it
 still misses 1.6 ns do P1 and the fully parallel word go to the customer as a written deviation
 request, with P1.1 to P1.7 answered.
+
+Review of the trim FSM's step (7 cycles, DECIDE read two cycles after the second SLE rise)
+------------------------------------------------------------------------------------------
+
+The change was built (rtl/trim_fsm.sv, READ = 2) before this review, which one reviewer made from
+the specification and the plan alone. Its findings, T1 to T7, with what stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows
+   * - T1
+     - ss_cold trims one code high: VREF 32.0 mV from the midpoint (limit 30), 21.0 mV with the
+       former 6-cycle stand-in sequence.
+     - high
+     - None yet: the cause is T2. ref_centre stays pending with this figure.
+     - Trim bench, ss_cold, nominal, FSM in the loop (runs of 6a9ea35's tree).
+   * - T2
+     - The replica comparator does not resolve within its clock-high window near the threshold at
+       ss_cold: the last step's decision lands on its clock's fall (margin 0.6 ps), and an
+       unresolved step leaves the SR latch's previous bit.
+     - high
+     - Not built: a comparator clock that outlasts the rows' reset, DECIDE cleared at each step's
+       start and a "resolved" output to the FSM; a change to the replica's timing and the FSM's
+       ports, to be planned and reviewed first. Pending (replica_decide).
+     - Trim bench, ss_cold: rep_decide_ns 3.34, rep_decide_margin_ps 0.6 (run of 6a9ea35's tree
+       with the margin measure mended).
+   * - T3
+     - DECIDE's valid instant was not defined in the plan; decision time grows without bound as
+       the input shrinks.
+     - medium
+     - The read edge is defined in rtl/trim_fsm.sv and doc/datasheet.md (two cycles after the
+       second SLE rise); trim_flow constrains DECIDE at 1.25 ns after the edge before the read,
+       0.7 ns after the latest decision seen (ss_cold). No synchroniser: DECIDE is held by the
+       SR latch from 1.7 ns before the read edge at ss_cold. A decision later than that is T2.
+     - trim_flow: +0.096 ns setup at the slow Liberty with the 5% derate.
+   * - T4
+     - With the plan's ports the host counts cycles from START to place SLE; a host one cycle off
+       reads the wrong search.
+     - high
+     - The cycle-exact sequence is in the datasheet (trim sequence) and the FSM's header; a step
+       strobe or an FSM-driven trim SLE is a port change to the plan, not built. Every trimming
+       bench places SLE by that sequence.
+     - Trim, word, slice, glitch and energy benches: DONE raised and CODE read at every corner run
+       on this tree (tt, ss_cold).
+   * - T5
+     - VREF settles over 4 cycles with tau 6.5-9.1 ns: 21-33 % of a code step left; a larger step
+       (the restart at code 8 after the first search) leaves more.
+     - high
+     - Pending (vref_tau): the plan's 4 ns needs the bank's hold-cap load or the string resistance
+       halved.
+     - ref4 configuration (extracted tau); trim_rtl sweeps tau 2-10 ns on the model; the
+       1,000-draw record (doc/trim_draws.md) counts the draws whose code moves with VREF's lag.
+   * - T6
+     - The trim's duration and the wait before the first search were not stated.
+     - medium
+     - Datasheet: DONE 56 cycles (140 ns) after START's edge; wait 45 ns after DONE (5 time
+       constants at 9.1 ns) before the first search, since the mean can lie several codes from
+       the last code tried.
+     - trim_rtl checks DONE at every cycle against its own count.
+   * - T7
+     - The RTL bench's model must carry DECIDE's latency, its hold and an unknown DECIDE at power-up.
+     - medium
+     - model/replica_model.sv takes DECIDE a set time after each SLE rise and holds it; the reset
+       test drives the inputs X and toggling. An unresolved comparator is not modelled (T2).
+     - trim_rtl: 0 failures in Icarus and Verilator; reset_unknown_outputs 0.

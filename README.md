@@ -52,7 +52,11 @@ their reason. Nominal runs unless samples are named.
 | segment EN_IN to output, extracted, this tree (ps) | budget 400 at ss_cold | 424 | 743 | 286 | 532 | 577 | pending (segment_speed) |
 | vref_step_settle (signoff/ref4.toml, extracted; one-code step, mV) | 1 mV | 0.21 | 0.24 | 0.16 | 0.22 | 0.25 | met |
 | VREF time constant, extracted (ns) | plan 4 | 7.6 | 9.1 | 6.5 | 8.7 | 7.3 | pending (vref_tau) |
-| model_agreement, trim_rtl_bench, trim_rtl_reset, trim_flow rows | | | | | | | not built, pending |
+| trim_rtl_bench: FSM on the real-number replica, Icarus and Verilator (no corners; run of 6a9ea35's tree) | 0 failures | 0 | | | | | met |
+| trim_rtl_reset: unknown outputs after reset, Icarus | 0 | 0 | | | | | met |
+| trim_flow: route violations / worst slack slow / fast, 5% derate (routed, extracted logic) | 0 / >= 0 / >= 0 | 0 / +0.096 ns / +0.092 ns | | | | | met |
+| model_agreement: model against transistor search time (model bench, extracted segment; model / transistor ns) | 10 % | 1.07 % (1.385 / 1.370) | 1.60 % (2.271 / 2.235) | 0.01 % (0.969 / 0.969) | 1.35 % (1.753 / 1.730) | 0.58 % (1.812 / 1.801) | met |
+| lfsr_energy_stretch (model; stretch) | 1.2 fJ/bit | 0.010 | | | | | met |
 
 Crossed corners (doc/crossings.md, `make crossings`, schematic, commit 901e402's circuits): at ss
 1.08 V 85 C, ff 1.08 V 85 C, ss with bcs resistors and capacitors and ff with wcs, the segment
@@ -61,7 +65,31 @@ searches right, and ref4 settles a one-code step within 0.24 mV; no block stops 
 
 Faults: F1 (the t_sense chain's stack stages at twice their width) fails segment_separation
 (0.111-0.113 VDD at ff_hot and sf_hot on a patched copy) and F3 (the array's ML_b line not drawn)
-fails LVS, both in signoff/segment.toml; F2 and F4 are not built.
+fails LVS, both in signoff/segment.toml; F2 (B2's enable inverter with its PMOS at a tenth of its
+width, a slip that the model's parameters carry) fails model_agreement at ss_cold (11.45 %; 7.92 %
+at tt; model bench on a patched copy) and F4 (the trim's mean rounded down) fails trim_rtl_bench
+(1056 failed checks on a patched copy), both in signoff/decml.toml.
+
+The model (model/word_model.sv, model bench benches/model.py) takes every parameter from block
+simulations at the corner: the segment extracted behind the timing block and the EN0 gate
+(levels, t_sense, latch delay, the energy of each outcome), SLE to EN0, NOR5; it then runs the
+word's last-bit-miss search in Icarus and the transistor critical path (SLE, timing, EN0, B1
+matching, B2 missing bit 0, NOR5) with VREF from a source at the characterised midpoint. The model
+runs of the table above are runs of the model bench on the tree of the commit that adds it (by hand,
+nominal; about 100 CPU-s each). LFSR energy: a 16-word table shaped like a longest-prefix-match
+table (tests/cases/lpm_table.txt from tools/make_lpm_table.py: prefixes of 80, 75, ... 5 bits,
+don't-cares in one run below each prefix, seed 2612), searched on the model by an 80-bit
+Fibonacci LFSR, x^80 + x^79 + x^43 + x^42 + 1, seed 80'h9E3779B97F4A7C152612, 80 shifts a key,
+10,000 keys; the figure is mostly the idle segments' leakage, since the pre-select and the cascade
+stop most words (about 0.1 fJ an idle segment a cycle).
+
+The trim FSM (rtl/trim_fsm.sv) runs in the loop of every bench that trims, through ngspice's
+d_cosim with Icarus. With it, the trim bench gives nominal ref_error 25.1 / 32.0 / 15.5 / 21.7 /
+15.6 mV and code 8 at tt / ss_cold / ff_hot / sf_hot / fs_cold (trim bench, runs of 6a9ea35's tree
+before its replica-margin measure was mended); ss_cold trims one code higher than with the former
+.control stand-in (doc/failures.md, The trim FSM in the loop). The word bench at tt: 0 errors,
+search_time 1.39 ns, code 8 (run of 6a9ea35's tree); the glitch bench at tt: 0 decision errors,
+margin 84 mV, separation 257 mV.
 
 The replica's rows are now the drawn segment itself (its latch's clock held low), simulated
 extracted: the trim bench gives ref_error 15.5-25.1 mV nominal at the five corners on this tree
@@ -78,7 +106,10 @@ EN_IN to output 743 ps, V0 0.312 VDD, share headroom 216 mV, kick residue 6.5 mV
   `signoff run signoff/decml.toml` ends `SIGNOFF OPEN`, with every unmet row in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP 103 models through OSDI);
   KLayout's Python module (klayout.db) for the layout, Magic and netgen through signoff.
-- Python 3 with numpy and pytest (`make test` installs them from PyPI where they are missing).
+- Python 3 with numpy and pytest (`make test` installs them from PyPI where they are missing);
+  matplotlib for `make datasheet` (installed by that target).
+- Icarus Verilog and Verilator (trim_rtl, d_cosim), Yosys and OpenROAD-flow-scripts at
+  `$FLOW_HOME` (trim_flow).
 
 ## Two commands
 
@@ -118,11 +149,15 @@ bit 0..15 in each group: `BL1_0..15 BL1B_0..15 BL2_0..15 BL2B_0..15 SL_0..15 SLB
 
 ## Benches
 
-Every bench that judges a sense decision trims first on its own replica (DR6): benches/trim_loop.inc
-runs the trim FSM's sequence as one transient of eight steps (two 4-bit binary searches, the second
-with the comparator's inputs swapped), each step two back-to-back searches at the datasheet's cycle
-(2.5 ns, SLE high 1.6 ns) with DECIDE read on the second (R9), then 4 cycles with SLE low for VREF
-(15 ns a step). A trim holds one key, so in the trim phase of the generated decks each search line
+Every bench that judges a sense decision trims first on its own replica (DR6), with the trim FSM
+rtl/trim_fsm.sv in the loop through d_cosim (Icarus; the deck's .control compiles it with
+benches/trim_fsm_cosim.sv, its one-input-vector, one-output-vector shell, and benches/trim_read.inc
+reads CODE once DONE is high): eight steps of 7 cycles at 2.5 ns (two 4-bit binary searches, the
+second with the comparator's inputs swapped), each step 4 cycles with SLE low for VREF, two
+back-to-back searches (SLE high 1.6 ns), DECIDE read two cycles after the second SLE rise (R9, R11).
+The trim runs as one transient of the trim circuit; the judged run then starts from the code that
+the FSM holds. `xtrtol=7` keeps ngspice's analog step control with the XSPICE devices in the deck
+(doc/failures.md). A trim holds one key, so in the trim phase of the generated decks each search line
 is held by a copy of sl_driver's output stage from the key's level (the key flops would only
 clock), as in the trim bench. Every generated deck starts from supplies ramped from 0 (R6) and
 waits 28 ns for VREF before its first search. The sign-off decks run with `method=gear reltol=1e-3 klu`: against
@@ -136,6 +171,9 @@ same code and decisions (hand runs of the glitch deck at tt).
 | glitch | one segment, its EN0 gate, the next segment as the load of MATCH, replica, ref4; trims; full match, one-bit ML_a miss at bit 0, full match; nominal and 5 seeded samples at every corner | enable_glitch_vdd, separation_mv, decision_margin_mv, decision_errors, levels at SAE, code | 1.5 min |
 | energy | the word bench's circuit; a key missing both halves held through a 3 ns precharge, then a full match | ml_energy_fj_per_bit, precharge_current_ua, code | 3 min |
 | trim | command (benches/trim.py): ref4 with the bank's hold caps, replica, the critical segment B2 at its worst stored patterns (ML_a half don't-care, ML_b half don't-care, the replica's), back-to-back and after a long idle | ref_error_mv (worst) and each case's, code, replica and segment levels | 1.5 min |
+| trim_rtl | command, no corners (benches/trim_rtl.py): rtl/trim_fsm.sv on model/replica_model.sv (ref4's taps, VREF's lag, the rows' levels, the comparator's offset and swap) in Icarus and in Verilator over 192 cases, expected codes from its own Python search; the Icarus reset test (benches/trim_reset_tb.sv) | failures, reset_unknown_outputs | 1 min |
+| model | command (benches/model.py): block simulations of the extracted segment and the periphery at the corner give the model's parameters; the model in Icarus and the transistor critical path run the last-bit-miss search; the LFSR stream on the model | search_time_error_pct, search_time_model_ns, search_time_transistor_ns, lfsr_energy_fj_per_bit | 2 min |
+| trim_flow | command, no corners (benches/trim_flow.py): Yosys (read_slang) and the stock OpenROAD flow on sg13g2_stdcell (flow/trim_fsm/), OpenSTA at the slow and fast Liberty one at a time with the SDC's 5% derate | route_violations, worst_slack_slow_ns, worst_slack_fast_ns | 10 min |
 | segment_tb (signoff/segment.toml) | the extracted segment alone: 8 searches, levels at SAE, kick residue, reset | decisions_ok, sep_vdd, each stage | - |
 | ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, one-code settling | err_12to11_mv, tau | - |
 
@@ -170,9 +208,17 @@ doc/segment_layout.png and doc/ref4_layout.png come from `python3 layout/segment
 - cells/, blocks/: one block a file, hand-written SPICE with the reason for each size beside the
   device. blocks/word.sp is generated by tools/gen_benches.py (its 480 column ports).
 - benches/: the sign-off decks (word, slice, glitch, energy: generated by tools/gen_benches.py from
-  tests/cases/), the trim command bench (benches/trim.py, benches/trim.cir), the trim search
-  included by every deck (benches/trim_loop.inc), the post script (benches/post.py), and in
-  benches/unit/ the block benches with their hand-run configuration units.toml.
+  tests/cases/), the trim command bench (benches/trim.py, benches/trim.cir), the FSM's d_cosim
+  shell and result reader included by every trimming deck (benches/trim_fsm_cosim.sv,
+  benches/trim_read.inc), the logic's benches (trim_rtl, trim_flow), the post script
+  (benches/post.py), and in benches/unit/ the block benches with their hand-run configuration
+  units.toml.
+- rtl/trim_fsm.sv: the trim FSM (synthesisable SystemVerilog); flow/trim_fsm/: its flow
+  configuration and SDC; model/: the real-number models (word_model.sv: the word; replica_model.sv:
+  ref4 and the replica).
+- tools/: the bench generator, the cases, crossings, the trim on the model over 1,000 draws
+  (`make trim-draws`, doc/trim_draws.md) and the datasheet's runs and plots (`make datasheet-runs`,
+  `make datasheet`, doc/datasheet.md).
 - decml/: match semantics (tcam.py), waveform measurements (wave.py), the benches' figures
   (post.py); tests/ holds their tests, tests/cases/ the search patterns (tools/make_cases.py) and
   tests/faults/ the planted faults.

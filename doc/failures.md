@@ -319,3 +319,50 @@ these ran (drawn wire loads, resizes), so each figure is of the tree of its run.
   replica decides up to 3.2 ns after it at ss_cold (trim bench, rep_decide_ns). Fix: the FSM reads
   DECIDE two cycles after that rise (READ = 2), so a step is 7 cycles (17.5 ns) and VREF keeps its 4
   cycles of settling after the code changes.
+- **ss_cold trims one code high with the FSM in the loop**: with rtl/trim_fsm.sv in the loop (steps
+  of 7 cycles, the first search 4 cycles after START, 8 ns later than the stand-in's), the first,
+  unswapped search ends at code 8 where the stand-in's ended at 6 (the swapped search at 7 in both),
+  so CODE is 8 against 7 and ref_error 32.0 mV against 21.0 (trim bench, ss_cold, nominal; runs of
+  this tree and of a239e8b). In the last trim step at ss_cold the replica comparator's clock is high
+  for only ~1.1 ns (it falls with the rows' SAE, after the SLE fall), and with ~1 LSB across its
+  inputs the latch's UP output rose just as that clock fell (waveform of the trim deck at ss_cold, by
+  hand): a decision left to the clock's fall, which the SR hold then keeps. Not mended here: the
+  comparator's clock would have to outlast the rows' reset, a change to the replica's timing that
+  goes to review first; ref_centre stays pending with this figure.
+
+## The word model and its bench (model/word_model.sv, benches/model.py)
+
+Figures from the model bench's own decks (extracted segment, schematic periphery), by hand through
+`signoff sim` at the corner named, on this tree's circuits.
+
+- **Latch regeneration fitted across VREF steps came out 4 to 97 ps**: two matches with VREF at
+  0.235 and 0.275 VDD gave a longer delay at the larger input as often as not (fs_cold: 178 ps at
+  130 mV, 200 ps at 113 mV). Cause: the PMOS-input latch slows as its input common mode rises, and
+  a VREF step also moves the held reference, which settles over several cycles, so the second point
+  differs in more than its input. Fitting over the misses at one VREF instead gave 10-21 ps, and
+  -3 ps on a copy with a slow EN0 gate, as the misses' ML_b keeps falling at different rates after
+  SAE. Fix: the latch's regeneration time from the latch alone on stiff inputs at the
+  characterised midpoint (benches/model_latch.cir, 10-23 ps over the five corners), its offsets on
+  the extracted segment at the critical path's own inputs.
+- **Held reference still settling in the first searches**: VREFH started at 0 with the supply and
+  charges only while EN is low, so it sat 17 mV under VREF in the first search at ss_cold and 9 mV
+  in the second. Fix: the hold caps start at VREF (.ic), as the bank's reference has settled long
+  before searches once the trim has run.
+- **Idle energy 6.4 fJ at ss_cold**: a not-evaluated search right after an ML_b miss took the tail
+  of that miss's ML_a recharge (0.1 fJ after another idle search); in a search stream most
+  segments idle after idling. Fix: the idle energy is read on the second of two idle searches.
+- **NOR5 delay 30 ps long for B2**: characterised on segment X's MISS at B1's input of the NOR5
+  (105 ps at tt) while B2 drives the input nearest Word_out (75 ps), whose PMOS stack lets go at
+  once. Fix: X's MISS drives the input nearest Word_out, as the last segment's does.
+- **B2's enable gate 8% slow on a lumped load**: the gates on B2's EN_IN and the segment's 13.7 fF
+  of EN_IN wire, lumped, gave MATCH to B2's EN_IN 107 ps at tt against 99.6 ps into the extracted
+  segment; with F2's weak gate the gap reached 42 ps and hid F2 (7-9% at every corner). Fix: the
+  timing run carries a segment as B2 (101 ps at tt, 154 against 156 ps at ss_cold); the energy run,
+  which reads no B2 timing, keeps the lumped load.
+- **Datasheet cycle too short for the slow corner's characterisation**: one segment and B2's gate
+  take ~1.5 ns after the SLE rise at ss_cold, so B2's enable never rose within 1.6 ns of SLE high
+  under F2, and a slow EN0 gate left X undecided. Fix: the timing searches have SLE high 2.4 ns of
+  3.4 (1 ns of precharge, as the critical path's); only the energy searches keep 2.5 ns / 1.6 ns.
+- **LFSR stream 12.5 CPU-s in Icarus**: delayed events written as forked automatic tasks. Fix:
+  each delayed event is a nonblocking assignment of the search count, dropped when the count has
+  moved on (0.87 s a thousand keys; Verilator took 52 s to build the same bench).
