@@ -42,8 +42,8 @@ their reason. Nominal runs unless samples are named.
 | enable_glitch (extracted segment) | 0.35 VDD | 0.0024 | 0.0046 | 0.0090 | 0.0034 | 0.0047 | met |
 | r7_decision_errors (own row): glitch bench, nominal and 5 samples | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | decision margin at SAE, glitch bench, nominal and 5 samples (mV) | - | 74-95 | 74-99 | 43-72 | 64-84 | 82-108 | - |
-| ref_centre: trimmed VREF to midpoint, 5 samples, sign-off run of a239e8b (mV; nominal in brackets) | 30 | 22.9-28.5 (25.1) | 15.7-27.8 (21.0) | 15.1-31.4 (15.5) | 19.9-26.0 (17.8) | 14.4-23.8 (15.6) | pending (1 of 25 over) |
-| dr1_code_in_range (own row), codes seen | 2 to 13 | 8-9 | 7-8 | 10-11 | 7-9 | 7-8 | met |
+| ref_centre: trimmed VREF to midpoint, 5 samples, FSM in the loop, clean-clone sign-off run of 49692f0 (mV; nominal in brackets, runs of 6a9ea35's tree) | 30 | 24.5-34.9 (25.1) | 15.7-38.7 (32.0) | 15.1-31.9 (15.5) | 20.7-31.6 (21.7) | 14.4-23.8 (15.6) | pending (6 of 25 over) |
+| dr1_code_in_range (own row), codes seen, 5 samples, run of 49692f0 | 2 to 13 | 8 | 5-8 | 8-9 | 6-8 | 8 | met |
 | ml_energy: full-match search (extracted segments) | 6 fJ/bit | 1.71 | | | | | met |
 | dr2_precharge_current (own row) | 5 uA | 1.19 | | | | | met |
 | dr4_eval_margin (own row): EVALB after PS_MATCH | >= 60 ps | 521 | 258 | 589 | 455 | 399 | met |

@@ -366,3 +366,9 @@ Figures from the model bench's own decks (extracted segment, schematic periphery
 - **LFSR stream 12.5 CPU-s in Icarus**: delayed events written as forked automatic tasks. Fix:
   each delayed event is a nonblocking assignment of the search count, dropped when the count has
   moved on (0.87 s a thousand keys; Verilator took 52 s to build the same bench).
+- **ref_centre worse over the samples with the FSM in the loop**: 6 of 25 samples over 30 mV
+  (14.4-38.7 mV; ss_cold 15.7-38.7, tt 24.5-34.9), against 1 of 25 (14.4-31.4) with the former
+  stand-in (trim bench, clean-clone sign-off runs of 49692f0 and a239e8b). The 7-cycle step leaves
+  15 ns between a step's searches and the next step's first (12.5 ns before), and the replica's
+  held-reference step on CN (0.018 VDD) was sized for the stand-in's timing; with T2 (the
+  comparator's decision at its clock's fall at ss_cold) these are the suspects, not yet separated.
