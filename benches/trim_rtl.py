@@ -22,6 +22,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path.cwd()
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from decml.fsm import fsm_timing  # noqa: E402
 RTL = ["rtl/trim_fsm.sv", "model/replica_model.sv"]
 
 # As benches/trim_rtl_tb.sv instantiates the model and clocks the loop.
@@ -40,20 +42,7 @@ LSB = VDD / N_STRING
 OFFSETS = [0.0, LSB, -LSB, 3 * LSB, -3 * LSB, 0.020, -0.020]   # V, comparator offset
 
 
-def fsm_timing():
-    """SETTLE, SEARCHES and READ as rtl/trim_fsm.sv's parameters give them."""
-    text = (ROOT / "rtl/trim_fsm.sv").read_text()
-    val = {}
-    for name in ("SETTLE", "SEARCHES", "READ"):
-        m = re.search(r"parameter\s+int\s+" + name + r"\s*=\s*(\d+)", text)
-        if not m:
-            raise RuntimeError(f"rtl/trim_fsm.sv: no parameter {name}")
-        val[name] = int(m.group(1))
-    return val["SETTLE"], val["SEARCHES"], val["READ"]
-
-
-SETTLE, SEARCHES, READ = fsm_timing()
-STEP = SETTLE + SEARCHES - 1 + READ      # cycles: DECIDE read READ cycles after the last SLE rise
+SETTLE, SEARCHES, READ, STEP = fsm_timing()   # cycles; DECIDE read READ cycles after the last SLE rise
 CHECKS_PER_LOOP = 8 * STEP + 3 * 8 + 4   # DONE each cycle, CODE, SWAP, FLAG each step, 4 at the end
 
 

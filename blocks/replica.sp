@@ -36,10 +36,12 @@
 + SLB_0 SLB_1 SLB_2 SLB_3 SLB_4 SLB_5 SLB_6 SLB_7 SLB_8 SLB_9 SLB_10 SLB_11 SLB_12 SLB_13 SLB_14 SLB_15
 + EN_IN SWAP VREF DECIDE VDDML VDDP VSS
 
-* EN for both rows: a copy of the word's EN0 gate and driver (blocks/preselect.sp XEN, XEND) into
-* two segments' EN_IN and EN0's wire, so each row sees a word segment's EN edge (R3).
-XENG EN_IN VDDP enrb VDDP VSS nand2 wn=1.2u wp=2.0u   ; as XEN: EN_IN (EVAL) at the output end, PS_MATCH held high
-XEND enrb enr VDDP VSS inv wn=2.4u wp=4.8u            ; as XEND: two segments' EN_IN, as A1 and B1
+* EN for both rows: a nand2 and a driver from EN_IN into two segments' EN_IN and EN0's wire, so
+* each row gets an edge of about the drive of a word's EN0 into A1 and B1 (R3). It is not a copy of
+* the word's EN0 gate (blocks/preselect.sp XEN: one en_gate stage off the bank's EVALB line); the
+* rows' tracking of the word's levels is measured by the trim bench (rep_match_err_mv, rep_miss_err_mv).
+XENG EN_IN VDDP enrb VDDP VSS nand2 wn=1.2u wp=2.0u   ; EN_IN (EVAL) at the output end, the other input held high
+XEND enrb enr VDDP VSS inv wn=2.4u wp=4.8u            ; drives two segments' EN_IN, as EN0 drives A1 and B1
 XCWE enr VSS cparasitic c=10f ; wire load (est.) as EN0's to A1 and B1
 
 * Row M: a segment, FRZ high, its latch's clock SAEL at VSS (ML_b and CN see the latch's input

@@ -28,17 +28,8 @@ IDLE_SHIFT = (0.024, 0.031)      # V, the segment's midpoint after a long idle a
 # Corner: supply (V), comparator offset sigma (V, latch_tb at 30 samples), decision after SLE (ns)
 CORNERS = {"tt": (1.20, 8.4e-3, 1.0), "ss_cold": (1.08, 4.5e-3, 3.2)}
 SEED = 2027
-
-
-def fsm_timing():
-    text = (ROOT / "rtl/trim_fsm.sv").read_text()
-    val = {}
-    for name in ("SETTLE", "SEARCHES", "READ"):
-        m = re.search(r"parameter\s+int\s+" + name + r"\s*=\s*(\d+)", text)
-        if not m:
-            raise RuntimeError(f"rtl/trim_fsm.sv: no parameter {name}")
-        val[name] = int(m.group(1))
-    return val["SETTLE"], val["SEARCHES"], val["SETTLE"] + val["SEARCHES"] - 1 + val["READ"]
+sys.path.insert(0, str(ROOT))
+from decml.fsm import fsm_timing  # noqa: E402
 
 
 def cpu():
@@ -103,7 +94,7 @@ def main():
     ap.add_argument("--draws", type=int, default=1000, help="model draws a corner")
     args = ap.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    settle, searches, step = fsm_timing()
+    settle, searches, _, step = fsm_timing()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
