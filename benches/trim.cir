@@ -16,7 +16,10 @@
 .param thi=1.6n tcy=2.5n           ; the datasheet's cycle and SLE high
 .param tt0=11n tdt=17.5n           ; trim: first search, 4 cycles after the FSM's START edge; a step is 7 cycles
 .param ts1=1.5n                    ; judged searches: S1 after the idle of the operating point, S2 = S1 + tcy
-.option method=gear reltol=1e-4 klu xtrtol=7   ; xtrtol: the analog trtol with the FSM's XSPICE devices in
+* reltol 1e-3 with trtol 1 (xtrtol 1 with the FSM's XSPICE devices in): the levels at SAE within
+* 0.5 mV and the replica's within 0.8 mV of reltol 1e-4 with trtol 7, at 11% less CPU (trim bench,
+* tt); reltol 1e-3 with trtol 7 put the ML_b levels at SAE 20 mV low (ref_error 45 mV against 25)
+.option method=gear reltol=1e-3 trtol=1 xtrtol=1 klu
 
 * Node names: no node may share a name with a .param (vdd, swap, ...): with a .param in the deck,
 * ngspice rewrites such a node in a long X line into {name}, a new floating net. The supply net is
@@ -27,7 +30,10 @@ VDDR vddmlr 0 {vdd}                 ; the replica's match-line supply, kept apar
 
 .if (trim == 1)
 * trim code and swap from rtl/trim_fsm.sv in the loop (d_cosim, Icarus; compiled by the .control)
-VFCK fck 0 PULSE(0 {vdd} {tt0-4*tcy-10p} 20p 20p 1.23n 2.5n)   ; the search clock, an edge on each trim SLE rise
+* The search clock reaches only the FSM's input bridge, which takes an edge where it crosses VDD/2:
+* a sine rising through VDD/2 10 ps before each trim SLE rise gives the same clock as a pulse, without
+* a pulse's four breakpoints a cycle (each restarts the time step at ~2 ps)
+VFCK fck 0 SIN({vdd/2} {vdd/2} 400MEG {tt0-4*tcy-10p-625p} 0 -90)   ; low before it starts
 VFRS frs 0 PWL(0 0 0.5n 0 0.55n {vdd})                         ; rst_n, released before the first edge
 VFST fst 0 PWL(0 0 {tt0-4*tcy-0.3n} {vdd} {tt0-4*tcy+1.2n} {vdd} {tt0-4*tcy+1.25n} 0)   ; START on one edge
 AFIN [fck frs fst decide] [dfck dfrs dfst dfdec] fsm_in
@@ -406,7 +412,8 @@ let trim_dt = tdt
 let trim_stop = trim_e0 + 8*tdt + 1e-9
 shell iverilog -g2012 -s trim_fsm_cosim -o trim_fsm.vvp $ROOT/rtl/trim_fsm.sv $ROOT/benches/trim_fsm_cosim.sv
 save v(decide) v(vdds) v(c3s) v(c2s) v(c1s) v(c0s) v(tdone) v(tflag) v(xrep.mlb_m) v(xrep.mlb_x) v(xrep.avg) v(xrep.clk) v(xrep.cp) v(xrep.cn) v(xrep.up) v(xrep.dn)
-tran 10p $&trim_stop 0 200p
+* max step 500p: between searches only VREF settles (200p took 12 points a cycle of SLE low)
+tran 10p $&trim_stop 0 500p
 let trim_supply = v(vdds)
 .include benches/trim_read.inc
 rusage time
@@ -449,15 +456,36 @@ destroy all
 reset
 let ts1 = 1.5e-9
 let ts2 = ts1 + tcy
-save v(vdds) v(vref)
+save v(vdds) v(vref) v(sle)
 save v(mlbom) v(saeom) v(vrefhom) v(mlbox) v(saeox) v(vrefhox)
 save v(mlbam) v(saeam) v(vrefham) v(mlbax) v(saeax) v(vrefhax)
 save v(mlbbm) v(saebm) v(vrefhbm) v(mlbbx) v(saebx) v(vrefhbx)
+save v(matom) v(misom) v(matox) v(misox) v(matam) v(misam) v(matax) v(misax)
+save v(matbm) v(misbm) v(matbx) v(misbx)
 let tstop = ts2 + tcy
 tran 10p $&tstop 0 500p
 meas tran vddv find v(vdds) at=1n
 let half = 0.5*vddv
 let ref_error_mv = 0
+* R7: each latch's decision as the word's capture flop takes it, MATCH and MISS just before the
+* SLE fall of its search (a latch whose MATCH and MISS agree is wrong), and its input's margin at
+* SAE on the right side of the held reference (match: ML_b - VREFH, miss: VREFH - ML_b)
+let tf1 = -1
+let tf2 = -1
+meas tran tf1 when v(sle)=$&half fall=1 td=$&ts1
+meas tran tf2 when v(sle)=$&half fall=1 td=$&ts2
+if tf1 < ts1
+  echo "Error: no SLE fall after S1"
+  quit 1
+end
+if tf2 < ts2
+  echo "Error: no SLE fall after S2"
+  quit 1
+end
+let tr_ts1 = tf1 - 50e-12
+let tr_ts2 = tf2 - 50e-12
+let decision_errors = 0
+let decision_margin_mv = 1e3
 * each pattern's pair at its own SAE 50% rise
 * own: pattern own, back-to-back (S2)
 let tm = -1
@@ -486,6 +514,27 @@ echo "ml_miss_own_mv = $&x_own"
 echo "vrefh_own_mv = $&h_own"
 if e_own > ref_error_mv
   let ref_error_mv = e_own
+end
+meas tran dmm find v(matom) at=$&tr_ts2
+meas tran dmx find v(misom) at=$&tr_ts2
+meas tran dxm find v(matox) at=$&tr_ts2
+meas tran dxx find v(misox) at=$&tr_ts2
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision own match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision own miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
 end
 let t_o = tm
 * own_idle: pattern own, after the idle (S1)
@@ -516,6 +565,27 @@ echo "vrefh_own_idle_mv = $&h_own_idle"
 if e_own_idle > ref_error_mv
   let ref_error_mv = e_own_idle
 end
+meas tran dmm find v(matom) at=$&tr_ts1
+meas tran dmx find v(misom) at=$&tr_ts1
+meas tran dxm find v(matox) at=$&tr_ts1
+meas tran dxx find v(misox) at=$&tr_ts1
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision own_idle match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision own_idle miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
+end
 * dc_a: pattern dc_a, back-to-back (S2)
 let tm = -1
 let tx = -1
@@ -543,6 +613,27 @@ echo "ml_miss_dc_a_mv = $&x_dc_a"
 echo "vrefh_dc_a_mv = $&h_dc_a"
 if e_dc_a > ref_error_mv
   let ref_error_mv = e_dc_a
+end
+meas tran dmm find v(matam) at=$&tr_ts2
+meas tran dmx find v(misam) at=$&tr_ts2
+meas tran dxm find v(matax) at=$&tr_ts2
+meas tran dxx find v(misax) at=$&tr_ts2
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision dc_a match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision dc_a miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
 end
 * dc_a_idle: pattern dc_a, after the idle (S1)
 let tm = -1
@@ -572,6 +663,27 @@ echo "vrefh_dc_a_idle_mv = $&h_dc_a_idle"
 if e_dc_a_idle > ref_error_mv
   let ref_error_mv = e_dc_a_idle
 end
+meas tran dmm find v(matam) at=$&tr_ts1
+meas tran dmx find v(misam) at=$&tr_ts1
+meas tran dxm find v(matax) at=$&tr_ts1
+meas tran dxx find v(misax) at=$&tr_ts1
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision dc_a_idle match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision dc_a_idle miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
+end
 * dc_b: pattern dc_b, back-to-back (S2)
 let tm = -1
 let tx = -1
@@ -599,6 +711,27 @@ echo "ml_miss_dc_b_mv = $&x_dc_b"
 echo "vrefh_dc_b_mv = $&h_dc_b"
 if e_dc_b > ref_error_mv
   let ref_error_mv = e_dc_b
+end
+meas tran dmm find v(matbm) at=$&tr_ts2
+meas tran dmx find v(misbm) at=$&tr_ts2
+meas tran dxm find v(matbx) at=$&tr_ts2
+meas tran dxx find v(misbx) at=$&tr_ts2
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision dc_b match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision dc_b miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
 end
 * dc_b_idle: pattern dc_b, after the idle (S1)
 let tm = -1
@@ -628,6 +761,29 @@ echo "vrefh_dc_b_idle_mv = $&h_dc_b_idle"
 if e_dc_b_idle > ref_error_mv
   let ref_error_mv = e_dc_b_idle
 end
+meas tran dmm find v(matbm) at=$&tr_ts1
+meas tran dmx find v(misbm) at=$&tr_ts1
+meas tran dxm find v(matbx) at=$&tr_ts1
+meas tran dxx find v(misbx) at=$&tr_ts1
+let hm_ = dmm gt half
+let sm_ = dmx gt half
+let hx_ = dxm gt half
+let sx_ = dxx gt half
+let wm_ = 1 - hm_*(1 - sm_)
+let wx_ = 1 - sx_*(1 - hx_)
+let decision_errors = decision_errors + wm_ + wx_
+let gm_ = 1000*(vm - hm)
+let gx_ = 1000*(hx - vx)
+echo "decision dc_b_idle match: MATCH $&hm_ MISS $&sm_, margin $&gm_ mV, wrong $&wm_"
+echo "decision dc_b_idle miss: MATCH $&hx_ MISS $&sx_, margin $&gx_ mV, wrong $&wx_"
+if gm_ < decision_margin_mv
+  let decision_margin_mv = gm_
+end
+if gx_ < decision_margin_mv
+  let decision_margin_mv = gx_
+end
+echo "decision_errors = $&decision_errors"
+echo "decision_margin_mv = $&decision_margin_mv"
 meas tran vr find v(vref) at=$&t_o
 let ml_match_mv = m_own
 let ml_miss_mv = x_own

@@ -7,7 +7,9 @@ with its .include paths and $ROOT made absolute (the deck runs in $SIGNOFF_DIR).
 thread. The body writes the replica through its drivers and runs the trim search with
 rtl/trim_fsm.sv in the loop (d_cosim), then writes the segment at its worst stored patterns and searches them
 back-to-back and after a long idle at the code found, and prints ref_error_mv, the worst of
-|held reference - (V_match + V_miss)/2| at the segment's SAE over those cases, each case beside it.
+|held reference - (V_match + V_miss)/2| at the segment's SAE over those cases, each case beside it,
+and decision_errors (row r7): each of the six latches' MATCH and MISS just before its search's SLE
+fall, as the word's capture takes them, listed one a line, with the decision margin at SAE.
 
 The sign-off supplies the corner, so a run by hand goes through it:
     signoff sim signoff/decml.toml trim --corner CORNER --out build/NAME
@@ -28,7 +30,7 @@ FIGURES = (["code", "code_swap0", "code_swap1", "ref_error_mv"]
            + ["ml_match_mv", "ml_miss_mv", "vmid_mv", "vrefh_mv", "vref_mv", "mid_vdd",
               "separation_vdd", "rep_match_mv", "rep_miss_mv", "rep_match_err_mv",
               "rep_miss_err_mv", "rep_held_mv", "rep_cp_mv", "rep_cn_mv", "rep_decide_ns",
-              "rep_decide_margin_ps"])
+              "rep_decide_margin_ps", "decision_errors", "decision_margin_mv"])
 
 
 def main():
@@ -62,7 +64,7 @@ def main():
         if mt and mt.group(1) in FIGURES:
             found[mt.group(1)] = float(mt.group(2))
     for line in log.splitlines():
-        if line.startswith("trim_step"):
+        if line.startswith("trim_step") or line.startswith("decision "):
             print(line.strip())
     missing = [f for f in FIGURES if f not in found]
     for f in FIGURES:
