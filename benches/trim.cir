@@ -30,13 +30,15 @@ VDDR vddmlr 0 {vdd}                 ; the replica's match-line supply, kept apar
 
 .if (trim == 1)
 * trim code and swap from rtl/trim_fsm.sv in the loop (d_cosim, Icarus; compiled by the .control)
-* The search clock reaches only the FSM's input bridge, which takes an edge where it crosses VDD/2:
-* a sine rising through VDD/2 10 ps before each trim SLE rise gives the same clock as a pulse, without
-* a pulse's four breakpoints a cycle (each restarts the time step at ~2 ps)
-VFCK fck 0 SIN({vdd/2} {vdd/2} 400MEG {tt0-4*tcy-10p-625p} 0 -90)   ; low before it starts
+* The search clock is digital: a d_osc at the cycle, rising 10 ps before each trim SLE rise, straight
+* into the FSM (an analog pulse through the input bridge put four breakpoints a cycle in the analog
+* solver, each restarting its time step at ~2 ps; a digital edge costs one time point)
+VFCKC fckc 0 1                                                  ; the oscillator's control: one frequency
+AFCK fckc dfck fsm_clk
+.model fsm_clk d_osc cntl_array=[0 2] freq_array=[400e6 400e6] duty_cycle=0.5 rise_delay=1e-12 fall_delay=1e-12 init_phase={360*(0.5-((tt0-4*tcy-10p)/tcy-floor((tt0-4*tcy-10p)/tcy)))}   ; rises at tt0-4*tcy-10p + k*tcy
 VFRS frs 0 PWL(0 0 0.5n 0 0.55n {vdd})                         ; rst_n, released before the first edge
 VFST fst 0 PWL(0 0 {tt0-4*tcy-0.3n} {vdd} {tt0-4*tcy+1.2n} {vdd} {tt0-4*tcy+1.25n} 0)   ; START on one edge
-AFIN [fck frs fst decide] [dfck dfrs dfst dfdec] fsm_in
+AFIN [frs fst decide] [dfrs dfst dfdec] fsm_in
 AFSM [dfck dfrs dfst dfdec] [dsw dc3 dc2 dc1 dc0 ddone dflag] trim_fsm_cosim
 AFOUT [dsw dc3 dc2 dc1 dc0 ddone dflag] [sws c3s c2s c1s c0s tdone tflag] fsm_out
 .model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
