@@ -30,7 +30,8 @@ FIGURES = (["code", "code_swap0", "code_swap1", "ref_error_mv"]
            + ["ml_match_mv", "ml_miss_mv", "vmid_mv", "vrefh_mv", "vref_mv", "mid_vdd",
               "separation_vdd", "rep_match_mv", "rep_miss_mv", "rep_match_err_mv",
               "rep_miss_err_mv", "rep_held_mv", "rep_cp_mv", "rep_cn_mv", "rep_decide_ns",
-              "rep_decide_margin_ps", "decision_errors", "decision_margin_mv"])
+              "rep_decide_margin_ps", "decision_errors", "decision_margin_mv", "decision_late_wrong",
+              "decision_slack_ps"])
 
 
 def main():
