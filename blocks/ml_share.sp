@@ -35,14 +35,14 @@ XMP1 MLA EN VDDML VDD sg13_lv_pmos w=0.8u l=0.13u          ; precharge: ML_a bac
 XMN3 DML EN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; footer >= 2 um: one-bit-miss stack stays cell-limited (DR9)
 XMN1 MLA gsh MLB VSS sg13_lv_nmos w=2u l=0.13u             ; share: 2 um, settles ~60 ps near V0 where Vgs-Vt is small (DR10)
 XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.8u l=0.13u          ; ML_b reset; its junction puts V0 under 0.36 VDD at ff_hot (0.3 um: 0.369)
-XNR EN gsh grst VDD VSS nor2 wn=0.15u wp=0.6u              ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
-XIEB EN enb VDD VSS inv wn=2.4u wp=0.6u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
+XNR EN gsh grst VDD VSS nor2 wn=0.3u wp=1.2u               ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
+XIEB EN enb VDD VSS inv wn=2.4u wp=1.2u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
 * share gate = EN & !(FRZ & sa1): the word (FRZ low) shares for the whole evaluation; the replica
 * (FRZ high) turns MN1 off as sa1 rises, two gates before SAE, so its rows freeze at the sense instant
 XNSP1 gsh enb nsp VDD sg13_lv_pmos w=4u l=0.13u           ; pull-up, EN phase: 4 um, MN1's gate at VDD/2 one stage pair after EN (see above)
 XNSP2 nsp FRZ VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ low (word): always on
 XNSP3 nsp sa1 VDD VDD sg13_lv_pmos w=4u l=0.13u            ; FRZ high (replica): on until sa1 rises
-XNSN1 gsh enb VSS VSS sg13_lv_nmos w=0.6u l=0.13u          ; share off with EN; 0.6 um: gsh's 8 fF of wire, ML_b reset to 0 before the next EN (ss_cold)
+XNSN1 gsh enb VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; share off with EN; 0.6 um: gsh's 8 fF of wire, ML_b reset to 0 before the next EN (ss_cold)
 XNSN2 gsh FRZ nsf VSS sg13_lv_nmos w=1.2u l=0.13u          ; replica freeze: MN1 off about as SAE rises
 XNSN3 nsf sa1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; as XNSN2
 * t_sense: two stack-limited falls with fast rises between, then a tapered buffer
