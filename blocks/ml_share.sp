@@ -21,11 +21,11 @@
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
 
-* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (0.7 um against 0.6), rises
+* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (1.4 um against 1.2), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p pd=2.08u as=0.063p ps=1.58u   ; as the cell's SL device, 0.7 um against its 0.6: t_sense to the rule at ff_hot; mid-node as the cell's
-XMN2 n1 A VSS VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.063p pd=1.58u as=0.238p ps=2.08u  ; as the cell's data device (foot), 0.7 um as XMN1
+XMN1 Y A n1 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p pd=3.48u as=0.126p ps=2.98u   ; as the cell's SL device, 1.4 um against its 1.2: t_sense to the rule at ff_hot; mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.126p pd=2.98u as=0.476p ps=3.48u  ; as the cell's data device (foot), 1.4 um as XMN1
 XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
 .ends ml_share_stk
 
@@ -33,8 +33,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; smal
 * match-line devices
 XMP1 MLA EN VDDML VDD sg13_lv_pmos w=0.8u l=0.13u          ; precharge: ML_a back to 0.95 VDD within 300 ps
 XMN3 DML EN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; footer >= 2 um: one-bit-miss stack stays cell-limited (DR9)
-XMN1 MLA gsh MLB VSS sg13_lv_nmos w=2u l=0.13u             ; share: 2 um, settles ~60 ps near V0 where Vgs-Vt is small (DR10)
-XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.8u l=0.13u          ; ML_b reset; its junction puts V0 under 0.36 VDD at ff_hot (0.3 um: 0.369)
+XMN1 MLA gsh MLB VSS sg13_lv_nmos w=3u l=0.13u             ; share: 3 um: with the 1.2 um compare stacks 2 um left ML_b still rising 0.55 mV/ps at SAE (ss_cold); 4 um put V0 at 0.361 VDD at ff_hot
+XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; ML_b reset, on for most of the precharge (grst rises ~0.25 ns after EN falls at ss_cold); 0.5 um: less junction on ML_b, V0 up
 XNR EN gsh grst VDD VSS nor2 wn=0.3u wp=1.2u               ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
 XIEB EN enb VDD VSS inv wn=2.4u wp=1.2u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
 * share gate = EN & !(FRZ & sa1): the word (FRZ low) shares for the whole evaluation; the replica
