@@ -16,17 +16,17 @@
 * EN_IN through a pass gate opened it 55 ps sooner at ss_cold but on EN's slow top half, and the
 * separation came later; a 2x share gate loaded EN_IN and gained nothing.)
 * The hold switch closes again only when both EN and SAE are low, after the latch has reset.
-* EN_IN load: ~10.5 um of gate (MN3, MP1, first timing stage, three small gates).
+* EN_IN load: ~11 um of gate (MN3, MP1, XIEB, the first timing stage, two NOR inputs).
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
 
-* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (1.4 um against 1.2), rises
+* timing stage: output falls through a 2-NMOS stack like a cell's compare stack (2.1 um against 1.2), rises
 * through a PMOS sized to reset the stage within the precharge.
 .subckt ml_share_stk A Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p pd=3.48u as=0.126p ps=2.98u   ; as the cell's SL device, 1.4 um against its 1.2: t_sense to the rule at ff_hot; mid-node as the cell's
-XMN2 n1 A VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.126p pd=2.98u as=0.476p ps=3.48u  ; as the cell's data device (foot), 1.4 um as XMN1
-XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; small input load
+XMN1 Y A n1 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.714p pd=4.88u as=0.189p ps=4.38u   ; as the cell's SL device, 2.1 um against its 1.2: t_sense to the rule at ff_hot; mid-node as the cell's
+XMN2 n1 A VSS VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.189p pd=4.38u as=0.714p ps=4.88u  ; as the cell's data device (foot), 2.1 um as XMN1
+XMP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u                ; reset pull-up: SAE's reset now runs through s1 and s2 (0.4 um: the latch reset ~960 ps after EN fell at ss_cold)
 .ends ml_share_stk
 
 .subckt ml_share EN MLA MLB DML SAE VREF VREFH FRZ VDDML VDD VSS
@@ -34,7 +34,7 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u                ; reset pull-up; smal
 XMP1 MLA EN VDDML VDD sg13_lv_pmos w=0.8u l=0.13u          ; precharge: ML_a back to 0.95 VDD within 300 ps
 XMN3 DML EN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; footer >= 2 um: one-bit-miss stack stays cell-limited (DR9)
 XMN1 MLA gsh MLB VSS sg13_lv_nmos w=3u l=0.13u             ; share: 3 um: with the 1.2 um compare stacks 2 um left ML_b still rising 0.55 mV/ps at SAE (ss_cold); 4 um put V0 at 0.361 VDD at ff_hot
-XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; ML_b reset, on for most of the precharge (grst rises ~0.25 ns after EN falls at ss_cold); 0.5 um: less junction on ML_b, V0 up
+XMN2 MLB grst VSS VSS sg13_lv_nmos w=0.8u l=0.13u          ; ML_b reset: grst rises ~0.45 ns after EN falls at ss_cold (gsh must fall first); 0.5 um left 54 mV on ML_b at the next EN after a match
 XNR EN gsh grst VDD VSS nor2 wn=0.3u wp=1.2u               ; ML_b reset only once MN1 is off (no VDDML-MN1-MN2 path)
 XIEB EN enb VDD VSS inv wn=2.4u wp=1.2u                    ; EN phase for the share gate: NMOS-heavy, falls early in EN's rise; 2.4 um: the share starts ~20 ps sooner at ss_cold (+20 mV at SAE)
 * share gate = EN & !(FRZ & sa1): the word (FRZ low) shares for the whole evaluation; the replica
@@ -47,13 +47,14 @@ XNSN2 gsh FRZ nsf VSS sg13_lv_nmos w=1.2u l=0.13u          ; replica freeze: MN1
 XNSN3 nsf sa1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; as XNSN2
 * t_sense: two stack-limited falls with fast rises between, then a tapered buffer
 XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1 (s1's drawn wire, 2 fF, is its only added load)
-XI2 s1 s2 VDD VSS inv wn=0.3u wp=1.2u                      ; 2x PMOS: fast rise into the second stack stage
+XI2 s1 s2 VDD VSS inv wn=1u wp=2.4u                        ; 2.4 um PMOS: a fast rise into the second stack stage and the SAE nand, so the stacks carry t_sense; 1 um NMOS: s2 (and so SAE) falls soon after EN
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
 XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=2.4u                   ; 2.4 um PMOS: sa1 drives the freeze gates, XISA2 and 5 fF of wire
-XISA2 sa1 EN sa2 VDD VSS nand2 wn=2.4u wp=1.2u             ; sa2 = !(sa1 & EN): falling edge (SAE rise) through a 2.4 um stack,
-*                                                            as fast as the inverter it replaces; EN low forces SAE low two gates
-*                                                            after EN falls, so the latch resets at once and the cascade's
-*                                                            precharge fits its 0.9 ns (the chain's own reset took ~380 ps)
+XISA2 sa1 s2 sa2 VDD VSS nand2 wn=1.8u wp=1.2u             ; sa2 = !(sa1 & s2): falling edge (SAE rise) through a 1.8 um stack,
+*                                                            as fast as the inverter it replaces; s2 (EN through the first stack
+*                                                            stage's reset and XI2) forces SAE low four gates after EN falls,
+*                                                            so the latch resets early in the precharge (the whole chain's own
+*                                                            reset took ~380 ps); taken from s2, not EN_IN: 3.6 um less on EN_IN
 XISA sa2 SAE VDD VSS inv wn=2u wp=6u                       ; SAE into the latch's clock inverter (7 um), reset PMOS, hold NOR (~12 fF)
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection 1-5 mV, alike in the replica's rows, trimmed out
