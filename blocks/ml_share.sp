@@ -1,16 +1,21 @@
 * decml ml_share: segment precharge, charge share and sense timing.
 * EN low: MP1 holds ML_a (MLA) at VDDML, MN2 holds ML_b (MLB) at 0, footer MN3 and share MN1
 * off, VREFH joined to VREF. EN high: MP1 lets go, footer MN3 grounds the footed DML of the ML_a
-* cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~0.1 ns at tt,
-* ~0.2 ns at ss_cold on the drawn wire loads, most of it EN_IN's own edge) MN1 shares ML_a onto
-* ML_b (with FRZ high, the replica's rows, MN1 turns off again just before SAE: their levels
-* freeze at the sense instant). The early share gives the ML_b miss stack its Vds sooner:
-* the ML_b miss, not the ML_a miss, sets t_sense (it must sit below the trimmed midpoint of match
-* and ML_a miss by the separation rule, R10). SAE rises after two stages that fall through 2-NMOS
-* stacks sized like the cells' compare stacks (DR9), so t_sense follows the one-bit-miss
-* discharge over process (on the drawn wire loads ~540 ps at ss_cold, ~420 ps at sf_hot, the corner that
-* binds the rule); a tapered three-stage buffer turns the slow stack ramp into a sharp SAE for the
-* latch's 7 um clock input.
+* cells and the hold switch opens, straight from EN_IN; one fast stage pair later (~90 ps at tt,
+* ~150 ps at ss_cold, extracted, most of it EN_IN's own edge) MN1 shares ML_a onto ML_b (with FRZ
+* high, the replica's rows, MN1 turns off again just before SAE: their levels freeze at the sense
+* instant). When EN falls the share gate falls first and only then does grst reset ML_b, so MP1's
+* recharge of ML_a never spills into ML_b and ML_b is back at 0 by the next search (with the first
+* cut's 0.6 um gates ML_b kept ~0.2 V after a match at ss_cold, and the match level followed the
+* last search by 48 mV). The early share gives the ML_b miss stack its Vds sooner: the ML_b miss,
+* not the ML_a miss, sets t_sense (it must sit below the trimmed midpoint of match and ML_a miss by
+* the separation rule, R10). SAE rises after two stages that fall through 2-NMOS stacks like the
+* cells' compare stacks (DR9), so t_sense follows the one-bit-miss discharge over process:
+* 374 / 231 / 159 / 289 ps at ss_cold / tt / ff_hot / sf_hot (segment unit bench, extracted), ff_hot
+* and sf_hot binding the rule; the PMOS rises between are made fast so that the stacks carry it
+* (a PMOS-limited rise slows ~2.3-2.6x from ff_hot to ss_cold, a stack fall ~2.1x, the discharge
+* after the share ~1.8x); a tapered three-stage buffer turns the stack ramp into a sharp SAE for
+* the latch's 7 um clock input.
 * (A first cut delayed the share until ML_a had discharged alone; that helps an ML_a miss but
 * leaves an ML_b miss only the time after the share, so it was dropped. Driving MN1's gate from
 * EN_IN through a pass gate opened it 55 ps sooner at ss_cold but on EN's slow top half, and the
@@ -59,11 +64,11 @@ XISA sa2 SAE VDD VSS inv wn=2u wp=6u                       ; SAE into the latch'
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection 1-5 mV, alike in the replica's rows, trimmed out
 * wire loads (est.) from the drawn segment
-XCW1 s1 VSS cparasitic c=2.0f ; wire load (est.) from the drawn segment
-XCW2 s2 VSS cparasitic c=1.55f ; wire load (est.) from the drawn segment
+XCW1 s1 VSS cparasitic c=1.4f ; wire load (est.) from the drawn segment
+XCW2 s2 VSS cparasitic c=2.5f ; wire load (est.) from the drawn segment
 XCW3 s3 VSS cparasitic c=1.4f ; wire load (est.) from the drawn segment
-XCW4 sa1 VSS cparasitic c=5.1f ; wire load (est.) from the drawn segment
-XCW5 sa2 VSS cparasitic c=1.7f ; wire load (est.) from the drawn segment
-XCW6 gsh VSS cparasitic c=8.2f ; wire load (est.) from the drawn segment
-XCW7 enb VSS cparasitic c=3.3f ; wire load (est.) from the drawn segment
+XCW4 sa1 VSS cparasitic c=5.5f ; wire load (est.) from the drawn segment
+XCW5 sa2 VSS cparasitic c=1.75f ; wire load (est.) from the drawn segment
+XCW6 gsh VSS cparasitic c=10.6f ; wire load (est.) from the drawn segment
+XCW7 enb VSS cparasitic c=4.2f ; wire load (est.) from the drawn segment
 .ends ml_share

@@ -51,12 +51,13 @@ XSA MLB VREFH SAEL MATCH MISS VDD VSS sense_latch
 XCH VREFH VSS cap_cmim w=6.3u l=6.3u                       ; hold cap ~59 fF: the latch's kick at balance lands alike on ML_b and here (DR3: residue -3.5 to +4.4 mV over the corners on the drawn wire loads; 52 fF left +10 mV at ff_hot)
 * wire loads (est.) from the drawn segment (extracted wiring, coupling counted to ground); the
 * cells carry 1 fF a pitch on ML_a and ML_b, so ML_a and ML_b get the rest here
-XCWD dml VSS cparasitic c=17.4f ; wire load (est.) DML, from the drawn segment
-XCWS mla VSS cparasitic c=4.6f ; wire load (est.) ML_a, from the drawn segment (10.6 fF less the cells' 6)
-XCWB MLB VSS cparasitic c=8.4f ; wire load (est.) ML_b, from the drawn segment (18.4 fF less the cells' 10)
-XCWH VREFH VSS cparasitic c=5.25f ; wire load (est.) hold node, from the drawn segment
+XCWD dml VSS cparasitic c=14.8f ; wire load (est.) DML, from the drawn segment
+XCWS mla VSS cparasitic c=5.8f ; wire load (est.) ML_a, from the drawn segment (11.8 fF less the cells' 6)
+XCWB MLB VSS cparasitic c=8.5f ; wire load (est.) ML_b, from the drawn segment (18.5 fF less the cells' 10)
+XCWH VREFH VSS cparasitic c=5.9f ; wire load (est.) hold node, from the drawn segment
 XCWE EN_IN VSS cparasitic c=13.7f ; wire load (est.) EN_IN, from the drawn segment
-XCWA SAE VSS cparasitic c=7.5f ; wire load (est.) SAE, from the drawn segment
+XCWA SAE VSS cparasitic c=9.1f ; wire load (est.) SAE, from the drawn segment
+XCWL SAEL VSS cparasitic c=3.1f ; wire load (est.) the latch's clock, from the drawn segment
 XCWM MATCH VSS cparasitic c=1.1f ; wire load (est.) MATCH, from the drawn segment
 XCWX MISS VSS cparasitic c=1.1f ; wire load (est.) MISS, from the drawn segment
 .ends segment
