@@ -21,7 +21,7 @@
 * EN_IN through a pass gate opened it 55 ps sooner at ss_cold but on EN's slow top half, and the
 * separation came later; a 2x share gate loaded EN_IN and gained nothing.)
 * The hold switch closes again only when both EN and SAE are low, after the latch has reset.
-* EN_IN load: ~11 um of gate (MN3, MP1, XIEB, the first timing stage, two NOR inputs).
+* EN_IN load: ~14 um of gate (MN3, MP1, XIEB, the first timing stage, the SAE nand, two NOR inputs).
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's sg13_lv wrapper computes them from w
 * and ng (0.34 um diffusion end).
 .include blocks/gates.sp
@@ -31,7 +31,7 @@
 .subckt ml_share_stk A Y VDD VSS
 XMN1 Y A n1 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.714p pd=4.88u as=0.189p ps=4.38u   ; as the cell's SL device, 2.1 um against its 1.2: t_sense to the rule at ff_hot; mid-node as the cell's
 XMN2 n1 A VSS VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.189p pd=4.38u as=0.714p ps=4.88u  ; as the cell's data device (foot), 2.1 um as XMN1
-XMP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u                ; reset pull-up: SAE's reset now runs through s1 and s2 (0.4 um: the latch reset ~960 ps after EN fell at ss_cold)
+XMP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u                ; reset pull-up: the chain back within the precharge
 .ends ml_share_stk
 
 .subckt ml_share EN MLA MLB DML SAE VREF VREFH FRZ VDDML VDD VSS
@@ -52,14 +52,14 @@ XNSN2 gsh FRZ nsf VSS sg13_lv_nmos w=1.2u l=0.13u          ; replica freeze: MN1
 XNSN3 nsf sa1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; as XNSN2
 * t_sense: two stack-limited falls with fast rises between, then a tapered buffer
 XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1 (s1's drawn wire, 2 fF, is its only added load)
-XI2 s1 s2 VDD VSS inv wn=1u wp=2.4u                        ; 2.4 um PMOS: a fast rise into the second stack stage and the SAE nand, so the stacks carry t_sense; 1 um NMOS: s2 (and so SAE) falls soon after EN
+XI2 s1 s2 VDD VSS inv wn=1u wp=1.6u                        ; 1.6 um PMOS: a fast rise into the second stack stage, so the stacks carry t_sense (2.4 um: 0.1399 VDD at ff_hot); 1 um NMOS: the chain resets soon after EN falls
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
 XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=2.4u                   ; 2.4 um PMOS: sa1 drives the freeze gates, XISA2 and 5 fF of wire
-XISA2 sa1 s2 sa2 VDD VSS nand2 wn=1.8u wp=1.2u             ; sa2 = !(sa1 & s2): falling edge (SAE rise) through a 1.8 um stack,
-*                                                            as fast as the inverter it replaces; s2 (EN through the first stack
-*                                                            stage's reset and XI2) forces SAE low four gates after EN falls,
-*                                                            so the latch resets early in the precharge (the whole chain's own
-*                                                            reset took ~380 ps); taken from s2, not EN_IN: 3.6 um less on EN_IN
+XISA2 sa1 EN sa2 VDD VSS nand2 wn=1.8u wp=1.2u             ; sa2 = !(sa1 & EN): falling edge (SAE rise) through a 1.8 um stack,
+*                                                            as fast as the inverter it replaces; EN low forces SAE low two gates
+*                                                            after EN falls, so the latch resets at once and the cascade's
+*                                                            precharge fits its 0.9 ns (from s2 instead, 3 um less on EN_IN, the
+*                                                            MISS reset took 860 ps extracted, 1060 on the schematic at ss_cold)
 XISA sa2 SAE VDD VSS inv wn=2u wp=6u                       ; SAE into the latch's clock inverter (7 um), reset PMOS, hold NOR (~12 fF)
 XNH EN SAE ghold VDD VSS nor2 wn=0.15u wp=0.6u             ; hold gate: drives one 0.3 um switch, small load on EN
 XMS VREF ghold VREFH VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS passes 0.2-0.45 V; small: injection 1-5 mV, alike in the replica's rows, trimmed out

@@ -915,7 +915,7 @@ def t_sense_chain(yn, yp, y_vdd, y_sa, y_nw):
     o = len(cap)
     cols = (cap + stk("EN_IN", "s1") + [E] + inv("s1", "s2", wi("XI2")) + [E] + stk("s2", "s3") + [E]
             + inv("s3", "sa1", wi("XISA1")) + [E]
-            + [("VSS", "VDD"), ("s2", n2n, "s2", n2p), ("~", "sa2"), ("sa1", n2n, "sa1", n2p),
+            + [("VSS", "VDD"), ("EN_IN", n2n, "EN_IN", n2p), ("~", "sa2"), ("sa1", n2n, "sa1", n2p),
                ("sa2", "VDD")] + [E]
             + [("VSS", "VDD"), ("sa2", xn, "sa2", xp / 3), ("SAE", "SAE"), (None, 0, "sa2", xp / 3),
                (None, "VDD"), (None, 0, "sa2", xp / 3), (None, "SAE")])
@@ -948,13 +948,10 @@ def t_sense_chain(yn, yp, y_vdd, y_sa, y_nw):
         xp_ = X[ig] - dx                                # Gat.b to the left gate, M1.b to the right
         gpad(c, xp_, y_j, X[ig])
         box(c, M1, X[io] - 0.08, y_j - 0.08, xp_, y_j + 0.08)
-    # EN pad on the first stack's through gate; the nand's s2 gate on a Metal2 line from s2's
-    # output column
+    # EN pads on the first stack's through gate and the nand's EN gate, on one Metal2 line
     for ig in (o + 3, k5 + 1):
         gpad(c, X[ig] - 0.12, y_en, X[ig], via=True)
-    m2pad(c, X[o + 3] - 0.12, y_en)                     # EN_IN's landing from Metal4
-    v1pad(c, X[o + 8], y_en)
-    hw(c, M2, X[o + 8], X[k5 + 1] - 0.12, y_en)
+    hw(c, M2, X[o + 3] - 0.12, X[k5 + 1] - 0.12, y_en)
     # SAE driver: PMOS gates joined under the row, the second output down and over
     k6 = 26 + o
     yb = yp - xp / 3 - 0.38
