@@ -52,7 +52,7 @@ XNSN2 gsh FRZ nsf VSS sg13_lv_nmos w=1.2u l=0.13u          ; replica freeze: MN1
 XNSN3 nsf sa1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u          ; as XNSN2
 * t_sense: two stack-limited falls with fast rises between, then a tapered buffer
 XS1 EN s1 VDD VSS ml_share_stk                             ; stack fall 1 (s1's drawn wire, 2 fF, is its only added load)
-XI2 s1 s2 VDD VSS inv wn=1u wp=1.6u                        ; 1.6 um PMOS: a fast rise into the second stack stage, so the stacks carry t_sense (2.4 um: 0.1399 VDD at ff_hot); 1 um NMOS: the chain resets soon after EN falls
+XI2 s1 s2 VDD VSS inv wn=1u wp=1.2u                        ; 1.2 um PMOS: a fast rise into the second stack stage, so the stacks carry t_sense (2.4 um: 0.1399 VDD at ff_hot, 1.6 um: 0.1403 at sf_hot); 1 um NMOS: the chain resets soon after EN falls
 XS3 s2 s3 VDD VSS ml_share_stk                             ; stack fall 2
 XISA1 s3 sa1 VDD VSS inv wn=0.6u wp=2.4u                   ; 2.4 um PMOS: sa1 drives the freeze gates, XISA2 and 5 fF of wire
 XISA2 sa1 EN sa2 VDD VSS nand2 wn=1.8u wp=1.2u             ; sa2 = !(sa1 & EN): falling edge (SAE rise) through a 1.8 um stack,
