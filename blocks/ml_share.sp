@@ -11,7 +11,7 @@
 * not the ML_a miss, sets t_sense (it must sit below the trimmed midpoint of match and ML_a miss by
 * the separation rule, R10). SAE rises after two stages that fall through 2-NMOS stacks like the
 * cells' compare stacks (DR9), so t_sense follows the one-bit-miss discharge over process:
-* 374 / 231 / 159 / 289 ps at ss_cold / tt / ff_hot / sf_hot (segment unit bench, extracted), ff_hot
+* 386 / 296 / 236 / 163 ps at ss_cold / sf_hot / tt / ff_hot (segment unit bench, extracted), ff_hot
 * and sf_hot binding the rule; the PMOS rises between are made fast so that the stacks carry it
 * (a PMOS-limited rise slows ~2.3-2.6x from ff_hot to ss_cold, a stack fall ~2.1x, the discharge
 * after the share ~1.8x); a tapered three-stage buffer turns the stack ramp into a sharp SAE for
