@@ -4,8 +4,9 @@
 * ML_a and ML_b (DR2). The latch compares ML_b (INP) with VREFH, the per-latch copy of VREF held
 * on a cmim sized so that the latch's kick, taken while it is still undecided, moves VREFH as
 * much as ML_b (ML_b's side is C(ML_b) plus part of C(ML_a) through MN1, which is nearly off at
-* V0), so the kickback is common mode (DR3): residue within 5 mV at every corner on the schematic;
-* up to 9.4 mV on the extracted segment (segment unit bench, fs_cold).
+* V0), so the kickback is common mode (DR3): residue +0.8 to +10.0 mV on the extracted segment
+* (segment unit bench against its twin; +10.0 at ff_hot, +9.1 at fs_cold: over the 5 mV budget, the
+* cap not re-matched to the 1.2 um compare stacks and 3 um share device).
 * Ports are grouped by kind, local bit index 0..15 in each group. MLB, SAE and VREFH are ports so
 * that the benches reach them and the replica's rows, which are segments, join their held
 * references. SAEL is the latch's clock: the word ties it to SAE, a replica row to VSS (its latch
@@ -48,7 +49,7 @@ X15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 MLB VSS VDD VSS tcam16t
 XSH EN_IN mla MLB dml SAE VREF VREFH FRZ VDDML VDD VSS ml_share
 * sense latch: ML_b against the held reference
 XSA MLB VREFH SAEL MATCH MISS VDD VSS sense_latch
-XCH VREFH VSS cap_cmim w=6.3u l=6.3u                       ; hold cap ~59 fF: the latch's kick at balance lands alike on ML_b and here (DR3: residue -3.5 to +4.4 mV over the corners on the drawn wire loads; 52 fF left +10 mV at ff_hot)
+XCH VREFH VSS cap_cmim w=6.3u l=6.3u                       ; hold cap ~59 fF: the latch's kick at balance lands alike on ML_b and here (DR3: see the header for the residue)
 * wire loads (est.) from the drawn segment (extracted wiring, coupling counted to ground); the
 * cells carry 1 fF a pitch on ML_a and ML_b, so ML_a and ML_b get the rest here
 XCWD dml VSS cparasitic c=14.8f ; wire load (est.) DML, from the drawn segment
