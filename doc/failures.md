@@ -372,3 +372,57 @@ Figures from the model bench's own decks (extracted segment, schematic periphery
   15 ns between a step's searches and the next step's first (12.5 ns before), and the replica's
   held-reference step on CN (0.018 VDD) was sized for the stand-in's timing; with T2 (the
   comparator's decision at its clock's fall at ss_cold) these are the suspects, not yet separated.
+
+## CI's CPU, second pass (R14, RV5)
+
+**The trim's CPU is in its searches (R14, RV5).**
+Cause: every trim transient (8 steps, 16 searches) cost 141-246 CPU-s; a SLE-low cycle took 34 time
+points, because the FSM's clock was an analog pulse into the input bridge (four breakpoints a cycle,
+each restarting the step at ~2 ps) under a 200 ps max step, and the trim bench ran at reltol 1e-4
+(1e-3 with trtol 7 put its ML_b levels at SAE 20 mV low: ref_error 45 against 25 mV at tt). A
+shorter trim step (SETTLE 3) and searches from an initial-condition VREF were weighed: once the idle
+cycles cost 5 points, a cycle less a step saved nothing (169.5 against 168.6 s) and flipped the
+swapped search's near-tie at code 8 at tt, and the 28 ns VREF wait costs under 4 s a run.
+Fix: the FSM's clock a digital d_osc into d_cosim; a 500 ps max step in the trim transients; the
+trim bench's trim transient at reltol 1e-3 with trtol 1 (the same steps and codes at all five
+corners, replica levels within 0.8 mV), its judged searches kept at 1e-4. Measured (trim bench,
+93a3397 against fe3cbe6): 268 -> 207 CPU-s at tt, 303 -> 192 at ss_cold, 275 -> 220 at fs_cold, ref_error
+and codes identical; the glitch's trim transient 141 -> 115 s at tt, 151 -> 138 at ss_cold, its
+figures identical. A search cycle still takes ~195 time points: the 16 searches are ~73% of a trim.
+
+**r7 on the trim bench: B2's latch decides after the capture at ss_cold** (trim bench before the key latches and the SLE tree were merged; see the word's timing below for the figures of the merged tree).
+Cause: the row moved from the glitch bench (segment A1, EN from the EN0 gate) to the trim bench's
+draw (B2 at its worst stored patterns, EN through a copy of B2's enable gate with B1's MATCH held
+high). At ss_cold (nominal) SLE -> EVAL 757 ps (the launch replica), EVAL -> EN 308, EN -> SAE 420,
+SAE -> MATCH 280: 1.77 ns against SLE's 1.6, so all 12 decisions come 131-206 ps after the capture's
+read; every one is right once made (margin 83.4 mV). A 5x stronger bench SLE buffer moved the slack
+only to -153 ps. sf_hot, fs_cold, ff_hot, tt: 0 errors, slack +142 to +854 ps. Fix: none here: it is
+the segment's speed (function at ss_cold, segment_speed).
+
+## The segment's speed, third pass (R16)
+
+Figures from the segment unit bench (benches/unit/segment_tb.sp) on the extracted segment at
+ss_cold unless marked (signoff sim signoff/segment.toml segment_tb).
+- **ML_b not reset after a match**: when EN fell the share gate stayed high ~350 ps (XIEB's 0.6 um
+  PMOS, a 0.6 um pull-down on 9 fF of gsh), so MP1's recharge of ML_a spilled into ML_b (0.47 V),
+  and grst rose only ~750 ps after EN fell: ML_b still 0.197 V at the next search; the match level
+  followed the last search by 48 mV (0.337-0.385 V). Fix: XIEB PMOS 1.2 um, gsh pull-down 1.2 um,
+  reset NOR 0.3/1.2 um: spread 7 mV, separation 0.161 -> 0.177 VDD. A 2.4 um pull-down and a 1.8 um
+  XIEB PMOS reset ML_b faster still but put 26 ps on the share: rejected.
+- **Latch output inverters 4/1.5 -> 2.4/0.9 um**: MATCH +7 ps, next EN +15 ps: the MATCH load sets
+  that edge, not oa's. Rejected.
+- **EN_IN buffered into the chain** (two inverters): t_sense +125 ps. Rejected.
+- **Compare stacks 0.6 -> 1.2 um** (the cell 0.6 um taller), chain stacks 0.7 -> 1.4 um: t_sense
+  needed 414 -> 381 ps, but V0 0.296 VDD and ML_b still rising 0.55 mV/ps at SAE: the 2 um share
+  device had become the limit. With MN1 3 um: V0 0.32-0.35 VDD; 4 um put V0 at 0.361 VDD at ff_hot.
+  MN2 0.5 um left 54 mV on ML_b after a match: 0.8 um.
+- **The SAE nand's reset from s2** (3.6 um off EN_IN): share -11 ps, but the MISS reset took 860 ps
+  (1060 on the schematic, over the 900 ps precharge, MATCH 0.9 VDD at the next search). Reverted.
+- **Chain tracking**: per stage ff_hot -> ss_cold slow-down: PMOS rise 2.3-2.6x, stack fall 2.1x,
+  the discharge after the share 1.8x; stack stages 2.1 um with fast rises between bring ss_cold to
+  0.170 VDD with sf_hot at 0.149 and ff_hot at 0.153 (XI2 PMOS 2.4 um: ff_hot 0.1399; 1.6: sf_hot
+  0.1403).
+- **F1 at twice the stack width cannot be drawn** (4.2 um in the sense-timing row: DRC, LVS): F1 is
+  now the cells' compare stacks left at 0.6 um under the chain sized for 1.2 um (0.116 VDD ff_hot).
+- Result: one segment 815 ps from EN_IN to the next EN_IN at ss_cold (661 to MATCH, 599 to MISS),
+  857 for the first drawing on the same bench; budget 520. Open: latch, tracking, next enable.
