@@ -37,16 +37,20 @@ XB15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mb15 VDD VSS psel_cell
 * for the match rise and its wide gates then slowed the miss fall past EVAL (failures.md).
 * The slowest match rise is a bit on a nand4's bottom input D (all internal nodes to discharge):
 * bit 3 -> nb0 -> ab0 on XNM's bottom input, as blocks/timing.sp copies.
-XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=1.6u wp=1.2u    ; level 1 (group miss): 4-stack NMOS 4 x 0.4 um, PMOS 1.2 um for the miss rise
+XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=1.6u wp=1.2u    ; level 1 (group miss): 4-stack NMOS 1.6 um, PMOS 1.2 um for the miss rise: wider ones load MB,
+*                                                        whose AOI pull-up is a 2-stack of 1 um, and were slower (failures.md)
 XN1 mb4 mb5 mb6 mb7 nb1 VDD VSS nand4 wn=1.6u wp=1.2u    ; as XN0
 XN2 mb8 mb9 mb10 mb11 nb2 VDD VSS nand4 wn=1.6u wp=1.2u  ; as XN0
 XN3 mb12 mb13 mb14 mb15 nb3 VDD VSS nand4 wn=1.6u wp=1.2u ; as XN0
-XA0 nb0 ab0 VDD VSS inv wn=0.6u wp=1.2u                  ; group match; fan-out ~3 into XNM
-XA1 nb1 ab1 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
-XA2 nb2 ab2 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
-XA3 nb3 ab3 VDD VSS inv wn=0.6u wp=1.2u                  ; as XA0
-XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=2.4u wp=1.6u   ; !PS_MATCH: the EN0 gate's static input
-XPS psmb ps_match VDD VSS inv wn=0.9u wp=1.8u            ; PS_MATCH: the PS_MISS gate and the tree wire
+XA0 nb0 ab0 VDD VSS inv wn=1.0u wp=2.0u                  ; group match; fan-out ~2.5 into XNM
+XA1 nb1 ab1 VDD VSS inv wn=1.0u wp=2.0u                  ; as XA0
+XA2 nb2 ab2 VDD VSS inv wn=1.0u wp=2.0u                  ; as XA0
+XA3 nb3 ab3 VDD VSS inv wn=1.0u wp=2.0u                  ; as XA0
+XNM ab3 ab2 ab1 ab0 psmb VDD VSS nand4 wn=5.0u wp=4.0u   ; !PS_MATCH: the EN0 gate's static input (16 um PMOS) and XPS,
+*                                                          ~40 fF: 2.4 um took 165 ps at ss_cold
+XPS nb3 nb2 nb1 nb0 ps_match VDD VSS nor4 wn=0.4u wp=3.0u   ; PS_MATCH for the PS_MISS gate, straight from the group
+*                                                          misses in parallel with XA/XNM: as an inverter after psmb it came
+*                                                          86 ps after psmb at ss_cold; a 3 um 4-stack into ~8 fF
 XCWT ps_match VSS cparasitic c=3f ; wire load (est.) tree output across 16 cells
 XCWN psmb VSS cparasitic c=2f ; wire load (est.) !PS_MATCH to the EN0 gate
 XEN EVALB psmb EN0 VDD VSS en_gate                  ; EN0 = EVAL & PS_MATCH in one stage off the bank's EVALB line
