@@ -1,7 +1,8 @@
 """Figures of the word, energy, slice and glitch benches, from the waveforms each deck writes.
 
-Every search is found from the SLE edges themselves: the first SLE pulse is the power-up clock
-that sets the key flops, and each later one is a search of the case, in order. A count that does
+Every search is found from the edges of the SLE pin itself (node sle_pin, the input of the macro's
+SLE tree and timing block), and every time is taken from them (R19): the first SLE pulse is the
+power-up clock, and each later one is a search of the case, in order. A count that does
 not agree with the case, a signal missing from the file or an edge that never comes raises
 MeasureError, which the bench's post script turns into a failed run.
 """
@@ -12,11 +13,25 @@ import numpy as np
 
 from .wave import MeasureError, at, cross, integral, must_cross, signal, window
 
-CAPTURE_SETTLE = 0.4e-9   # after the SLE fall: the capture flop's clock-to-Q with margin
+CAPTURE_SETTLE = 0.4e-9   # after the SLE pin's fall: the capture branch, the flop's clock-to-Q, margin
+PIN = "v(sle_pin)"        # the SLE pin
+
+
+def last_cross(t, y, level, start, stop):
+    """Last time in [start, stop] at which y crosses level either way (linear), or None."""
+    above = y > level
+    when = None
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, y0, y1 = t[i], t[i + 1], y[i], y[i + 1]
+        x = t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+        if start <= x <= stop:
+            when = x
+    return when
 
 
 def search_edges(waves, vdd, count):
-    t, sle = signal(waves, "time"), signal(waves, "v(sle)")
+    """Rises and falls of the SLE pin: the searches' time origins."""
+    t, sle = signal(waves, "time"), signal(waves, PIN)
     rises, falls, start = [], [], powered(waves, vdd)
     while True:
         up = cross(t, sle, vdd / 2, True, start)
@@ -48,12 +63,16 @@ def supply(waves):
 
 
 def word_figures(waves, case, vdd):
-    """search_errors, search_time_ns, capture_margin_ps, eval_margin_ps and the list of misses."""
+    """search_errors, search_time_ns, capture_margin_ps, eval_margin_ps, the stage delays, the key
+    latches' closing against EN0, ML_a of B2 at the SLE rise, and the list of misses; every time
+    from the SLE pin."""
     searches = case["searches"]
     t = signal(waves, "time")
     word_out, match = signal(waves, "v(word_out)"), signal(waves, "v(match)")
     a2, b2 = signal(waves, "v(xw.match_a2)"), signal(waves, "v(xw.match_b2)")
-    ps, evb = signal(waves, "v(xw.xps.ps_match)"), signal(waves, "v(evalb)")
+    # the pre-select's outputs: PS_MATCH (the PS_MISS gate's input) and !PS_MATCH (the EN0 gate's)
+    pre = [signal(waves, "v(xw.xps.ps_match)")] + ([signal(waves, "v(xw.xps.psmb)")] if "v(xw.xps.psmb)" in waves else [])
+    evb = signal(waves, "v(evalb)")
     rises, falls = search_edges(waves, vdd, len(searches))
     errors, misses, margins, eval_margins, search_time, stages = 0, [], [], [], None, {}
     for k, (s, r, f) in enumerate(zip(searches, rises, falls)):
@@ -75,19 +94,58 @@ def word_figures(waves, case, vdd):
         if s["match"]:
             ups = [cross(t, sig, vdd / 2, True, r, f) for sig in (a2, b2)]
             margins.append(f - max(ups) if None not in ups else -math.inf)
-        # the pre-select resolves during precharge: its key arrives after the previous SLE fall
-        ps_up = cross(t, ps, vdd / 2, True, falls[k - 1] if k else r - 0.8e-9, f)
-        if ps_up is not None:
-            eval_margins.append(must_cross(t, evb, vdd / 2, False, r, f, "EVALB") - ps_up)
+        # the pre-select resolves during precharge, once the key latches open after the previous SLE
+        # fall: its last edge, either way, on either output, before EVALB falls (DR4)
+        ev = must_cross(t, evb, vdd / 2, False, r, f, "EVALB")
+        lasts = [last_cross(t, y, vdd / 2, falls[k - 1] if k else r - 0.8e-9, f) for y in pre]
+        lasts = [x for x in lasts if x is not None]
+        if lasts:
+            eval_margins.append(ev - max(lasts))
     if not eval_margins:
-        raise MeasureError("PS_MATCH never rises during a search, so the EVAL margin (DR4) is not shown")
+        raise MeasureError("PS_MATCH never changes in a search, so the EVAL margin (DR4) is not shown")
     figures = {"search_errors": errors, "eval_margin_ps": min(eval_margins) * 1e12}
     if search_time is not None:   # a timed miss that Word_out never shows is an error above, and no time
         figures["search_time_ns"] = search_time * 1e9
     figures.update(stages)
     if margins and all(math.isfinite(m) for m in margins):   # a match that never arrives has no margin
         figures["capture_margin_ps"] = min(margins) * 1e12
+    figures.update(latch_figures(waves, case, vdd, rises, falls))
+    figures.update(precharge_figures(waves, case, vdd, rises))
     return figures, misses
+
+
+def latch_figures(waves, case, vdd, rises, falls):
+    """The key latches' clocks against the pin (RV1), on the timed search: the pre-select's branch
+    (KCKP) opening after the previous pin fall, each branch closing after the pin rise, and EN0's
+    rise less the later closing (> 0 when every latch has closed before evaluation starts). The
+    branches are single nets here, so their 50% crossing stands for the far latch's."""
+    if "v(kck)" not in waves or "v(kckp)" not in waves:
+        return {}
+    t = signal(waves, "time")
+    j = [s["name"] for s in case["searches"]].index(case["timed_search"])
+    r, f, before = rises[j], falls[j], falls[j - 1] if j else None
+    close = [must_cross(t, signal(waves, n), vdd / 2, True, r, f, n) for n in ("v(kckp)", "v(kck)")]
+    out = {"kckp_close_ps": (close[0] - r) * 1e12, "kck_close_ps": (close[1] - r) * 1e12}
+    if before is not None:
+        out["kckp_open_ps"] = (must_cross(t, signal(waves, "v(kckp)"), vdd / 2, False, before, r, "KCKP") - before) * 1e12
+    en0 = cross(t, signal(waves, "v(xw.en0)"), vdd / 2, True, r, f)
+    if en0 is not None:
+        out["latch_close_to_en0_ps"] = (en0 - max(close)) * 1e12
+    return out
+
+
+def precharge_figures(waves, case, vdd, rises):
+    """ML_a of B2 against VDDML at each SLE pin rise, as a droop in % of VDDML (RV2: within 1.5%
+    after a miss): the worst over the searches, and the one of the case's precharge_search."""
+    if "v(xw.xb2.mla)" not in waves or "v(vddml)" not in waves:
+        return {}
+    t, mla, vml = signal(waves, "time"), signal(waves, "v(xw.xb2.mla)"), signal(waves, "v(vddml)")
+    droop = [(at(t, vml, r) - at(t, mla, r)) / at(t, vml, r) * 100 for r in rises]
+    out = {"mla_b2_droop_worst_pct": max(droop)}
+    name = case.get("precharge_search")
+    if name:
+        out["mla_b2_droop_pct"] = droop[[s["name"] for s in case["searches"]].index(name)]
+    return out
 
 
 STAGES = (("sle_to_en0_ps", "v(xw.en0)"), ("segment1_ps", "v(xw.en_b2)"), ("segment2_ps", "v(xw.miss_b2)"))

@@ -16,7 +16,11 @@ EDGE = 50e-12          # bench source edges
 T_WRITE = 1.0e-9       # write cycle
 T_CYCLE = 2.5e-9       # search cycle (400 Msearch/s)
 T_HIGH = 1.6e-9        # SLE high: Word_out must be right within 1.6 ns (review table, case 3)
-T_SETUP = 0.6e-9       # key set-up before the SLE rise
+T_KEY_SETUP = 0.75e-9  # the datasheet's key set-up to the SLE pin's rise (a host that registers the key on
+                       # the SLE fall: SLE low 0.9 ns less its clock-to-output); searches marked "setup"
+T_KEY_HOLD = 0.45e-9   # the datasheet's key hold after the SLE pin's rise: the latches' branches close within
+                       # ~0.35 ns at ss_cold (blocks/sle_tree.sp); searches marked "hold" change their key then
+R_SLE = "200"          # the SLE pin's source: a host's clock buffer, 200 Ohm with a real edge
 T_RAMP = 0.1e-9        # power-up: every supply ramps from 0, so the operating point is the all-off state
 T_VREF = 28e-9         # first search no sooner: VREF charges from 0 within 1 mV (7 time constants of 4 ns)
 R_SOURCE = "2k"        # bench data sources: a real source impedance into a gate input
@@ -63,6 +67,7 @@ def word_block():
              "* ML_a of B2). EN0 starts A1 and B1; A1's MATCH and EN0 enable A2 (B1's and EN0, B2). WORD_OUT =",
              "* NOR(MISS_A1, MISS_A2, MISS_B1, MISS_B2, PS_MISS) falls on a miss; at the SLE fall the capture",
              "* flop takes MATCH = WORD_OUT & MATCH_A2 & MATCH_B2, so a latch that never fires reads as a miss.",
+             "* CCK is the capture branch of the macro's SLE tree (blocks/sle_tree.sp), SLE's polarity.",
              "* Junction areas: left at 0, computed by the kit's sg13_lv wrapper. The core supply port is",
              "* named VDDC: ngspice 45 misreads a node named like a .param (vdd) past the ~98th node of an",
              "* instance line, and the segment and pre-select lines here are 100-106 nodes long.",
@@ -89,7 +94,7 @@ def word_block():
              "XPC yb C VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
              "XI yb Y VDD VSS inv                            ; into the capture flop's D",
              ".ends word_and3", "",
-             f".subckt word WL {ports} EVALB SLE VREF WORD_OUT MATCH VDDML VDDC VSS"]
+             f".subckt word WL {ports} EVALB CCK VREF WORD_OUT MATCH VDDML VDDC VSS"]
 
     def seg_cols(lo):
         return " ".join(f"{k}_{b}" for k in KINDS for b in range(lo, lo + 16))
@@ -106,7 +111,7 @@ def word_block():
               "XOUT ps_miss miss_a1 miss_b1 miss_a2 miss_b2 WORD_OUT VDDC VSS word_nor5   ; the second segments reset last: nearest the output",
               "XCWO WORD_OUT VSS cparasitic c=5f               ; wire load (est.) to the capture gate and the pin",
               "XCAP WORD_OUT match_a2 match_b2 cap_d VDDC VSS word_and3",
-              "XSLI SLE sleb VDDC VSS inv                       ; capture on the SLE fall",
+              "XSLI CCK sleb VDDC VSS inv                       ; capture on the SLE fall (CCK, the tree's capture branch)",
               "XFF cap_d sleb MATCH matchb VDDC VSS dffp         ; the word's registered match bit",
               ".ends word"]
     return "\n".join(lines) + "\n"
@@ -126,7 +131,8 @@ class Deck:
 
 
 def common_head(deck, includes):
-    deck.add(*[f".include {name}" for name in includes])
+    # the macro's SLE tree goes with the timing block in every deck: sle_source instantiates it
+    deck.add(*[f".include {name}" for name in list(includes) + ["blocks/sle_tree.sp"]])
     deck.add(".param code=8 trim=1",
              f"VDD vd 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})        ; core supply, ramped from 0 (defined power-up)",
              f"VDDML vddml 0 PWL(0 0 {ns(T_RAMP)} {{vdd}})   ; the searched segments' match-line supply (energy)",
@@ -153,21 +159,21 @@ def common_head(deck, includes):
              "XBC3 c3s c3 vd 0 buf", "XBC2 c2s c2 vd 0 buf", "XBC1 c1s c1 vd 0 buf", "XBC0 c0s c0 vd 0 buf",
              "XBSW sws swp vd 0 buf",
              "XREF c3 c2 c1 c0 vref vd 0 ref4",
-             "XTIM sle eval evalb vd 0 timing",
+             "XTIM sle_pin eval evalb vd 0 timing     ; the search path leaves the SLE pin at its first stage",
              "XREN eval vd ren vd 0 and2            ; the replica's EN gate, as a word's EN0 gate")
 
 
 def drivers(deck, bits, changes_key, changes_w1, changes_w2, psel=()):
-    """One driver a column (psl_driver on the pre-select columns, whose key latch is transparent
-    while SLE is low; sl_driver with its key flop elsewhere), KEY, W1 and W2 from PWL sources
-    through a source impedance."""
+    """One driver a column, each a key latch transparent while its clock is low (psl_driver on the
+    pre-select columns, clocked by the SLE tree's KCKP branch; sl_driver elsewhere, on KCK); KEY, W1
+    and W2 from PWL sources through a source impedance."""
     for b in bits:
-        cell = "psl_driver" if b in psel else "sl_driver"
+        cell, clock = ("psl_driver", "kckp") if b in psel else ("sl_driver", "kck")
         k, w1, w2 = changes_key[b], changes_w1[b], changes_w2[b]
         deck.add(f"VK{b} ks{b} 0 {pwl(k, 0)}", f"RK{b} ks{b} k{b} {R_SOURCE}",
                  f"VWA{b} was{b} 0 {pwl(w1, 0)}", f"RWA{b} was{b} wa{b} {R_SOURCE}",
                  f"VWB{b} wbs{b} 0 {pwl(w2, 0)}", f"RWB{b} wbs{b} wb{b} {R_SOURCE}",
-                 f"XSD{b} k{b} sle wa{b} wb{b} sl_{b} slb_{b} bl1_{b} bl1b_{b} bl2_{b} bl2b_{b} vd 0 {cell}")
+                 f"XSD{b} k{b} {clock} wa{b} wb{b} sl_{b} slb_{b} bl1_{b} bl1b_{b} bl2_{b} bl2b_{b} vd 0 {cell}")
 
 
 def search_times(n, first, idle=None):
@@ -181,12 +187,28 @@ def search_times(n, first, idle=None):
     return times
 
 
-def key_changes(bits, keys, rises, width):
-    """Each key is set T_SETUP before its SLE rise."""
+def key_change_time(rises, j, when):
+    """When search j's key reaches the KEY pins: "fall" (default), at the SLE pin's fall before it,
+    as a host that registers the key on the SLE fall; "setup", the datasheet's latest set-up to its
+    SLE rise; "hold", the earliest that the hold after the previous search's rise allows."""
+    rise = rises[j]
+    if when == "setup":
+        return rise - T_KEY_SETUP
+    if when == "hold":
+        if j == 0:
+            raise ValueError("the first search has no previous rise to hold after")
+        return rises[j - 1] + T_KEY_HOLD
+    return rise - (T_CYCLE - T_HIGH)
+
+
+def key_changes(bits, keys, rises, width, when=None):
+    """Each search's key, per column, at the time its "key_at" asks for (key_change_time)."""
+    when = when or ["fall"] * len(keys)
     out = {b: [] for b in bits}
-    for key, rise in zip(keys, rises):
+    for j, key in enumerate(keys):
+        t = key_change_time(rises, j, when[j])
         for b in bits:
-            out[b].append((rise - T_SETUP, int(tcam.bit(key, b)) if len(key) == width else 0))
+            out[b].append((t, int(tcam.bit(key, b)) if len(key) == width else 0))
     return out
 
 
@@ -204,6 +226,9 @@ def write_changes(bits, rows, width):
 
 
 def sle_source(deck, rises, high=T_HIGH, dummy=True):
+    """The SLE pin (node sle_pin), driven through a real source impedance and edge, and the macro's
+    own SLE tree on it (blocks/sle_tree.sp): KCKP and KCK clock the key latches, CCK the capture.
+    The timing block (EVAL, EVALB) takes the pin itself (common_head)."""
     points = []
     if dummy:  # one early clock sets the key flops from their power-up state
         points.append((0.2e-9, 0.75e-9))
@@ -212,10 +237,11 @@ def sle_source(deck, rises, high=T_HIGH, dummy=True):
     for up, down in points:
         changes += [(up, 1), (down, 0)]
     deck.add(f"VSLE sles 0 {pwl(changes, 0)}",
-             "XSLE1 sles sle1 vd 0 inv wn=1u wp=2u      ; the macro's SLE buffer, taper 5 into ~2 pF: 80 key flops'",
-             "XSLE2 sle1 sle2 vd 0 inv wn=5u wp=10u     ; and latches' clock gates, timing, capture; a 64/128 um",
-             "XSLE3 sle2 sle3 vd 0 inv wn=25u wp=50u    ; last stage gave a 435 ps edge at ss_cold",
-             "XSLE4 sle3 sle vd 0 inv wn=125u wp=250u")
+             f"RSLE sles sle_pin {R_SLE}                 ; the host's clock buffer into the SLE pin",
+             "XCSP sle_pin 0 cparasitic c=5f            ; wire load (est.) pin to the tree's and timing's first stages",
+             "XSLT sle_pin kck kckp cck vd 0 sle_tree   ; the macro's SLE tree: key latches' and capture branches",
+             "XCCN 0 cck 0 0 sg13_lv_nmos w=4.8u l=0.13u ; load: 16 more words' capture inverters, NMOS (0.3 um)",
+             "XCCP vd cck vd vd sg13_lv_pmos w=9.6u l=0.13u ; load: their PMOS (0.6 um)")
 
 
 def select_source(deck, name, t_on, t_off):
@@ -271,7 +297,7 @@ def trim_columns(deck, bits, width, rises, key, writes):
     gates stay on SLE as an estimated load), and the bit lines by sl_driver's write drivers."""
     sle_source(deck, rises, TRIM_HIGH)
     w1, w2 = write_changes(bits, writes, width)
-    deck.add(f"XCWSLT sle 0 cparasitic c={20 * len(bits)}f              ; the {len(bits)} key flops' clock gates, ~20 fF each (est.)",
+    deck.add(f"XCWSLT kck 0 cparasitic c={6 * len(bits)}f              ; the {len(bits)} key latches' clock gates, ~6 fF each (est.)",
              "VKL kls 0 dc 0",
              "XBKL kls kl vd 0 buf                          ; key level 0",
              "XBKH vd kh vd 0 buf                           ; key level 1")
@@ -287,11 +313,12 @@ def trim_columns(deck, bits, width, rises, key, writes):
                  f"XW2_{b} bl2b_{b} bl2_{b} vd 0 inv wn=0.6u wp=1.2u")
 
 
-def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=()):
-    """SLE and the column drivers for one timeline: searches at `rises` with `keys`, writes before."""
+def timed_columns(deck, bits, width, rises, keys, writes, high=T_HIGH, psel=(), when=None):
+    """SLE and the column drivers for one timeline: searches at `rises` with `keys` (each arriving as
+    `when` says, key_change_time), writes before."""
     sle_source(deck, rises, high)
     w1, w2 = write_changes(bits, writes, width)
-    drivers(deck, bits, key_changes(bits, keys, rises, width), w1, w2, psel)
+    drivers(deck, bits, key_changes(bits, keys, rises, width, when), w1, w2, psel)
 
 
 # ---------------------------------------------------------------- the word and energy benches
@@ -301,7 +328,7 @@ def word_like(case, source, title):
     keys = [s["key"] for s in case["searches"]]
     first = max(4.5e-9, T_VREF)
     rises = search_times(len(keys), first, case.get("idle_ns_before"))
-    stop = rises[-1] + T_CYCLE + 1e-9   # the SLE buffer takes up to ~0.6 ns at ss_cold
+    stop = rises[-1] + T_CYCLE + 1e-9   # the capture and the last reset after the last SLE fall
     bits_all, bits_b2 = list(range(80)), list(range(16))
     m_row = trim_key[-16:]
     x_row = tcam.flip(m_row, 0)
@@ -324,10 +351,11 @@ def word_like(case, source, title):
     trim_columns(deck, bits_b2, 80, trim_rises(first), trim_key, writes)
     deck.add(".else",
              "* Searches: the critical word with all 80 columns and its word line")
-    timed_columns(deck, bits_all, 80, rises, keys, writes, psel=range(64, 80))
+    when = [s.get("key_at", "fall") for s in case["searches"]]
+    timed_columns(deck, bits_all, 80, rises, keys, writes, psel=range(64, 80), when=when)
     select_source(deck, "w", 0.9e-9, 1.85e-9)
     deck.add("XWLW selw we wlw vd 0 wl_driver",
-             f"XW wlw {col_nets('', bits_all)} evalb sle vref word_out match vddml vd 0 word",
+             f"XW wlw {col_nets('', bits_all)} evalb cck vref word_out match vddml vd 0 word",
              "XCWOUT word_out 0 cparasitic c=10f            ; wire load (est.) Word_out to the bank's output",
              "XLOUT word_out lo1 vd 0 inv                  ; the receiving gate",
              "XCMOUT match 0 cparasitic c=10f               ; wire load (est.) MATCH to the bank's output",
@@ -338,8 +366,9 @@ def word_like(case, source, title):
 def word_bench(case):
     deck, first, stop = word_like(case, "tests/cases/word.json",
                                   "decml word bench: the 80-bit critical word, written, trimmed and searched.")
-    saves = ["v(sle)", "v(evalb)", "v(word_out)", "v(match)", "v(xw.match_a2)", "v(xw.match_b2)",
-             "v(xw.xps.ps_match)", "v(xw.en0)", "v(xw.en_b2)", "v(xw.miss_b2)", "v(vref)", "v(decide)", "v(vd)"]
+    saves = ["v(sle_pin)", "v(evalb)", "v(word_out)", "v(match)", "v(xw.match_a2)", "v(xw.match_b2)",
+             "v(xw.xps.ps_match)", "v(xw.xps.psmb)", "v(xw.en0)", "v(xw.en_b2)", "v(xw.miss_b2)", "v(kck)",
+             "v(kckp)", "v(xw.xb2.mla)", "v(vddml)", "v(vref)", "v(decide)", "v(vd)"]
     trim_control(deck, first, saves, stop, "word.dat")
     return deck.text()
 
@@ -347,7 +376,7 @@ def word_bench(case):
 def energy_bench(case):
     deck, first, stop = word_like(case, "tests/cases/energy.json",
                                   "decml energy bench: match-line energy of a full-match search after a both-halves miss.")
-    saves = ["v(sle)", "v(word_out)", "v(match)", "i(vddml)", "v(vd)"]
+    saves = ["v(sle_pin)", "v(word_out)", "v(match)", "i(vddml)", "v(vd)"]
     trim_control(deck, first, saves, stop, "energy.dat")
     return deck.text()
 
@@ -361,7 +390,7 @@ def slice_bench(case):
     slots = [1.0e-9 + i * T_WRITE for i in range(n + 2)]
     first = max(slots[-1] + 1.5e-9, T_VREF)
     rises = search_times(len(keys), first)
-    stop = rises[-1] + T_CYCLE + 1e-9   # the SLE buffer takes up to ~0.6 ns at ss_cold
+    stop = rises[-1] + T_CYCLE + 1e-9   # the last capture and reset after the last SLE fall
     m_row, x_row = trim_key, tcam.flip(trim_key, 0)
     writes = [(slots[i] - 0.1e-9, words[i], 0) for i in range(n)]
     writes += [(slots[n] - 0.1e-9, m_row, 0), (slots[n + 1] - 0.1e-9, x_row, 0)]
@@ -376,7 +405,8 @@ def slice_bench(case):
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              f"XBANK vref eval vd 0 bank_rest nrest={64 - n - 1}",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
-             "XCWSLE sle 0 cparasitic c=1500f              ; the other 64 columns' key-flop clock gates (~20 fF each) and wire (est.)",
+             "XCWSLE kck 0 cparasitic c=290f               ; the other 48 segment columns' key-latch clock gates (~6 fF each, est.)",
+             "XCWSLP kckp 0 cparasitic c=160f              ; the 16 pre-select columns' key-latch clock gates (~10 fF each, est.)",
              ".if (trim == 1)",
              "* Trim: the replica on the slice's columns, trim searches with keys[0]")
     trim_columns(deck, bits, 16, trim_rises(first), trim_key, writes)
@@ -393,7 +423,7 @@ def slice_bench(case):
                  f"XLX{w} miss{w} lx{w} vd 0 inv wn=1.0u wp=2.0u     ; the NOR5 input",
                  f"XCLX{w} miss{w} 0 cparasitic c=5f                  ; wire load (est.) to the NOR5")
     deck.add(".endif")
-    saves = ["v(sle)", "v(vref)", "v(decide)", "v(vd)"] + [f"v(match{w})" for w in range(n)] + [f"v(miss{w})" for w in range(n)]
+    saves = ["v(sle_pin)", "v(vref)", "v(decide)", "v(vd)"] + [f"v(match{w})" for w in range(n)] + [f"v(miss{w})" for w in range(n)]
     trim_control(deck, first, saves, stop, "slice.dat")
     return deck.text()
 
@@ -436,7 +466,7 @@ def glitch_bench(case):
              f"XN 0 {nxt} match vref vrefhn 0 mlbn saen saen matchn missn vddml vd 0 segment",
              "XLX miss lx vd 0 inv wn=1.0u wp=2.0u         ; the NOR5 input",
              ".endif")
-    saves = ["v(sle)", "v(en)", "v(match)", "v(miss)", "v(mlb)", "v(sae)", "v(vrefh)", "v(vref)", "v(decide)", "v(vd)"]
+    saves = ["v(sle_pin)", "v(en)", "v(match)", "v(miss)", "v(mlb)", "v(sae)", "v(vrefh)", "v(vref)", "v(decide)", "v(vd)"]
     trim_control(deck, first, saves, stop, "glitch.dat")
     return deck.text()
 

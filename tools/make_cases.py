@@ -39,6 +39,10 @@ def word_cases():
     every = k0
     for i in (0, 10, 16, 26, 32, 42, 48, 58):
         every = tcam.flip(every, i)
+    held = tcam.flip(tcam.flip(tcam.flip(k0, 0), 48), 79)   # B2's and A1's ML_a and a pre-select bit
+    every_ps = every
+    for i in range(64, 80):
+        every_ps = tcam.flip(every_ps, i)
     searches = [
         ("full_match", k0),
         ("dontcare_match", k1),
@@ -50,13 +54,28 @@ def word_cases():
         ("mlb_miss", tcam.flip(k0, 15)),
         ("both_halves_miss", both),
         ("full_match_after_both_halves_miss", k0),
+        # RV2: B2 evaluates its ML_a miss, then a full match at once: ML_a of B2 at the SLE rise
+        ("last_bit_miss_before_match", tcam.flip(k0, 0)),
+        ("full_match_after_last_bit_miss", k0),
+        # R12, RV1: a key at the datasheet's latest set-up that turns every pre-select bit and each
+        # segment's ML_a and ML_b bits from miss to match; then a match during which the next key
+        # (B2's and A1's ML_a and a pre-select bit flipped) arrives at the earliest time the hold allows
+        ("preselect_and_segments_miss", every_ps),
+        ("full_match_key_at_setup", k0, "setup"),
+        ("full_match_next_key_at_hold", k0),
+        ("miss_key_at_hold", held, "hold"),
     ]
     word_case = {
-        "about": "80-bit critical word, MSB first; searches in order; replica rows take the trim key's bits 15..0",
+        "about": "80-bit critical word, MSB first; searches in order; replica rows take the trim key's bits 15..0; "
+                 "each key reaches the KEY pins at the SLE pin's fall before its search unless key_at says 'setup' "
+                 "(the datasheet's latest set-up) or 'hold' (the earliest time after the previous SLE rise that the "
+                 "hold allows)",
         "stored": word,
         "trim_key": k0,
         "timed_search": "last_bit_miss",
-        "searches": [{"name": n, "key": k, "match": tcam.matches(word, k)} for n, k in searches],
+        "precharge_search": "full_match_after_last_bit_miss",
+        "searches": [dict({"name": n, "key": k, "match": tcam.matches(word, k)}, **({"key_at": a[0]} if a else {}))
+                     for n, k, *a in searches],
     }
     energy_case = {
         "about": "energy: a key that misses both halves of every segment, held through precharge (DR2), then a full match",
