@@ -2,14 +2,14 @@
 """decml model bench (sign-off command bench; rows model_agreement and lfsr_energy_stretch).
 
 At the corner that the sign-off gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST:
-the extracted segment, the schematic timing block, key flops and word-line driver), in $SIGNOFF_DIR:
+the extracted segment, the schematic timing block, key latches and word-line driver), in $SIGNOFF_DIR:
 
 1. Block characterisation, two ngspice runs.
-   benches/model_char.cir: one segment X behind the SLE buffer, the timing block and the word's EN0
+   benches/model_char.cir: one segment X behind the timing block on the SLE pin and the word's EN0
    gate (as B1), its MATCH into B2's enable gate and a segment B2, its MISS into the NOR5's input
    nearest Word_out (as B2's). Timing searches with SLE high 2.4 ns; energy searches at the
    datasheet's cycle, each outcome's VDDML charge read on X's own source after a search that missed
-   both halves (the plan's energy definition). They give SLE to SL, SLE to EVALB, EVALB to EN0 and
+   both halves (the plan's energy definition). They give SLE to EVALB, EVALB to EN0 and
    to PS_MISS, t_sense, the match and one-bit-miss ML_b levels at SAE, the held reference's offset,
    EN_IN to MATCH/MISS, MATCH to B2's EN_IN, MISS and PS_MISS to Word_out and the energies.
    benches/model_latch.cir: the latch alone, for its regeneration time against its input.
@@ -17,11 +17,15 @@ the extracted segment, the schematic timing block, key flops and word-line drive
 2. The model (model/word_model.sv) in Icarus: the word's last-bit-miss search after two matching
    searches (benches/model_search_tb.sv), and an LFSR stream of 10,000 keys on a 16-word
    longest-prefix table (benches/model_lfsr_tb.sv, tests/cases/lpm_table.txt).
-3. The transistor critical path (benches/model_path.cir): SLE -> timing -> EVALB -> EN0 -> B1 (match)
+3. The transistor critical path (benches/model_path.cir): SLE pin -> timing -> EVALB -> EN0 -> B1 (match)
    -> B2's enable gate -> B2 (bit 0 misses) -> NOR5 -> Word_out, the same three searches, VREF from
    a source at the midpoint of the levels of step 1 (no result of the trim bench is used). SLE stays
    high for the model's search time plus a quarter and 0.4 ns (at least 1.6 ns): at ss_cold the
    word needs more than the datasheet's 1.6 ns for Word_out to fall. The model runs the same SLE.
+
+Every time is taken at the SLE pin (node sle_pin, driven as the word bench drives it), the model's
+own SLE. The key latches pass the key during precharge, so the search lines are settled at the SLE
+rise: the model's T_SL is 0 (its search lines take the key at the rise), not a measure.
 
 Prints search_time_error_pct, search_time_model_ns, search_time_transistor_ns,
 lfsr_energy_fj_per_bit, the critical path's stages, the model's parameters (p_*) and cpu_s
@@ -47,7 +51,7 @@ CHAR_CY, CHAR_HI = 2.5e-9, 1.6e-9        # the datasheet's cycle: energy searche
 TIME_CY, TIME_HI = 3.4e-9, 2.4e-9        # timing searches: one segment and B2's gate at any corner
 PATH_PRECHARGE = 1.0e-9   # SLE low between the critical path's searches
 EDGE = 40e-12          # source edges into the bench's buffers
-SETUP = 0.5e-9         # key and pre-select result change this long before the SLE rise
+SETUP = 0.75e-9        # key and pre-select result change this long before the SLE rise: the datasheet's set-up
 LFSR_KEYS = 10000
 VDD = None             # the corner's supply (V), set by main()
 
@@ -76,10 +80,10 @@ ENERGY = [("both0", 1, 1, 0),
 VREF_SHARE = 0.235
 PATH = [("match0", 0), ("match1", 0), ("last_bit_miss", 1)]   # (name, key bit 0)
 
-CHAR_SAVE = ["v(vd)", "v(sle)", "v(evalb)", "v(en0)", "v(sae_x)", "v(mlb_x)", "v(vrefh_x)",
+CHAR_SAVE = ["v(vd)", "v(sle_pin)", "v(evalb)", "v(en0)", "v(sae_x)", "v(mlb_x)", "v(vrefh_x)",
              "v(vref)", "v(match_x)", "v(miss_x)", "v(ps_miss)", "v(word_out)"]
 LATCH_SAVE = ["v(vd)", "v(sae)", "v(match)", "v(miss)"]
-PATH_SAVE = ["v(vd)", "v(sle)", "v(evalb)", "v(en0)", "v(sae_b1)", "v(match_b1)", "v(miss_b1)",
+PATH_SAVE = ["v(vd)", "v(sle_pin)", "v(evalb)", "v(en0)", "v(sae_b1)", "v(match_b1)", "v(miss_b1)",
              "v(en_b2)", "v(sae_b2)", "v(mlb_b2)", "v(vrefh_b2)", "v(match_b2)", "v(miss_b2)",
              "v(word_out)"]
 
@@ -118,12 +122,14 @@ def word_parts(char):
             "MATCH_A1": "0", "MISS_A1": "0", "MATCH_A2": "0", "MISS_A2": "0"}
     if char:
         nets.update({"MATCH_B1": "match_x", "MISS_B1": "0", "MATCH_B2": "0", "MISS_B2": "miss_x"})
-    lines = ["* The word's own gates (blocks/word.sp, blocks/preselect.sp), written by benches/model.py.",
+    lines = ["* The word's own gates (blocks/word.sp, blocks/preselect.sp) and the macro's SLE tree",
+             "* (blocks/sle_tree.sp), written by benches/model.py.",
              "* Outputs of segments that a deck does not hold are held low.",
-             subckt_text("blocks/word.sp", "word_nor5"), subckt_text("blocks/word.sp", "word_and3")]
+             subckt_text("blocks/word.sp", "word_nor5"), subckt_text("blocks/word.sp", "word_and3"),
+             subckt_text("blocks/sle_tree.sp", "sle_tree")]
     for inst in ("XPS", "XCWT", "XCWN", "XEN", "XCWE", "XPM"):
         lines.append(instance("blocks/preselect.sp", "preselect", inst, nets))
-    for inst in ("XGA2", "XGB2", "XGB2D", "XOUT", "XCWO", "XCAP"):
+    for inst in ("XGA2", "XGB2", "XGB2D", "XEVI", "XOUT", "XCWO", "XCAP"):
         lines.append(instance("blocks/word.sp", "word", inst, nets))
     return "\n".join(lines) + "\n"
 
@@ -167,7 +173,7 @@ def char_deck(searches, timing):
     lines.append(f"VRS vrs 0 {VREF_SHARE * VDD:.6g}")
     held = ["vrefh_x", "vrefh_l"] if timing else ["vrefh_x"]
     lines.append(".ic " + " ".join(f"v({n})={VREF_SHARE * VDD:.6g}" for n in held))
-    stop = rises[-1] + cycle + 0.6e-9    # the last search's cycle from its buffered SLE
+    stop = rises[-1] + cycle + 0.6e-9    # the last search's cycle and its reset
     return lines, rises, cycle, stop
 
 
@@ -234,12 +240,13 @@ def measure(waves, searches, rises, cycle, timing):
     """Each search's edges, levels at SAE, decision and VDDML charge over its cycle."""
     t = signal(waves, "time")
     names = ["sle", "evalb", "en0", "sae_x", "mlb_x", "vrefh_x", "vref", "match_x", "miss_x",
-             "ps_miss", "word_out"] + (["sl_0", "slb_0", "en_b2"] if timing else [])
-    v = {name: signal(waves, f"v({name})") for name in names}
+             "ps_miss", "word_out"] + (["en_b2"] if timing else [])
+    v = {name: signal(waves, f"v({name})") for name in names if name != "sle"}
+    v["sle"] = signal(waves, "v(sle_pin)")
     i_ml = None if timing else signal(waves, "i(vddmx)")
     out = {}
     for k, (name, _, _, ps_miss) in enumerate(searches):
-        lo, hi = rises[k], rises[k] + cycle          # the buffered SLE lags its source
+        lo, hi = rises[k], rises[k] + cycle          # the pin lags its source by its RC
         r = edge(t, v["sle"], True, lo, hi, f"SLE in search {name}")
         f = edge(t, v["sle"], False, r, hi, f"SLE in search {name}")
         m = {"sle": r, "sle_fall": f}
@@ -267,9 +274,6 @@ def measure(waves, searches, rises, cycle, timing):
             m["match"], m["miss"] = up_match, up_miss
             if timing and up_match is not None:
                 m["en_b2"] = edge(t, v["en_b2"], True, up_match, hi, f"B2's EN in search {name}")
-            if timing and name == "miss_a":
-                m["sl"] = max(edge(t, v["sl_0"], True, r, f, "SL_0"),
-                              edge(t, v["slb_0"], False, r, f, "SLB_0"))
         if not timing:     # charge over the search's cycle, from its SLE rise to the next
             end = r + cycle if k + 1 == len(searches) else edge(t, v["sle"], True, f, hi + cycle / 2, "next SLE")
             if abs((end - r) - cycle) > 20e-12:
@@ -283,7 +287,7 @@ def characterise(st, se):
     """The model's parameters from the timing (st) and energy (se) searches."""
     p = {"VDD": VDD}
     mt, ms, idle = st["match"], st["miss_a"], se["idle0"]
-    p["T_SL"] = ms["sl"] - ms["sle"]
+    p["T_SL"] = 0.0          # key latches: the search lines settle in precharge, before the SLE rise
     p["T_EVAL"] = mt["evalb"] - mt["sle"]
     p["T_EN0"] = mt["en0"] - mt["evalb"]
     p["T_PSMISS"] = idle["ps_miss"] - idle["evalb"]
@@ -402,8 +406,9 @@ def icarus(rundir, tb, wanted):
 
 def critical_path(waves, rises, high):
     t = signal(waves, "time")
-    v = {n: signal(waves, f"v({n})") for n in ("sle", "en0", "match_b1", "miss_b1", "en_b2",
+    v = {n: signal(waves, f"v({n})") for n in ("en0", "match_b1", "miss_b1", "en_b2",
                                               "match_b2", "miss_b2", "word_out")}
+    v["sle"] = signal(waves, "v(sle_pin)")
     out = {}
     for k, (name, miss) in enumerate(PATH):
         lo, hi = rises[k], min(rises[k] + high + PATH_PRECHARGE, t[-1])
@@ -445,7 +450,7 @@ def bench(rundir, header, netlist):
         src, rises, cycle, stop = char_deck(searches, timing)
         name = "char_timing" if timing else "char_energy"
         waves = run_deck(rundir, name, "benches/model_char.cir", src,
-                         CHAR_SAVE + (["v(sl_0)", "v(slb_0)", "v(en_b2)"] if timing else ["i(vddmx)"]),
+                         CHAR_SAVE + (["v(en_b2)"] if timing else ["i(vddmx)"]),
                          stop, header, netlist, word_parts(True))
         runs[timing] = measure(waves, searches, rises, cycle, timing)
     p, info = characterise(runs[True], runs[False])

@@ -1,7 +1,8 @@
 * decml model bench, block characterisation: the circuit. benches/model.py adds the title, the
-* sign-off header and netlist (segment extracted; timing, sl_driver, wl_driver schematic), the
+* sign-off header and netlist (segment extracted; timing, sl_driver, wl_driver schematic; the SLE tree's subckt
+* in the parts file), the
 * stimulus of each search and the control section.
-* One segment X: EN_IN from the word's EN0 gate (after the SLE buffer and the timing block), as
+* One segment X: EN_IN from the word's EN0 gate (after the timing block on the SLE pin), as
 * B1; MATCH into B2's enable gate, as B1; MISS into the NOR5's input nearest Word_out, as B2. The
 * word's gates are its own lines (word_parts.sp, taken by model.py from blocks/word.sp and
 * blocks/preselect.sp), so a change there reaches this bench. A1 is a load, the gates on its EN_IN
@@ -14,15 +15,17 @@ VDD vd 0 PWL(0 0 0.1n {vdd})             ; core supply, ramped from 0 (defined p
 VDDMX vddmx 0 PWL(0 0 0.1n {vdd})        ; X's match-line supply: each outcome's charge is read here
 VDDML vddml 0 PWL(0 0 0.1n {vdd})        ; the load segments' match-line supply
 
-* SLE: the macro's buffer, taper 5 into the key flops' and latches' clock gates (as the word bench)
-XSLE1 sles sle1 vd 0 inv wn=1u wp=2u
-XSLE2 sle1 sle2 vd 0 inv wn=5u wp=10u
-XSLE3 sle2 sle3 vd 0 inv wn=25u wp=50u
-XSLE4 sle3 sle vd 0 inv wn=125u wp=250u
-XCWSLT sle 0 cparasitic c=320f           ; wire load (est.) 80 key flops' and latches' clock gates
+* SLE: the pin (sle_pin), driven as the word bench drives it, into the macro's SLE tree (the key
+* latches' and capture branches; blocks/sle_tree.sp, its subckt in the parts file) and the timing block
+RSLE sles sle_pin 200                    ; the host's clock buffer into the SLE pin
+XCSP sle_pin 0 cparasitic c=5f           ; wire load (est.) pin to the tree's and timing's first stages
+XSLT sle_pin kck kckp cck vd 0 sle_tree
+XCWK kck 0 cparasitic c=372f           ; the other 62 segment columns' key-latch clock gates (~6 fF each, est.)
+XCWKP kckp 0 cparasitic c=160f           ; the 16 pre-select columns' key-latch clock gates (~10 fF each, est.)
+XCWC cck 0 cparasitic c=30f              ; the 17 words' capture inverters (est.)
 
-* EVAL: the timing block on the bank's EVALB line, with the bank's 16 other words as its load
-XTIM sle eval evalb vd 0 timing
+* EVAL: the timing block on the bank's EVALB line, from the pin, with the bank's 16 other words as its load
+XTIM sle_pin eval evalb vd 0 timing
 XCWEV evalb 0 cparasitic c=40f           ; wire load (est.) EVALB to the bank's 16 other words
 XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u    ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)
 XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)
@@ -41,7 +44,7 @@ XWL sel we wl vd 0 wl_driver
 XCWL wl 0 cparasitic c=150f              ; wire load (est.) the word's other 64 cells on WL (gates and wire)
 
 * columns: stored bit i = i mod 2 (even bits 0: D1 = 1; odd bits 1: D2 = 1), no don't-cares.
-* Bits 0 (ML_a) and 10 (ML_b) through their own key flops (sl_driver), toggled by the searches; the
+* Bits 0 (ML_a) and 10 (ML_b) through their own key latches (sl_driver), toggled by the searches; the
 * other 14 hold the matching key and the write data on static drivers (sl_driver's output stages).
 XHI vd hi vd 0 buf                       ; static levels through gates
 XLO 0 lo vd 0 buf
@@ -58,9 +61,9 @@ XB1BO hi bl1b_o vd 0 inv wn=0.6u wp=1.2u
 XB2O hi bl2_o vd 0 inv wn=0.6u wp=1.2u
 XB2BO lo bl2b_o vd 0 inv wn=0.6u wp=1.2u
 XBK0 k0s k0 vd 0 buf                     ; key bit 0
-XSD0 k0 sle hi lo sl_0 slb_0 bl1_0 bl1b_0 bl2_0 bl2b_0 vd 0 sl_driver
+XSD0 k0 kck hi lo sl_0 slb_0 bl1_0 bl1b_0 bl2_0 bl2b_0 vd 0 sl_driver
 XBK10 k10s k10 vd 0 buf                  ; key bit 10
-XSD10 k10 sle hi lo sl_10 slb_10 bl1_10 bl1b_10 bl2_10 bl2b_10 vd 0 sl_driver
+XSD10 k10 kck hi lo sl_10 slb_10 bl1_10 bl1b_10 bl2_10 bl2b_10 vd 0 sl_driver
 XCC0 sl_0 0 cparasitic c=20.4f           ; wire load (est.) the column's 17 other rows, 0.7 fF gate + 0.5 fF wire each
 XCC0B slb_0 0 cparasitic c=20.4f         ; as XCC0
 XCC10 sl_10 0 cparasitic c=20.4f         ; as XCC0

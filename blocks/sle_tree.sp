@@ -13,8 +13,8 @@
 *   word, blocks/word.sp); two stages after the pin's fall, which the capture margin gains.
 * The latches close after the pin's rise by the branches' delay: the key's hold to the pin's rise
 * (datasheet) covers the slower of KCK and KCKP.
-* Pin load: XK1's 10 um and XS1's 3 um of gate (~26 fF); with timing's XT1 (~12 fF) and ~5 fF of
-* wire the pin is
+* Pin load: XK1's 10 um and XS1's 4 um of gate; with timing's XT1 (6 um) and ~5 fF of wire the
+* pin takes 43 fF at ss_cold (charge over its rise, benches/unit/preselect_tb.sp), so it is
 * under its 50 fF (R19).
 * Loads: KCK carries 64 columns' clock gates (local inverter 0.9 um, two input TG PMOS 1 um each:
 * ~6 fF a column) and ~60 fF of wire: about 450 fF. KCKP: 16 columns (0.9 um and two 2 um TG PMOS:
@@ -28,10 +28,13 @@ XKP k1 KCKP VDD VSS inv wn=16u wp=8u      ; pre-select latches' clock: 16 um NMO
 *                                           ~180 fF); a branch of its own, so that this edge is not slowed by
 *                                           the segment columns' ~450 fF
 XCWP KCKP VSS cparasitic c=20f             ; wire load (est.) KCKP across 16 columns
-XS1 SLE s1 VDD VSS inv wn=1u wp=2u        ; the segment latches' pin stage: 3 um
-XS2 s1 KCK VDD VSS inv wn=12u wp=8u       ; segment latches' clock line driver (~450 fF): ~150 ps slower than KCKP,
-*                                           which their search lines' settling in precharge can take
+XS1 SLE s1 VDD VSS inv wn=2u wp=2u        ; the segment latches' pin stage: 4 um
+XS2 s1 KCK VDD VSS inv wn=12u wp=16u      ; segment latches' clock line driver (~450 fF): its rise closes 64 latches
+*                                           after the pin's rise (~240 ps at ss_cold, as KCKP: the key's hold),
+*                                           its fall opens them ~290 ps after the pin's fall, which their search
+*                                           lines' settling in precharge can take
 XCWK KCK VSS cparasitic c=60f              ; wire load (est.) KCK across 64 columns
-XC2 k1 CCK VDD VSS inv wn=1u wp=2u        ; capture clock driver (~70 fF)
+XC2 k1 CCK VDD VSS inv wn=3u wp=6u        ; capture clock driver (~70 fF): 1/2 um left the capture ~0.8 ns after the
+*                                           pin's fall at ss_cold
 XCWC CCK VSS cparasitic c=40f              ; wire load (est.) CCK across 17 words
 .ends sle_tree

@@ -15,10 +15,16 @@
 * Junction areas: as/ad/ps/pd left at 0, computed by the kit's sg13_lv wrapper.
 .include blocks/gates.sp
 .subckt timing SLE EVAL EVALB VDD VSS
-XT1 SLE t1 VDD VSS inv wn=2u wp=4u        ; pin stage: 6 um (~12 fF) of the pin's 50 fF
-XT2 t1 t2 VDD VSS inv wn=6u wp=16u        ; PMOS-strong for the rise; ~45 fF to XT1, fan-out ~2.8
-XT3 t2 EVALB VDD VSS inv wn=40u wp=24u    ; the EVALB line driver: 40 um NMOS pulls ~450 fF down for the search;
-*                                           24 um PMOS starts the precharge (8 um took 0.6 ns to full swing
-*                                           at ss_cold in the former nand3)
+XT1 SLE t1 VDD VSS inv wn=3u wp=6u        ; pin stage: 9 um of the pin's 50 fF
+* The line driver's NMOS and PMOS have pre-drivers of their own, each skewed for the edge that
+* its device switches on: the search's edge (EVALB falling) and the precharge's (EVALB rising)
+* both take two stages after t1, and neither pre-driver carries the other device's gate.
+XT2N t1 pd VDD VSS inv wn=6u wp=12u       ; rises on the pin's rise into XT3N (~80 fF), falls on its fall to let XT3P pull up
+XT2P t1 pu VDD VSS inv wn=12u wp=6u       ; falls on the pin's fall into XT3P (~80 fF), rises on its rise to let XT3N pull down
+XT3N EVALB pd VSS VSS sg13_lv_nmos w=40u l=0.13u   ; pulls the EVALB line (~450 fF) down for the search
+XT3P EVALB pu VDD VDD sg13_lv_pmos w=40u l=0.13u   ; pulls it up for the precharge: a single 40/24 um inverter
+*                                                    driven from t2 let EVALB rise 375 ps after the pin's fall
+*                                                    at ss_cold, and B2's WORD_OUT had not reset by the next rise
+*                                                    (both devices conduct briefly at each edge: a short crowbar)
 XED EVALB EVAL VDD VSS inv wn=1.0u wp=2.0u  ; EVAL for the bank's hold switches: off the search path
 .ends timing

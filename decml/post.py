@@ -13,7 +13,8 @@ import numpy as np
 
 from .wave import MeasureError, at, cross, integral, must_cross, signal, window
 
-CAPTURE_SETTLE = 0.4e-9   # after the SLE pin's fall: the capture branch, the flop's clock-to-Q, margin
+CAPTURE_SETTLE = 0.8e-9   # after the SLE pin's fall: the capture branch (two stages), the flop's clock-to-Q
+                          # (0.4 ns read the flop before it switched at ss_cold), before the next rise
 PIN = "v(sle_pin)"        # the SLE pin
 
 
@@ -96,11 +97,10 @@ def word_figures(waves, case, vdd):
             margins.append(f - max(ups) if None not in ups else -math.inf)
         # the pre-select resolves during precharge, once the key latches open after the previous SLE
         # fall: its last edge, either way, on either output, before EVALB falls (DR4)
-        ev = must_cross(t, evb, vdd / 2, False, r, f, "EVALB")
         lasts = [last_cross(t, y, vdd / 2, falls[k - 1] if k else r - 0.8e-9, f) for y in pre]
         lasts = [x for x in lasts if x is not None]
         if lasts:
-            eval_margins.append(ev - max(lasts))
+            eval_margins.append(must_cross(t, evb, vdd / 2, False, r, f, "EVALB") - max(lasts))
     if not eval_margins:
         raise MeasureError("PS_MATCH never changes in a search, so the EVAL margin (DR4) is not shown")
     figures = {"search_errors": errors, "eval_margin_ps": min(eval_margins) * 1e12}

@@ -25,9 +25,10 @@
 * sl_edge_ps (pre-select column 3), key_setup_ps (pin 50% rise minus the key's 50% edge at column
 * 3, S3), t_key_to_ps_match_ps (the later of the key's 50% at column 3 and the latches' opening to the
 * last PS_MATCH or !PS_MATCH crossing, worst of S2..S4), t_sle_fall_to_eval_ps (pin 50% fall to EVALB 50% rise, S2), t_open_ps and t_close_ps
-* (pin 50% fall to KCK 50% fall, pin 50% rise to KCK 50% rise: the latches' branch),
-* t_close_to_en0_ps (KCK 50% rise to EN0 50% rise: > 0 when the latches close before evaluation
-* starts) and sle_pin_cin_ff (charge into the pin over its rise, over VDD).
+* (pin 50% fall to KCKP 50% fall, pin 50% rise to KCKP 50% rise: the pre-select latches' branch),
+* t_close_to_en0_ps (KCKP 50% rise to EN0 50% rise: > 0 when those latches close before
+* evaluation starts), t_open_seg_ps and t_close_seg_ps (the same for KCK, the segment columns'
+* branch) and sle_pin_cin_ff (charge into the pin over its rise, over VDD, with 5 fF of wire).
 .include blocks/gates.sp
 .include blocks/sl_driver.sp
 .include blocks/psl_driver.sp
@@ -632,7 +633,7 @@ XLE2N 0 en0 0 0 sg13_lv_nmos w=6u l=0.13u           ; load: segment B1's EN_IN, 
 XLE2P vd en0 vd vd sg13_lv_pmos w=4.5u l=0.13u
 XLPM ps_miss pml vd 0 inv wn=0.3u wp=3.0u           ; load: one NOR5 input (0.3 um NMOS, 5 x 0.6 um PMOS)
 
-.save v(vd) v(sle_pin) v(kckp) v(xps.ps_match) v(xps.psmb) v(evalb) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3) i(vsle)
+.save v(vd) v(sle_pin) v(kck) v(kckp) v(xps.ps_match) v(xps.psmb) v(evalb) v(en0) v(ps_miss) v(sl_3) v(sls) v(slbs) v(k3) i(vsle)
 .control
 tran 10p 11.2n 0 50p
 meas tran vdm find v(vd) at=1n
@@ -651,6 +652,8 @@ let ok = 1
 let mok = 1
 let topen = 0
 let tclose = 0
+let tcls = 0
+let tops = 0
 let tce = 1
 * S2, S3, S4: margins of EVALB over the pre-select and the segment column's search lines
 foreach ts 4.0 6.5 9.0
@@ -673,6 +676,8 @@ foreach ts 4.0 6.5 9.0
   meas tran tpf when v(sle_pin)=$&vh fall=1 from=$&tk
   meas tran tkf when v(kckp)=$&vh fall=1 from=$&tpf
   meas tran tkr when v(kckp)=$&vh rise=1 from=$&tsle
+  meas tran tks when v(kck)=$&vh rise=1 from=$&tsle
+  meas tran tkso when v(kck)=$&vh fall=1 from=$&tpf
   meas tran tev1 when v(evalb)=$&vh fall=1 from=$&tsle
   meas tran tsl when v(sls)=$&vh cross=last from=$&tk to=$&t1
   meas tran tslb when v(slbs)=$&vh cross=last from=$&tk to=$&t1
@@ -690,6 +695,8 @@ foreach ts 4.0 6.5 9.0
   let psu = min(psu, tsle - tpm)
   let topen = max(topen, tkf - tpf)
   let tclose = max(tclose, tkr - tsle)
+  let tcls = max(tcls, tks - tsle)
+  let tops = max(tops, tkso - tpf)
 end
 * S2, S4: matches
 foreach ts 4.0 9.0
@@ -768,6 +775,10 @@ echo "t_sle_fall_to_eval_ps = $&t_sle_fall_to_eval_ps"
 echo "t_open_ps = $&t_open_ps"
 echo "t_close_ps = $&t_close_ps"
 echo "t_close_to_en0_ps = $&t_close_to_en0_ps"
+let t_close_seg_ps = tcls * 1e12
+let t_open_seg_ps = tops * 1e12
+echo "t_close_seg_ps = $&t_close_seg_ps"
+echo "t_open_seg_ps = $&t_open_seg_ps"
 echo "sle_pin_cin_ff = $&sle_pin_cin_ff"
 .endc
 
