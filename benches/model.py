@@ -127,7 +127,10 @@ def word_parts(char):
              "* Outputs of segments that a deck does not hold are held low.",
              subckt_text("blocks/word.sp", "word_nor5"), subckt_text("blocks/word.sp", "word_and3"),
              subckt_text("blocks/sle_tree.sp", "sle_tree")]
-    for inst in ("XPS", "XCWT", "XCWN", "XEN", "XCWE", "XPM"):
+    # the pre-select's result is the bench's static !PS_MATCH (psmb); PS_MATCH, which the word's
+    # tree takes from its group misses (XPS, a nor4), is its inverse here
+    lines.append("XPSI psmb ps_match vd 0 inv wn=0.9u wp=2.4u   ; PS_MATCH = !psmb (the tree's output in the word)")
+    for inst in ("XCWT", "XCWN", "XEN", "XCWE", "XPM"):
         lines.append(instance("blocks/preselect.sp", "preselect", inst, nets))
     for inst in ("XGA2", "XGB2", "XGB2D", "XEVI", "XOUT", "XCWO", "XCAP"):
         lines.append(instance("blocks/word.sp", "word", inst, nets))
