@@ -28,8 +28,8 @@ XCWC cck 0 cparasitic c=30f              ; the 17 words' capture inverters (est.
 * EVAL: the timing block on the bank's EVALB line, from the pin, with the bank's 16 other words as its load
 XTIM sle_pin eval evalb vd 0 timing
 XCWEV evalb 0 cparasitic c=40f           ; wire load (est.) EVALB to the bank's 16 other words
-XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u    ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)
-XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)
+XEVN 0 evalb 0 0 sg13_lv_nmos w=64u l=0.13u    ; load: 16 more words' EN0, PS_MISS and EVAL gates, NMOS (3 + 0.4 + 0.6 um)
+XEVP vd evalb vd vd sg13_lv_pmos w=173u l=0.13u ; load: their PMOS gates (8 + 1.6 + 1.2 um)
 
 * pre-select matched in every search: !PS_MATCH low through a gate
 XPSB psms psmb vd 0 buf

@@ -1,9 +1,12 @@
 * decml pre-select (plan: "Organisation"): 16 psel_cell on key bits 79..64, an AND tree into
-* PS_MATCH, and the EVAL gating off the bank's active-low EVALB line: EN0 = EVAL & PS_MATCH starts
-* segments A1 and B1; PS_MISS = EVAL & !PS_MATCH marks the word. The pre-select's search lines come from psl_driver latches that
-* are transparent during precharge, so PS_MATCH resolves before SLE rises; the timing block starts
-* EVAL after the segment columns' search lines, and DR4 is a key set-up requirement: a word's
-* PS_MATCH must have settled before EVALB falls. EVALB load per word: 7.6 um of gate.
+* !PS_MATCH and PS_MATCH, and the EVAL gating off the bank's active-low EVALB line: EN0 = EVAL &
+* PS_MATCH starts segments A1 and B1; PS_MISS = EVAL & !PS_MATCH marks the word. The pre-select's
+* search lines come from psl_driver latches that are transparent while SLE is low, on a branch of
+* the SLE tree of their own (KCKP), so the tree resolves in precharge. DR4 is a key set-up
+* requirement (the datasheet's, to the SLE pin's rise): both of the tree's outputs, !PS_MATCH into
+* the EN0 gate and PS_MATCH into the PS_MISS gate, settle before EVALB falls.
+* EVALB load per word: 13 um of gate here (EN0 gate 8 + 3 um, PS_MISS gate 1.6 + 0.4 um) and the
+* word's EVAL inverter for its NOR5 (0.6 + 1.2 um, blocks/word.sp).
 * Ports grouped by kind, local bit 0..15 = key bit 64..79. Junction areas: computed by the kit's wrapper (left at 0).
 .include cells/psel_cell.sp
 .include blocks/gates.sp
@@ -32,11 +35,12 @@ XB12 WL BL1_12 BL1B_12 BL2_12 BL2B_12 SL_12 SLB_12 mb12 VDD VSS psel_cell
 XB13 WL BL1_13 BL1B_13 BL2_13 BL2B_13 SL_13 SLB_13 mb13 VDD VSS psel_cell
 XB14 WL BL1_14 BL1B_14 BL2_14 BL2B_14 SL_14 SLB_14 mb14 VDD VSS psel_cell
 XB15 WL BL1_15 BL1B_15 BL2_15 BL2B_15 SL_15 SLB_15 mb15 VDD VSS psel_cell
-* AND tree in four light stages (nand4, inv, nand4, inv): both edges run through single devices or
-* NMOS stacks of modest load. A nand4 -> nor4 tree was tried first: its 4-PMOS stack had to be wide
-* for the match rise and its wide gates then slowed the miss fall past EVAL (failures.md).
-* The slowest match rise is a bit on a nand4's bottom input D (all internal nodes to discharge):
-* bit 3 -> nb0 -> ab0 on XNM's bottom input, as blocks/timing.sp copies.
+* AND tree: !PS_MATCH in three light stages (nand4, inv, nand4), which the EN0 gate's 16 um PMOS
+* loads; PS_MATCH, for the PS_MISS gate only, from a small nor4 on the group misses in parallel, so
+* that it does not wait for !PS_MATCH (an inverter after it came 86 ps later at ss_cold). A
+* nand4 -> nor4 tree for both outputs was slower on !PS_MATCH (failures.md). The slowest match rise
+* is a bit on a nand4's bottom input D (all internal nodes to discharge): bit 3 -> nb0 -> ab0 on
+* XNM's bottom input, as the unit bench (benches/unit/preselect_tb.sp) times it.
 XN0 mb0 mb1 mb2 mb3 nb0 VDD VSS nand4 wn=1.6u wp=1.2u    ; level 1 (group miss): 4-stack NMOS 1.6 um, PMOS 1.2 um for the miss rise: wider ones load MB,
 *                                                        whose AOI pull-up is a 2-stack of 1 um, and were slower (failures.md)
 XN1 mb4 mb5 mb6 mb7 nb1 VDD VSS nand4 wn=1.6u wp=1.2u    ; as XN0

@@ -350,8 +350,8 @@ def word_like(case, source, title):
              f"XREP wlm wlx {col_nets('', bits_b2)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=59   ; the bank's other hold caps on VREF (4 in the word, 1 replica)",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB to the bank's 16 other words",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)",
-             "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=64u l=0.13u ; load: 16 more words' EN0, PS_MISS and EVAL gates, NMOS (3 + 0.4 + 0.6 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=173u l=0.13u ; load: their PMOS gates (8 + 1.6 + 1.2 um)",
              ".if (trim == 1)",
              "* Trim: the replica and the columns it shares with B2; trim searches with the first search's key")
     trim_columns(deck, bits_b2, 80, trim_rises(first), trim_key, writes)

@@ -623,8 +623,8 @@ XPS wl
 + slb_0 slb_1 slb_2 slb_3 slb_4 slb_5 slb_6 slb_7 slb_8 slb_9 slb_10 slb_11 slb_12 slb_13 slb_14 slb_15
 + evalb en0 ps_miss vd 0 preselect
 * loads
-XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u          ; load: 16 more words' EN0 (3 um) and PS_MISS (0.4 um) NMOS gates
-XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u      ; load: their PMOS gates (8 + 1.6 um)
+XEVN 0 evalb 0 0 sg13_lv_nmos w=64u l=0.13u          ; load: 16 more words' EN0 (3 um), PS_MISS (0.4 um) and EVAL (0.6 um) NMOS gates
+XEVP vd evalb vd vd sg13_lv_pmos w=173u l=0.13u      ; load: their PMOS gates (8 + 1.6 + 1.2 um)
 XCEV evalb 0 cparasitic c=40f ; wire load (est.) EVALB over 17 rows
 XEVH eval evh vd 0 inv wn=1u wp=2u                   ; EVAL's load: the bank's hold-switch drivers (est.)
 XLE1N 0 en0 0 0 sg13_lv_nmos w=6u l=0.13u           ; load: segment A1's EN_IN, NMOS gates (MN3 2 um and logic)
