@@ -74,10 +74,12 @@ ENERGY = [("both0", 1, 1, 0),
           ("e_miss_b", 0, 1, 0),    # one-bit ML_b miss
           ("idle0", 0, 1, 1),       # pre-select miss: EN0 stays low; PS_MISS to Word_out
           ("idle", 0, 1, 1)]        # not evaluated after not evaluated: leakage
-# VREF sits near the midpoint of the levels that the schematic and layout gave (match 0.31-0.35
-# VDD, one-bit miss 0.11-0.14 VDD at SAE), the same in every search, the hold caps starting settled
-# there; the critical path then takes the midpoint of the levels measured here.
-VREF_SHARE = 0.235
+# VREF sits between the levels at every corner, the same in every search, the hold caps starting
+# settled there; the critical path then takes the midpoint of the levels measured here. The
+# extracted segment's levels at SAE run from 0.33 / 0.13 VDD (match / one-bit miss, tt) to 0.42 /
+# 0.24 VDD (ss_cold): 0.235 VDD left the miss 5 mV under the held reference at ss_cold
+# (model bench, ss_cold, 07f7799), so 0.27 VDD.
+VREF_SHARE = 0.27
 PATH = [("match0", 0), ("match1", 0), ("last_bit_miss", 1)]   # (name, key bit 0)
 
 CHAR_SAVE = ["v(vd)", "v(sle_pin)", "v(evalb)", "v(en0)", "v(sae_x)", "v(mlb_x)", "v(vrefh_x)",
