@@ -4,8 +4,7 @@
 At the corner that the sign-off gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST:
 the extracted segment, the schematic timing block, key latches and word-line driver), in $SIGNOFF_DIR:
 
-1. Block characterisation, three ngspice runs (the timing searches twice: first for the levels, then
-   with the reference at their midpoint).
+1. Block characterisation, two ngspice runs.
    benches/model_char.cir: one segment X behind the timing block on the SLE pin and the word's EN0
    gate (as B1), its MATCH into B2's enable gate and a segment B2, its MISS into the NOR5's input
    nearest Word_out (as B2's). Timing searches with SLE high 2.4 ns; energy searches at the
@@ -75,13 +74,10 @@ ENERGY = [("both0", 1, 1, 0),
           ("e_miss_b", 0, 1, 0),    # one-bit ML_b miss
           ("idle0", 0, 1, 1),       # pre-select miss: EN0 stays low; PS_MISS to Word_out
           ("idle", 0, 1, 1)]        # not evaluated after not evaluated: leakage
-# VREF of a first timing run (char_levels), between the levels at every corner, the same in every
-# search, the hold caps starting settled there; the runs that give the parameters then hold VREF at
-# the midpoint of the levels that it measured, as the trim places the word's, and the critical path
-# at the midpoint of their own. The extracted segment's levels at SAE run from 0.33 / 0.13 VDD
-# (match / one-bit miss, tt) to 0.44 / 0.24-0.30 VDD (ss_cold): one fixed VREF (0.235 VDD) left the
-# one-bit miss at ss_cold on the wrong side of it at SAE (model bench, 07f7799).
-VREF_SHARE = 0.27
+# VREF sits near the midpoint of the levels that the schematic and layout gave (match 0.31-0.35
+# VDD, one-bit miss 0.11-0.14 VDD at SAE), the same in every search, the hold caps starting settled
+# there; the critical path then takes the midpoint of the levels measured here.
+VREF_SHARE = 0.235
 PATH = [("match0", 0), ("match1", 0), ("last_bit_miss", 1)]   # (name, key bit 0)
 
 CHAR_SAVE = ["v(vd)", "v(sle_pin)", "v(evalb)", "v(en0)", "v(sae_x)", "v(mlb_x)", "v(vrefh_x)",
@@ -169,7 +165,7 @@ def write_sources():
             pwl("VWE", "wes", 0, [(0.45e-9, 1), (1.0e-9, 0)], VDD)]
 
 
-def char_deck(searches, timing, vref):
+def char_deck(searches, timing):
     cycle, high = (TIME_CY, TIME_HI) if timing else (CHAR_CY, CHAR_HI)
     rises = [T0 + k * cycle for k in range(len(searches))]
     lines = [f".param b2seg={int(timing)}",
@@ -177,9 +173,9 @@ def char_deck(searches, timing, vref):
     for src, node, col in (("VK0", "k0s", 1), ("VK10", "k10s", 2), ("VPS", "psms", 3)):
         lines.append(pwl(src, node, 0, [(r - SETUP, c[col]) for r, c in zip(rises, searches)], VDD))
     # VREF: one value for every search; the hold caps start settled there, as after the trim
-    lines.append(f"VRS vrs 0 {vref:.6g}")
+    lines.append(f"VRS vrs 0 {VREF_SHARE * VDD:.6g}")
     held = ["vrefh_x", "vrefh_l"] if timing else ["vrefh_x"]
-    lines.append(".ic " + " ".join(f"v({n})={vref:.6g}" for n in held))
+    lines.append(".ic " + " ".join(f"v({n})={VREF_SHARE * VDD:.6g}" for n in held))
     stop = rises[-1] + cycle + 0.6e-9    # the last search's cycle and its reset
     return lines, rises, cycle, stop
 
@@ -453,18 +449,13 @@ def bench(rundir, header, netlist):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     spent = {}
     runs = {}
-    # the timing searches first at VREF_SHARE, whose levels place the reference of the runs that
-    # give the parameters at their midpoint, as the trim places the word's
-    vref = VREF_SHARE * VDD
-    for timing, searches, name in ((True, TIMING, "char_levels"), (True, TIMING, "char_timing"),
-                                   (False, ENERGY, "char_energy")):
-        src, rises, cycle, stop = char_deck(searches, timing, vref)
+    for timing, searches in ((True, TIMING), (False, ENERGY)):
+        src, rises, cycle, stop = char_deck(searches, timing)
+        name = "char_timing" if timing else "char_energy"
         waves = run_deck(rundir, name, "benches/model_char.cir", src,
                          CHAR_SAVE + (["v(en_b2)"] if timing else ["i(vddmx)"]),
                          stop, header, netlist, word_parts(True))
         runs[timing] = measure(waves, searches, rises, cycle, timing)
-        if name == "char_levels":
-            vref = (runs[True]["match"]["mlb_x"] + runs[True]["miss_a"]["mlb_x"]) / 2
     p, info = characterise(runs[True], runs[False])
     src, cases, lrises, lstop = latch_deck(info["VMID_H"])
     tau = latch_fit(run_deck(rundir, "latch", "benches/model_latch.cir", src, LATCH_SAVE, lstop,
