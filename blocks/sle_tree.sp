@@ -13,8 +13,9 @@
 *   word, blocks/word.sp); two stages after the pin's fall, which the capture margin gains.
 * The latches close after the pin's rise by the branches' delay: the key's hold to the pin's rise
 * (datasheet) covers the slower of KCK and KCKP.
-* Pin load: XK1's 10 um and XS1's 4 um of gate; with timing's XT1 (6 um) and ~5 fF of wire the
-* pin takes 43 fF at ss_cold (charge over its rise, benches/unit/preselect_tb.sp), so it is
+* Pin load: XK1's 8 um and XS1's 4 um of gate; with timing's XT1 (8 um) and ~5 fF of wire the pin
+* takes 43 fF at ss_cold and 46 fF at ff_hot (charge over its rise, benches/unit/preselect_tb.sp;
+* with XK1 at 10 um and XT1 at 9 um, 52 fF at ff_hot), so it is
 * under its 50 fF (R19).
 * Loads: KCK carries 64 columns' clock gates (local inverter 0.9 um, two input TG PMOS 1 um each:
 * ~6 fF a column) and ~60 fF of wire: about 450 fF. KCKP: 16 columns (0.9 um and two 2 um TG PMOS:
@@ -23,7 +24,7 @@
 * Junction areas: as/ad/ps/pd left at 0, computed by the kit's sg13_lv wrapper.
 .include blocks/gates.sp
 .subckt sle_tree SLE KCK KCKP CCK VDD VSS
-XK1 SLE k1 VDD VSS inv wn=2u wp=8u        ; pin stage, PMOS-strong: k1 rises soon after the pin's fall
+XK1 SLE k1 VDD VSS inv wn=2u wp=6u        ; pin stage, PMOS-strong: k1 rises soon after the pin's fall
 XKP k1 KCKP VDD VSS inv wn=16u wp=8u      ; pre-select latches' clock: 16 um NMOS opens them (KCKP falling into
 *                                           ~180 fF); a branch of its own, so that this edge is not slowed by
 *                                           the segment columns' ~450 fF

@@ -15,7 +15,7 @@
 * Junction areas: as/ad/ps/pd left at 0, computed by the kit's sg13_lv wrapper.
 .include blocks/gates.sp
 .subckt timing SLE EVAL EVALB VDD VSS
-XT1 SLE t1 VDD VSS inv wn=3u wp=6u        ; pin stage: 9 um of the pin's 50 fF
+XT1 SLE t1 VDD VSS inv wn=3u wp=5u        ; pin stage: 8 um of the pin's 50 fF (9 um: 52 fF in all at ff_hot)
 * The line driver's NMOS and PMOS have pre-drivers of their own, each skewed for the edge that
 * its device switches on: the search's edge (EVALB falling) and the precharge's (EVALB rising)
 * both take two stages after t1, and neither pre-driver carries the other device's gate.
