@@ -82,7 +82,7 @@ module word_model_segment #(
 endmodule
 
 module word_model #(
-  parameter real T_SL      = `WM_T_SL,       // SLE to the far end of a segment search line (ns)
+  parameter real T_SL      = `WM_T_SL,       // SLE rise to the key on a segment search line (ns); 0 with key latches
   parameter real T_EVAL    = `WM_T_EVAL,     // SLE to EVAL: the timing block (ns)
   parameter real T_EN0     = `WM_T_EN0,      // EVAL to EN0 (ns)
   parameter real T_PSMISS  = `WM_T_PSMISS,   // EVAL to PS_MISS (ns)
@@ -99,7 +99,8 @@ module word_model #(
   output real         e_fj               // match-line energy of this search, four segments (fJ)
 );
   logic [15:0] ps_key = '0;         // pre-select key latch: transparent while SLE is low
-  logic [63:0] sl = '0;             // segment search lines: key flops on the SLE rise
+  logic [63:0] sl = '0;             // segment search lines: the key latches pass the key while SLE is low, so the
+                                    // search lines hold it at the SLE rise (T_SL = 0 from the model bench)
   logic eval = 1'b0, en0 = 1'b0, ps_miss = 1'b0, en_a2 = 1'b0, en_b2 = 1'b0;
   logic match_a1, miss_a1, match_a2, miss_a2, match_b1, miss_b1, match_b2, miss_b2;
   real  e_a1, e_a2, e_b1, e_b2;

@@ -464,8 +464,8 @@ def glitch_bench(case):
              f"XREP wlm wlx {col_nets('', bits)} ren swp vref decide vddmlr vd 0 replica",
              "XBANK vref eval vd 0 bank_rest nrest=61",
              "XCWEV evalb 0 cparasitic c=40f               ; wire load (est.) EVALB across the bank",
-             "XEVN 0 evalb 0 0 sg13_lv_nmos w=54u l=0.13u ; load: 16 more words' EN0 and PS_MISS gates, NMOS (3 + 0.4 um)",
-             "XEVP vd evalb vd vd sg13_lv_pmos w=154u l=0.13u ; load: their PMOS gates (8 + 1.6 um)",
+             "XEVN 0 evalb 0 0 sg13_lv_nmos w=64u l=0.13u ; load: 16 more words' EN0, PS_MISS and EVAL gates, NMOS (3 + 0.4 + 0.6 um)",
+             "XEVP vd evalb vd vd sg13_lv_pmos w=173u l=0.13u ; load: their PMOS gates (8 + 1.6 + 1.2 um)",
              ".if (trim == 1)")
     trim_columns(deck, bits, 16, trim_rises(first), trim_key, writes)
     deck.add(".else")
