@@ -40,10 +40,6 @@ XMON1 MATCH oa VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; pull-down 1.5 um ag
 XMOP2 MISS ob VDD VDD sg13_lv_pmos w=4u l=0.13u            ; same on the MISS side: balanced output loads
 XMON2 MISS ob VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; as XMON1
 * wire loads (est.) from the drawn segment
-XCWA da VSS cparasitic c=3.35f ; wire load (est.) from the drawn segment
-XCWB db VSS cparasitic c=2.8f ; wire load (est.) from the drawn segment
-XCWOA oa VSS cparasitic c=4.0f ; wire load (est.) from the drawn segment
-XCWOB ob VSS cparasitic c=4.0f ; wire load (est.) from the drawn segment
-XCWS saeb VSS cparasitic c=5.25f ; wire load (est.) from the drawn segment
-XCWT tail VSS cparasitic c=4.7f ; wire load (est.) from the drawn segment
+XCWA da VSS cparasitic c=3.4f ; wire load (est.) from the drawn segment
+XCWB db VSS cparasitic c=2.9f ; wire load (est.) from the drawn segment
 .ends sense_latch

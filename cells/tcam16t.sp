@@ -24,14 +24,12 @@ XPG2B d2b WL BL2B VSS sg13_lv_nmos w=0.20u l=0.13u
 * stores, and the match level does not follow the stored data or the don't-cares. The mid-node is
 * shared diffusion with no contact, as small as the layout allows (R9): given here as half of a
 * 0.18 um poly-to-poly strip to each device (as/ps on the SL device, ad/pd on the data device);
-* the contacted ends keep the wrapper's 0.34 um. W = 1.2 um: a one-bit miss must discharge
-* ML_a and ML_b (~45 fF with the drawn wiring) in the sense window (DR9); at 0.6 um the ML_b miss
-* needed ~245 ps after the share at ss_cold to open 0.145 VDD, at 1.2 um ~200 ps (segment unit
-* bench, extracted); the wider junctions lower V0 by ~30 mV there.
-XMS1 ML SL x1 VSS sg13_lv_nmos w=1.20u l=0.13u ad=0.408p pd=3.08u as=0.108p ps=2.58u   ; search line SL on ML, stack 1
-XMD1 x1 d1 DML VSS sg13_lv_nmos w=1.20u l=0.13u ad=0.108p pd=2.58u as=0.408p ps=3.08u  ; data D1 at the foot
-XMS2 ML SLB x2 VSS sg13_lv_nmos w=1.20u l=0.13u ad=0.408p pd=3.08u as=0.108p ps=2.58u  ; search line SLB on ML, stack 2
-XMD2 x2 d2 DML VSS sg13_lv_nmos w=1.20u l=0.13u ad=0.108p pd=2.58u as=0.408p ps=3.08u  ; data D2 at the foot
+* the contacted ends keep the wrapper's 0.34 um. W = 0.6 um: a one-bit miss must discharge
+* ML_a and ML_b (~40 fF) in the sense window (DR9).
+XMS1 ML SL x1 VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p pd=1.88u as=0.054p ps=1.38u   ; search line SL on ML, stack 1
+XMD1 x1 d1 DML VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.054p pd=1.38u as=0.204p ps=1.88u  ; data D1 at the foot
+XMS2 ML SLB x2 VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p pd=1.88u as=0.054p ps=1.38u  ; search line SLB on ML, stack 2
+XMD2 x2 d2 DML VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.054p pd=1.38u as=0.204p ps=1.88u  ; data D2 at the foot
 * Estimated wire loads of one cell pitch (~3.5 um wide, ~4.5 um tall)
 XCWML ML VSS cparasitic c=1f      ; wire load (est.) match line across one cell
 XCWWL WL VSS cparasitic c=1f      ; wire load (est.) word line across one cell

@@ -89,23 +89,13 @@ def stack12(c, x, y, tall=False):
 # Metal3 lines along it (WL, DML) and ML on Metal4. The ML_b cells (tcam16t_b) have no DML
 # line: their stacks' feet go straight down to the VSS rail, and their ML sees no line under it.
 # ---------------------------------------------------------------------------------------------
-def _cmp_width():
-    """The compare stacks' width from the cell's schematic (XMS1), in um."""
-    for line in open(os.path.join(ROOT, "cells", "tcam16t.sp")):
-        f = line.split(";")[0].split()
-        if f and f[0] == "XMS1":
-            return float([a for a in f if a.startswith("w=")][0][2:].rstrip("u"))
-
-
-W_CMP = _cmp_width()              # compare strip 0.88 .. 0.88 + W_CMP: the cell grows with it
-DY = round(W_CMP - 0.60, 3)       # everything above the compare strip's bottom moves up by DY
 Y_VSS = 0.20                      # VSS rail / p-tap centre (rail 0.30: M1.e applies above 0.30)
 Y_PAD = 0.66                      # gate pads under the NMOS row: rail top 0.35 + M1.b 0.18 + 0.13
-NB, NT = 1.18 + DY, 1.48 + DY     # SRAM NMOS row (pull-down width 0.30); compare strip 0.88..NT
-Y1, Y2 = NT + 0.22, 2.04 + DY     # cross-couple levels: Cnt.e 0.14 off Activ, M1 pitch 0.34
-PB, PT = 2.26 + DY, 2.56 + DY     # PMOS contact regions; gates 0.15 wide at the row's bottom
-Y_VDD = 2.92 + DY                 # VDD rail / n-tap centre: PMOS top + Act.b 0.21 + 0.15
-NW_BOT, CELL_H = 1.87 + DY, 3.31 + DY   # NWell: NW.d 0.31 off the NMOS row, NW.e 0.24 past the n-tap
+NB, NT = 1.18, 1.48               # SRAM NMOS row (pull-down width 0.30); compare strip 0.88..1.48
+Y1, Y2 = NT + 0.22, 2.04          # cross-couple levels: Cnt.e 0.14 off Activ, M1 pitch 0.34
+PB, PT = 2.26, 2.56               # PMOS contact regions; gates 0.15 wide at the row's bottom
+Y_VDD = 2.92                      # VDD rail / n-tap centre: PMOS top + Act.b 0.21 + 0.15
+NW_BOT, CELL_H = 1.87, 3.31       # NWell: NW.d 0.31 off the NMOS row, NW.e 0.24 past the n-tap
 Y_WL, Y_ML, Y_DML = 0.25, 1.55, 0.90    # WL, DML on Metal3; ML on Metal4, clear of both
 # (DML just under the compare strip: short Metal2 pads beside the SL and BL columns)
 
@@ -182,8 +172,8 @@ def tcam16t(name="tcam16t", foot_vss=False):
     W = x2 + SRAM_W + 0.105
     bl1, bl1b, d1, _ = sram(c, x1, True)
     bl2, bl2b, d2, _ = sram(c, x2, False)
-    # compare strip: DML | MD1 | x1 | MS1 | ML | MS2 | x2 | MD2 | DML, W_CMP wide, no contact on x1/x2
-    cb = NT - W_CMP
+    # compare strip: DML | MD1 | x1 | MS1 | ML | MS2 | x2 | MD2 | DML, 0.6 wide, no contact on x1/x2
+    cb = NT - 0.60
     box(c, ACT, e0 - 0.15, cb, e0 + E[2] + 0.15, NT)
     for g in GE:
         box(c, POLY, e0 + g - 0.065, cb - 0.18, e0 + g + 0.065, NT + 0.18)
@@ -830,7 +820,7 @@ def sense_latch():
     box(c, NWELL, -xe, yc + 0.31, xe, ya + 0.45)       # one box: no narrow generated nBuLay
     box(c, PSD, -xe + 0.05, y_p1 - w5 - 0.30, xe - 0.05, y_p1 + 0.30)
     for s in (-1, 1):
-        box(c, PSD, s * (abs(P[0]) - 0.33), y_p1 - max(wp_o, wp_i) - 0.30, s * (xe - 0.05), y_p1)
+        box(c, PSD, s * (abs(P[0]) - 0.33), y_p1 - wp_o - 0.30, s * (xe - 0.05), y_p1)
     box(c, PSD, d[0] - 0.33, y_p2 - 0.30, d[18] + 0.33, y_p2 + wf + 0.30)
     ports.update({"VDD": (M1, 0.0, y_vdd), "VSS": (M1, 0.0, 0.15)})
     return c, ports, yc + 0.31
@@ -1058,7 +1048,7 @@ def segment(arr, W, sla, lp, y_nw):
           INV("EN_IN", "enb", z("XIEB", "wn"), z("XIEB", "wp")) + (xa + X_G[0],),
           SHARE(z("XNSN1"), z("XNSN2"), z("XNSP1"), H1[1]) + (xa + X_G[1],),
           NOR2("EN_IN", "gsh", "grst", z("XNR", "wn"), z("XNR", "wp")),
-          ([fold("dml", "EN_IN", "VSS", z("XMN3"), H1[0]), fold("MLB", "gsh", "mla", z("XMN1"), H1[0], even=True),
+          ([fold("dml", "EN_IN", "VSS", z("XMN3"), H1[0]), fold("MLB", "gsh", "mla", z("XMN1"), H1[0]),
             (z("XMN2"), 0.13, ["MLB", "grst", "VSS"])],
            [(z("XMP1"), 0.13, ["VDDML", "EN_IN", "mla"])]),
           NOR2("EN_IN", "SAE", "ghold", z("XNH", "wn"), z("XNH", "wp")) + (xa + X_G[2],),

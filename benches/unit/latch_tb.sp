@@ -36,9 +36,8 @@ XDUT inp inn sae match miss vd 0 sense_latch
 
 * loads as in the word: MATCH into the next segment's enable gate (nand2 with EN0, then the
 * inverter that drives that segment's EN_IN), MISS into a NOR5 input
-XLG match vd lenb vd 0 nand2 wn=1.6u wp=1.6u                ; word's enable gate for the next segment (XGA2)
-XLGD lenb len vd 0 inv wn=2.4u wp=4.8u                       ; as XGA2D
-XLCE len 0 cparasitic c=13.7f ; wire load (est.) next segment's EN_IN, as the drawn segment's
+XLG match vd lenb vd 0 nand2 wn=1.2u wp=1.2u                ; word's enable gate for the next segment
+XLGD lenb len vd 0 inv wn=1.5u wp=3u
 XLD len lmla lmlb ldml lsae vref lvrefh 0 vddml vd 0 ml_share
 XLCA lmla 0 cparasitic c=12f ; next segment ML_a (est.)
 XLCB lmlb 0 cparasitic c=18f ; next segment ML_b (est.)
