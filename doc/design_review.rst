@@ -1,8 +1,10 @@
 decml design review table
 =========================
 
-One line for each finding of the three reviews: the plan's design review (DR1 to DR12), the
-second review of the plan (cases 1 to 3) and the review of the first circuit (R1 to R11). Each
+One line for each finding of the reviews: the plan's design review (DR1 to DR12), the
+second review of the plan (cases 1 to 3), the review of the first circuit (R1 to R11), the review of
+the trim step (T1 to T7) and the review of the drawn core and of the plan revised for speed (R12 to
+R19, RV1 to RV5). Each
 line gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Figures name their run (bench, corner, commit) and come from the schematic unless
 marked extracted; "sign-off run" is ``signoff run signoff/decml.toml`` of the commit named in
@@ -385,3 +387,118 @@ the specification and the plan alone. Its findings, T1 to T7, with what stands:
      - model/replica_model.sv takes DECIDE a set time after each SLE rise and holds it; the reset
        test drives the inputs X and toggling. An unresolved comparator is not modelled (T2).
      - trim_rtl: 0 failures in Icarus and Verilator; reset_unknown_outputs 0.
+
+Review of the drawn core, the model and the logic (R12 to R19) and of the plan revised for speed (RV1 to RV5)
+------------------------------------------------------------------------------------------------------------
+
+Figures are from ``signoff sim`` runs of the benches named, at the corner named, nominal, on the
+commit named (the segment and ref4 extracted, the periphery schematic), or from the clean-clone
+sign-off run named in README.md; every time is taken from the SLE pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows
+   * - R12
+     - The key flops' launch sat in the search path: SLE to EN0 672 ps at ss_cold from the
+       buffered net, and the search missed 1.6 ns at three corners.
+     - high
+     - Mended: every column latches its key while SLE is low (blocks/sl_driver.sp,
+       psl_driver.sp), on branches of the macro's SLE tree of their own (blocks/sle_tree.sp);
+       blocks/timing.sp is the pin buffered onto EVALB with no launch replica; the pre-select's
+       PS_MATCH from a nor4 of its group misses beside the nand4-inv-nand4 path to !PS_MATCH.
+     - Word bench: SLE pin to EN0 310 ps at ss_cold, 206 at tt (clean-clone sign-off run of
+       e7b0711); dr4_eval_margin 172 ps at ss_cold, taken on the later of PS_MATCH and !PS_MATCH,
+       with a search whose key arrives at the 0.75 ns set-up and one whose next key arrives 0.45 ns
+       after the rise, both scored in search_errors at every corner.
+   * - R13
+     - The trim centres a moving target (levels after a long idle against back to back).
+     - high
+     - Not in this step: DML's own precharge device and the mid-nodes are the next step's (plan,
+       section 7, item 5). ref_centre stays pending with its figures.
+     - Trim bench prints each case back to back and after the long idle: the one-bit miss 28-40 mV
+       higher after the idle, the match 7-18 mV (25 samples, clean-clone sign-off run of e7b0711).
+   * - R14
+     - CI did not fit a 2-core machine: 443 CPU-minutes on a clean clone.
+     - high
+     - Partly mended: r7_decision_errors judged on the trim bench's draw (its six latches read as
+       the capture takes them), so the glitch bench runs nominal (30 to 5 runs); the FSM's clock a
+       digital d_osc and a 500 ps maximum step in every trim transient; the trim bench's trim
+       transient at reltol 1e-3 with trtol 1, its judged searches at 1e-4. Not enough: see cpu_budget.
+     - Trim bench 268 to 207 CPU-s at tt and 303 to 192 at ss_cold with identical codes and
+       ref_error (fe3cbe6 against 93a3397); the whole clean-clone ``.ci/run`` 443 to 267.7 CPU-minutes
+       (e7b0711), about 134 minutes on 2 cores: pending cpu_budget.
+   * - R15
+     - The replica comparator decided on its clock's fall at ss_cold (0.6 ps).
+     - high
+     - Not in this step (next step's, with the FSM's READ). Pending as replica_decide.
+     - Trim bench prints rep_decide_margin_ps: 612-788 ps at ss_cold over 5 samples (clean-clone
+       sign-off run of e7b0711; last step only).
+   * - R16
+     - One segment 833 ps in the word at ss_cold against 520.
+     - high
+     - Open. A pass of the sense path (compare stacks 1.2 um, share device 3 um, t_sense stages 2.1
+       um, enable gates 1.6/1.6 and 2.4/4.8 um) took it from 857 to 815 ps (segment unit bench,
+       extracted, 7991fba) but left the replica's frozen match row 106 mV low, so the trim failed
+       (doc/failures.md); only its ML_b reset is built. Pending as segment_speed.
+     - Segment unit bench (signoff/segment.toml): EN_IN to MATCH 736 ps, to the next EN_IN 876 ps at
+       ss_cold; the word bench's segment1_ps 849 ps (clean-clone sign-off run of e7b0711).
+   * - R17
+     - The trim leaves too little room at 1.32 V.
+     - medium
+     - Not in this step (after R13).
+     - Datasheet tables (make datasheet-runs), not rerun in this step.
+   * - R18
+     - Repairs: the datasheet's key timing, the replica's enable-gate comment, two readers of the
+       FSM's timing parameters.
+     - low
+     - Mended: doc/datasheet.md gives KEY's set-up (0.75 ns) and hold (0.45 ns) to the SLE pin's
+       rise and the pin's capacitance; blocks/replica.sp says what its enable gate is; decml/fsm.py
+       is the one reader (benches/trim_rtl.py, tools/trim_draws.py).
+     - tests/test_fsm.py; trim_rtl 0 failures (e6fa58b, tt).
+   * - R19
+     - Every figure was timed from the output of the macro's own SLE buffer (318 ps after the pin
+       at tt, 545 at ss_cold).
+     - high
+     - Mended: the benches drive the pin (sle_pin, 200 Ohm, 50 ps edge) into the SLE tree and the
+       timing block; decml/post.py times every search, stage, capture and DR4 figure from the pin;
+       the pin takes 43-46 fF (limit 50).
+     - tests/test_post.py (timed from the pin); word bench at every corner in the sign-off run;
+       preselect unit bench for the pin's capacitance (9066a1e).
+   * - RV1
+     - The key latches could close after the evaluation starts.
+     - high
+     - Mended: KCKP and KCK are branches of their own; the datasheet's hold (0.45 ns) covers them.
+     - Word bench prints latch_close_to_en0_ps: the latches close 25-58 ps before EN0 over the five
+       corners (clean-clone sign-off run of e7b0711); the hold search decides right at tt, ff_hot,
+       sf_hot and fs_cold; at ss_cold its capture fails with the other matches (B2 late, R16).
+   * - RV2
+     - A second segment may start under-precharged after a miss.
+     - high
+     - Partly: the second segments reset with EN0 (as built); WORD_OUT is raised by EVAL in
+       precharge. ML_a of B2 at the SLE rise after a last-bit miss is still far below VDDML where
+       B2 decides late (pending, precharge_b2).
+     - Word bench prints mla_b2_droop_pct: 0.5 % at tt, 0.06 % at ff_hot, 9.7 % at sf_hot, 49.9 % at
+       fs_cold, 90.8 % at ss_cold (clean-clone sign-off run of e7b0711), against the plan's 1.5 %.
+   * - RV3
+     - History remains with DML defined.
+     - high
+     - Not in this step (with R13).
+     - Trim bench, each case back to back and after the long idle.
+   * - RV4
+     - The search-time sum does not close; the capture fails first.
+     - high
+     - Stages re-summed from the pin; the capture clock is the tree's CCK branch and the captured
+       MATCH is read 0.8 ns after the pin's fall. The segments are still over their budget (R16).
+     - Word bench: sle_to_en0_ps, segment1_ps, segment2_ps, miss_to_out_ps and capture_margin_ps at
+       every corner (README); crossings at ss 1.08 V 85 C not rerun in this step.
+   * - RV5
+     - The CPU budget did not hold the listed runs.
+     - high
+     - As R14.
+     - README: ``time bash .ci/run`` of the clean-clone run and each bench's cpu_s.

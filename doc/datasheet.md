@@ -35,10 +35,10 @@ at the end and in signoff/pending.
 |---|---|---|
 | cycle | 2.5 ns min (400 Msearch/s) | SLE high 1.6 ns, SLE low 0.9 ns (precharge) |
 | KEY[79:0] set-up to the SLE rise | 0.75 ns | the latches pass the key while SLE is low; the search lines, the pre-select and ML_a settle before the rise (R12, DR4). A host that registers the key on the SLE fall meets it with a clock-to-output up to 0.15 ns. Shown by the word bench's search whose key arrives 0.75 ns before the rise: PS_MATCH and !PS_MATCH settled 366 ps before EVALB at tt, 170 ps at ss_cold (word bench, commit 9066a1e) (dr4_eval_margin, 60 ps; schematic periphery, extracted segments) |
-| KEY[79:0] hold after the SLE rise | 0.45 ns | covers the latches' clock branches, which close 0.12-0.26 ns after the pin's rise (word bench at ff_hot, tt and ss_cold; RV1). Shown by the word bench's search during which the next key arrives 0.45 ns after the rise, right at every corner run |
+| KEY[79:0] hold after the SLE rise | 0.45 ns | covers the latches' clock branches, which close 0.12-0.26 ns after the pin's rise (word bench at ff_hot, tt and ss_cold; RV1). Shown by the word bench's search during which the next key arrives 0.45 ns after the rise: right at tt, ff_hot, sf_hot and fs_cold; at ss_cold the pre-select's outputs stay put through SLE high but the capture fails with the other matches, B2 deciding after the SLE fall (clean-clone sign-off run of e7b0711) |
 | SLE input capacitance | 46 fF at ff_hot, 43 fF at ss_cold | the pin's three first stages (timing, the pre-select's and the segment columns' latch branches) and 5 fF of wire (est.): charge over the pin's rise, schematic (benches/unit/preselect_tb.sp by hand, commit 9066a1e); limit 50 fF (R19) |
 | SLE to EN0 (a word's segments start) | 0.20 ns at tt, 0.31 ns at ss_cold | word bench, from the pin, schematic periphery, extracted segments (commit 9066a1e) |
-| search time, SLE rise to WORD_OUT fall | 1.39 ns at tt | word bench at tt, extracted segments; the slow corners do not meet 1.6 ns (below) |
+| search time, SLE pin's rise to WORD_OUT fall | 1.16 ns at tt; 0.83 ns at ff_hot, 1.46 at sf_hot, 1.52 at fs_cold; not within 1.6 ns at ss_cold | word bench from the SLE pin, extracted segments, clean-clone sign-off run of e7b0711; the curves below are of an earlier tree, timed from the buffered SLE (not rerun) |
 | capture | SLE fall | MATCH = WORD_OUT & MATCH_A2 & MATCH_B2; a latch that never fires reads as a miss |
 
 A word resets within the SLE-low time: WORD_OUT high, match lines precharged, latches reset.

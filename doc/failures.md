@@ -401,6 +401,16 @@ the segment's speed (function at ss_cold, segment_speed).
 
 ## The segment's speed, third pass (R16)
 
+Of this pass only the ML_b reset (the first item below) is in the design. The rest, the wider
+compare stacks, the 3 um share device, the faster t_sense chain and the larger enable gates, took
+one segment from 857 to 815 ps (EN_IN to the next EN_IN, ss_cold, extracted) but broke the trim: the
+replica's rows freeze their ML_b as the chain's sa1 rises (FRZ), and with the faster chain the match
+row froze 106 mV under the segment's match level at its sense instant (trim bench at tt on that
+tree: rep_match_err_mv -105.9, code 5, ref_error 66.2 mV; with the word's timing: code 1 at ss_cold,
+below dr1's range). Freezing on the rows' own SAE instead (FRZ tied to SAE) put the match row within
+15 mV but the miss row 64 mV low (trim bench at tt, code 3). The replica must be re-timed with the
+chain (R3, R13 and R15 are the next step's), so the pass is held back and its figures stay here.
+
 Figures from the segment unit bench (benches/unit/segment_tb.sp) on the extracted segment at
 ss_cold unless marked (signoff sim signoff/segment.toml segment_tb).
 - **ML_b not reset after a match**: when EN fell the share gate stayed high ~350 ps (XIEB's 0.6 um
@@ -422,7 +432,33 @@ ss_cold unless marked (signoff sim signoff/segment.toml segment_tb).
   the discharge after the share 1.8x; stack stages 2.1 um with fast rises between bring ss_cold to
   0.170 VDD with sf_hot at 0.149 and ff_hot at 0.153 (XI2 PMOS 2.4 um: ff_hot 0.1399; 1.6: sf_hot
   0.1403).
-- **F1 at twice the stack width cannot be drawn** (4.2 um in the sense-timing row: DRC, LVS): F1 is
-  now the cells' compare stacks left at 0.6 um under the chain sized for 1.2 um (0.116 VDD ff_hot).
+- **F1 at twice the stack width cannot be drawn** with the chain's stages at 2.1 um (4.2 um in the
+  sense-timing row: DRC, LVS); on that tree F1 was redefined as the cells' compare stacks left at
+  0.6 um under the chain sized for 1.2 um (0.116 VDD ff_hot). With the pass held back, F1 is as before.
 - Result: one segment 815 ps from EN_IN to the next EN_IN at ss_cold (661 to MATCH, 599 to MISS),
   857 for the first drawing on the same bench; budget 520. Open: latch, tracking, next enable.
+
+## Key latches, the SLE tree and timings from the pin (R12, R19, RV1, RV4)
+
+- Key latches and the SLE tree (R12, R19, RV1): the key flops' launch sat in the search path. Every
+  column now latches its key while SLE is low (blocks/sl_driver.sp, psl_driver.sp: two latch nodes, a
+  weak long-channel cross-coupled keeper), on branches of the macro's SLE tree of their own
+  (blocks/sle_tree.sp: KCKP for the 16 pre-select columns, KCK for the 64 segment columns, CCK for the
+  capture); timing.sp is the pin buffered onto EVALB with no replica. Attempts (preselect_tb, ss_cold,
+  schematic, from the pin): one-node latch and the old tree: key to PS_MATCH 1089 ps, DR4 margin -192 ps;
+  two-node latch and a stronger key inverter: -11 ps; wider first-level nand4s: slower (the AOI's 2-stack
+  pull-up drives them); the pre-select latches on their own branch (opening 158 -> 99 ps after the pin's
+  fall): +5 ps only, the key at the 0.75 ns set-up is then last; PS_MATCH from a nor4 of the group misses
+  in parallel with the nand4-inv-nand4 path to !PS_MATCH: +77 ps, DR4 taken on the later of both outputs.
+- WORD_OUT at the SLE rise after a miss (R19): timed from the pin, WORD_OUT was still 0.25 V at the next
+  rise at tt (the segments' MISS resets ~0.35 ns after their EN falls; the old bench's buffered SLE gave
+  318 ps more). Fix: the word's NOR5 gated by EVAL (WORD_OUT raised in precharge); EVALB's driver with a
+  pre-driver for each device. The capture read 0.4 ns after the pin's fall had not switched (capture
+  branch 1/2 um): branch 3/6 um, MATCH read 0.8 ns after the fall.
+- SLE pin capacitance: 52 fF at ff_hot with 10 + 9 + 4 um of first stages; 8 + 8 + 4 um: 46 fF.
+- Model bench at ss_cold: with the key latches and before the segment's ML_b reset was mended, the
+  one-bit miss at segment X's SAE sat at the characterisation's fixed reference (0.235 VDD; 258-327 mV
+  against 254-265 mV held), so the bench stopped at ss_cold; a reference at the midpoint of X's levels
+  (a first timing run) put it above B2's match level in the critical path (375 against 356 mV at B2's
+  SAE): tried and reverted. Cause: X's match level followed the match before it (ML_b not reset in the
+  precharge, below). With the ML_b reset mended, model_agreement 1.93% at ss_cold (model bench, e7b0711).
