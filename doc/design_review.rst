@@ -502,3 +502,8 @@ sign-off run named in README.md; every time is taken from the SLE pin.
      - high
      - As R14.
      - README: ``time bash .ci/run`` of the clean-clone run and each bench's cpu_s.
+   * - D1
+     - Documents read wrong: vref_step_settle as settling, the slow-process miss as ss_cold's alone, the search time without its load.
+     - medium
+     - Reworded: README, datasheet, pending.
+     - Word bench at ss 1.08 V 85 C, 24e8e11: 12 errors.

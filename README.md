@@ -39,11 +39,11 @@ Nominal runs unless samples are named.
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: word searches, typical (16 searches) | 0 errors | 0 | | | | | met |
-| function: word searches, every corner | 0 errors | 0 | 12 | 0 | 0 | 0 | pending (ss_cold) |
-| search_time from the SLE pin (extracted segments), ns | 1.6 | 1.162 | none | 0.825 | 1.459 | 1.524 | pending (ss_cold) |
+| function: word searches, every corner | 0 errors | 0 | 12 | 0 | 0 | 0 | pending (slow process at 1.08 V: ss_cold, and 12 errors at 85 C, below the table) |
+| search_time from the SLE pin (extracted segments), ns | 1.6 | 1.162 | none | 0.825 | 1.459 | 1.524 | pending (slow process at 1.08 V: none at ss_cold nor at 85 C) |
 | stages from the pin: SLE pin to EN0 / first segment / second segment / MISS_B2 to Word_out, ps | plan 350 / 520 / 520 / 60 at ss_cold | 206 / 507 / 379 / 69 | 310 / 849 / none / none | 156 / 353 / 265 / 51 | 249 / 629 / 481 / 100 | 256 / 692 / 499 / 78 | pending (segment_speed) |
 | dr4_eval_margin (own row): EVALB after the later of PS_MATCH and !PS_MATCH, key at the SLE pin's fall or at the 0.75 ns set-up | >= 60 ps | 366 | 172 | 457 | 296 | 241 | met |
-| dr5_capture_margin (own row), from the pin | >= 0 ps | 489 | none | 821 | 227 | 111 | pending (ss_cold) |
+| dr5_capture_margin (own row), from the pin | >= 0 ps | 489 | none | 821 | 227 | 111 | pending (slow process at 1.08 V: none at ss_cold nor at 85 C) |
 | key latches' closing before EN0 (word bench), ps | - | 36 | 58 | 25 | 38 | 49 | - |
 | ML_a of B2 at the SLE rise after the last-bit miss, below VDDML (worst over the searches), % | plan 1.5 | 0.5 (4.8) | 90.8 (95.1) | 0.06 (1.3) | 9.7 (25.1) | 49.9 (67.1) | pending (precharge_b2) |
 | slice_match: 16 x 16 slice match vector | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
@@ -57,17 +57,22 @@ Nominal runs unless samples are named.
 | dr2_precharge_current (own row) | 5 uA | 1.47 | | | | | met |
 | segment_separation (signoff/segment.toml, extracted) | >= 0.14 VDD | 0.166 | 0.177 | 0.144 | 0.150 | 0.187 | met |
 | segment EN_IN to MATCH / to the next EN_IN, extracted (segment_tb, ps) | plan 520 to the next EN_IN at ss_cold | | 736 / 876 | | | | pending (segment_speed) |
-| vref_step_settle (signoff/ref4.toml, extracted; one-code step, mV) | 1 mV | 0.21 | 0.24 | 0.16 | 0.22 | 0.25 | met |
+| vref_step_settle (signoff/ref4.toml, extracted): VREF against the loaded tap it selects, at the same instant, 12.9 ns after a one-code step, mV | 1 mV | 0.21 | 0.24 | 0.16 | 0.22 | 0.25 | settling not met (pending, vref_tau): the sign-off row compares VREF with the loaded tap at the same instant; measured against its settled value, a one-code step does not settle to 1 mV within a trim step |
 | VREF time constant, extracted (ns) | plan 4 | 7.6 | 9.1 | 6.5 | 8.7 | 7.3 | pending (vref_tau) |
 | trim_rtl_bench / trim_rtl_reset (no corners) | 0 / 0 | 0 / 0 | | | | | met |
 | trim_flow: route violations / worst slack slow / fast, 5% derate | 0 / >= 0 / >= 0 | 0 / +0.096 ns / +0.092 ns | | | | | met |
 | model_agreement: model against transistor search time (model / transistor ns) | 10 % | 0.72 % (1.169 / 1.161) | 1.93 % (1.938 / 1.901) | 0.53 % (0.822 / 0.818) | 0.62 % (1.460 / 1.469) | 1.24 % (1.522 / 1.503) | met |
 | lfsr_energy_stretch (model; stretch) | 1.2 fJ/bit | 0.011 | | | | | met |
 
-The search now misses 1.6 ns only at ss_cold, where the first segment takes 849 ps from EN0 to B2's
-enable and B2 decides after the SLE fall (segment_speed): of its 12 wrong searches, 7 capture MATCH = 0
-on a match, 3 leave Word_out high on a miss and 2 dip Word_out to 0.35 V on a match right after a
-miss whose MISS resets late. The key latches (R12), the SLE tree and the
+At the slow process and 1.08 V the search does not finish within 1.6 ns, and searches fail, at 85 C
+as well as at -20 C (ss_cold). At ss_cold the first segment takes 849 ps from EN0 to B2's enable and
+B2 decides after the SLE fall (segment_speed): of its 12 errors, 7 capture MATCH = 0 on a
+match, 3 leave Word_out high on a miss and 2 dip Word_out to 0.35 V on a match right after a miss
+whose MISS resets late. At 85 C (word bench, `signoff sim signoff/decml.toml word --corner ss_cold
+--at temp=85`, nominal, extracted segments, commit 24e8e11) the first segment takes 822 ps and 10
+of the 16 searches are wrong, with 12 errors (code 7): 7 capture MATCH = 0 on a match, 3 leave
+Word_out high through SLE high on a miss, and 2 dip Word_out to 0.48-0.49 V on a match right after
+a miss. The key latches (R12), the SLE tree and the
 timing from the pin (R19) took SLE pin to EN0 to 310 ps at ss_cold (plan 350), where the landed tree
 gave 672 ps from its buffered net, 545 ps after the pin.
 
@@ -185,7 +190,7 @@ same code and decisions (hand runs of the glitch deck at tt).
 | model | command (benches/model.py): block simulations of the extracted segment and the periphery at the corner give the model's parameters; the model in Icarus and the transistor critical path run the last-bit-miss search; the LFSR stream on the model | search_time_error_pct, search_time_model_ns, search_time_transistor_ns, lfsr_energy_fj_per_bit | 2 min |
 | trim_flow | command, no corners (benches/trim_flow.py): Yosys (read_slang) and the stock OpenROAD flow on sg13g2_stdcell (flow/trim_fsm/), OpenSTA at the slow and fast Liberty one at a time with the SDC's 5% derate | route_violations, worst_slack_slow_ns, worst_slack_fast_ns | 10 min |
 | segment_tb (signoff/segment.toml) | the extracted segment alone: 8 searches, levels at SAE, kick residue, reset | decisions_ok, sep_vdd, each stage | - |
-| ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, one-code settling | err_12to11_mv, tau | - |
+| ref4_tb (signoff/ref4.toml) | extracted ref4 into the bank's hold caps: string current, taps, VREF against the loaded tap after a one-code step | err_12to11_mv, tau | - |
 
 CPU a run (ngspice's own count, `cpu_s`) in the clean-clone sign-off run of commit e7b0711 on 8
 cores, tt / ss_cold / ff_hot / sf_hot / fs_cold: word 481 / 415 / 499 / 436 / 451 s (cap 420); slice

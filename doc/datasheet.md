@@ -38,7 +38,7 @@ at the end and in signoff/pending.
 | KEY[79:0] hold after the SLE rise | 0.45 ns | covers the latches' clock branches, which close 0.12-0.26 ns after the pin's rise (word bench at ff_hot, tt and ss_cold; RV1). Shown by the word bench's search during which the next key arrives 0.45 ns after the rise: right at tt, ff_hot, sf_hot and fs_cold; at ss_cold the pre-select's outputs stay put through SLE high but the capture fails with the other matches, B2 deciding after the SLE fall (clean-clone sign-off run of e7b0711) |
 | SLE input capacitance | 46 fF at ff_hot, 43 fF at ss_cold | the pin's three first stages (timing, the pre-select's and the segment columns' latch branches) and 5 fF of wire (est.): charge over the pin's rise, schematic (benches/unit/preselect_tb.sp by hand, commit 9066a1e); limit 50 fF (R19) |
 | SLE to EN0 (a word's segments start) | 0.20 ns at tt, 0.31 ns at ss_cold | word bench, from the pin, schematic periphery, extracted segments (commit 9066a1e) |
-| search time, SLE pin's rise to WORD_OUT fall | 1.16 ns at tt; 0.83 ns at ff_hot, 1.46 at sf_hot, 1.52 at fs_cold; not within 1.6 ns at ss_cold | word bench from the SLE pin, extracted segments, clean-clone sign-off run of e7b0711; at the typical process over 1.08-1.32 V and -20-85 C, 0.93-1.49 ns (tables below) |
+| search time, SLE pin's rise to WORD_OUT fall | 1.16 ns at tt; 0.83 ns at ff_hot, 1.46 at sf_hot, 1.52 at fs_cold; at the slow process and 1.08 V not within 1.6 ns, and searches fail, at 85 C as well as at -20 C (ss_cold) | search times with WORD_OUT loaded by one inverter and 10 fF, and MATCH by 10 fF (word bench); word bench from the SLE pin, extracted segments, clean-clone sign-off run of e7b0711, and at the slow process, 1.08 V and 85 C `signoff sim signoff/decml.toml word --corner ss_cold --at temp=85` on 24e8e11; at the typical process over 1.08-1.32 V and -20-85 C, 0.93-1.49 ns (tables below) |
 | capture | SLE fall | MATCH = WORD_OUT & MATCH_A2 & MATCH_B2; a latch that never fires reads as a miss |
 
 A word resets within the SLE-low time: WORD_OUT high, match lines precharged, latches reset.
@@ -49,8 +49,8 @@ A word resets within the SLE-low time: WORD_OUT high, match lines precharged, la
    same with a one-bit ML_a mismatch) on the trim key.
 2. Release RST_N; CODE is 8 (mid-scale) from reset.
 3. Raise START for one CLK edge. The FSM runs 8 steps of 7 CLK cycles (17.5 ns at 2.5 ns): CODE
-   changes on a step's first edge; 4 cycles with SLE low let VREF settle; the host raises SLE on
-   the step's 5th and 6th edges (two back-to-back searches on the trim key); the FSM reads DECIDE
+   changes on a step's first edge; 4 cycles with SLE low for VREF to move to the new tap; the host
+   raises SLE on the step's 5th and 6th edges (two back-to-back searches on the trim key); the FSM reads DECIDE
    two cycles after the second SLE rise, on the next step's first edge. The first four steps are a
    binary search; the next four repeat it with the replica comparator's inputs swapped (SWAP).
 4. DONE rises 56 cycles (140 ns) after START, with CODE = the mean of the two results, rounded
@@ -130,15 +130,19 @@ At the five locked corners (trim bench, nominal, extracted):
 
 From signoff/pending, with their best figures (clean-clone sign-off run of e7b0711 unless named):
 
-- Search time at ss_cold: the first segment takes 849 ps from EN0 to B2's enable there (word bench,
-  from the SLE pin, extracted segments; budget 520), so B2 decides after the SLE fall and WORD_OUT
-  does not fall within 1.6 ns (function and the dr5 capture margin at ss_cold). At the four other
-  corners the search takes 0.83-1.52 ns, and at the typical process 0.93-1.49 ns over the supply and
-  temperature range (tables above).
+- Search time at the slow process and 1.08 V: the search does not finish within 1.6 ns, and
+  searches fail, at 85 C as well as at -20 C. At ss_cold the first segment takes 849 ps from EN0 to
+  B2's enable (word bench, from the SLE pin, extracted segments; budget 520), so B2 decides after
+  the SLE fall and WORD_OUT does not fall within 1.6 ns (function and the dr5 capture margin); at
+  85 C the first segment takes 822 ps and 10 of the 16 searches are wrong (word bench, `signoff sim
+  signoff/decml.toml word --corner ss_cold --at temp=85`, nominal, on 24e8e11). At tt, ff_hot,
+  sf_hot and fs_cold the search takes 0.83-1.52 ns, and at the typical process 0.93-1.49 ns over the
+  supply and temperature range (tables above).
 - ref_centre: 3 of 25 samples over 30 mV (42.0 and 34.1 mV at ss_cold, 30.3 at sf_hot); nominal
   14.8-27.1 mV at the five corners and 13.2-20.3 mV at the typical process over the range (tables
   above, runs of 63c9598). The levels after a long idle sit up to 40 mV from back to back, and the
   replica's rows up to 34 mV from the segment's levels.
-- VREF's time constant 6.5-9.1 ns extracted, against the plan's 4 ns.
+- VREF's time constant 6.5-9.1 ns extracted, against the plan's 4 ns: a one-code step does not
+  settle to 1 mV of its final value within a trim step.
 - The cell is 27.5 um2 drawn against the plan's 16 um2.
 - CI's CPU: 267.7 CPU-minutes for the whole clean-clone `.ci/run` (plan 160, 200 at most).
